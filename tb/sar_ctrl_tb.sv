@@ -100,7 +100,7 @@ module sar_ctrl_tb;
     end
 
     // TEST MODE
-    // scan bits are taken from the second rising edge after test and en rise
+    // scan bits are taken from the third rising edge after test and en rise
     @(negedge clk);
     en = 1'b1;
     test = 1'b1;

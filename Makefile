@@ -1,0 +1,60 @@
+CONFIG := signoff/bandtag_sar.toml
+PYTHON ?= python3
+IVERILOG ?= iverilog
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNER ?= tt
+
+.PHONY: all logic tables test unit logic-bench logic-report levels bench signoff clean
+
+all: logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp
+
+# LOGIC FOR THE DECKS
+logic: build/sar_ctrl.vvp build/testmode_cosim.vvp
+
+build/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -Wall -s sar_ctrl_cosim -o $@ $^
+
+build/testmode_cosim.vvp: rtl/sar_ctrl.sv tb/threshold_tester.sv tb/testmode_cosim.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -s testmode_cosim -o $@ $^
+
+build/sar_ctrl_tb.vvp: rtl/sar_ctrl.sv tb/sar_ctrl_tb.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -s sar_ctrl_tb -o $@ $^
+
+build/sar_ctrl_reset_tb.vvp: rtl/sar_ctrl.sv tb/sar_ctrl_reset_tb.sv
+	mkdir -p build
+	$(IVERILOG) -g2012 -s sar_ctrl_reset_tb -o $@ $^
+
+# SIZING TABLES
+tables:
+	$(PYTHON) sizing/sweep_tables.py --jobs 4
+
+# TESTS
+test: unit logic-bench
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+logic-bench: build/sar_ctrl_tb.vvp
+	vvp -n $< | tee build/sar_ctrl_tb.log
+	grep -q "^failures = 0$$" build/sar_ctrl_tb.log
+
+# Figures of the logic bench and the reset test for signoff
+logic-report: build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp
+	vvp -n build/sar_ctrl_tb.vvp | grep -E "^(FAIL|failures)"
+	vvp -n build/sar_ctrl_reset_tb.vvp | grep -E "^(unknown)"
+
+# MAIN JOB AND BENCHES
+levels: logic
+	signoff sim $(CONFIG) levels --corner $(CORNER) --samples 0
+
+bench: logic
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+signoff: logic
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

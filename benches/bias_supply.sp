@@ -1,0 +1,29 @@
+bias generator supply sweep
+xdut vdd 0 en ibias ibias_vcm bias_vgsr
+
+* SUPPLY AND ENABLE
+* en follows vdd in the sweep and rises at 1 us in the transients
+vdd vdd 0 {vdd}
+venable enable 0 dc 1 pulse(0 1 1u 2n 2n 1 2)
+ben en 0 v = v(vdd) * v(enable)
+
+* LOADS
+vsense ibias ibias_load 0
+xload ibias_load ibias_load 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+.control
+set num_threads=1
+save i(vsense)
+dc vdd 1.08 1.32 0.02
+wrdata sweep.dat i(vsense)
+
+* transients at the ends confirm the operating point of the sweep
+alter vdd dc = 1.08
+tran 2n 5u
+wrdata low.dat i(vsense)
+alter vdd dc = 1.32
+tran 2n 5u
+wrdata high.dat i(vsense)
+.endc
+.end

@@ -1,0 +1,38 @@
+bandtag-sar power: analog supply and reference power over two conversions
+
+* SUPPLIES AND BENCH SOURCES
+vdd vdd 0 {vdd}
+vref_source vref_source 0 {vref}
+rref vref_source vref 20
+ven en 0 pwl(0 0 200n 0 202n {vdd})
+vtest test 0 0
+vscan scan_in 0 0
+vclk clk 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
+* a mid-scale input that toggles most bits
+vlevel vin_source 0 pwl(0 {0.333984*vref} 22.505u {0.333984*vref} 22.515u {0.666016*vref})
+rin vin_source vin 1k
+
+* CONVERTER
+.include cells/sar_adc.spice
+xadc vdd 0 vref vin en sample_in top_rst_in latch_in
++ code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
+
+* LOGIC
+.include benches/logic.inc
+
+.control
+set num_threads=1
+save i(vdd) i(vref_source) v(vdd) v(vref_source)
+tran 0.5u 33u 0 10n
+meas tran supply_current avg i(vdd) from=12.5u to=32.5u
+meas tran reference_current avg i(vref_source) from=12.5u to=32.5u
+meas tran supply_voltage avg v(vdd) from=12.5u to=32.5u
+meas tran reference_voltage avg v(vref_source) from=12.5u to=32.5u
+let analog_power = -(supply_current*supply_voltage + reference_current*reference_voltage)*1e6
+let supply_ua = -supply_current*1e6
+let reference_ua = -reference_current*1e6
+echo "analog_uw = $&analog_power"
+echo "supply_ua = $&supply_ua"
+echo "reference_ua = $&reference_ua"
+.endc
+.end

@@ -1,0 +1,43 @@
+bandtag-sar testmode: code-128 threshold by conversions and by the test-mode frame
+
+* SUPPLIES AND BENCH SOURCES
+vdd vdd 0 {vdd}
+vref_source vref_source 0 {vref}
+rref vref_source vref 20
+ven en 0 pwl(0 0 200n 0 202n {vdd})
+vclk clk 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
+
+* TESTER
+* The tester runs with the logic in one co-simulation and bisects the input in steps of 1/256 LSB.
+abridge_in [clk en dp dn] [clk_d en_d dp_d dn_d] to_digital
+.model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+acontrol [clk_d en_d dp_d dn_d]
++ [sample_d top_rst_d latch_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d
++ level15_d level14_d level13_d level12_d level11_d level10_d level9_d level8_d
++ level7_d level6_d level5_d level4_d level3_d level2_d level1_d level0_d] control
+.model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/testmode_cosim.vvp"] delay=10p
+abridge_out [sample_d top_rst_d latch_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
++ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d
++ level15_d level14_d level13_d level12_d level11_d level10_d level9_d level8_d
++ level7_d level6_d level5_d level4_d level3_d level2_d level1_d level0_d]
++ [sample_in top_rst_in latch_in code7_in code6_in code5_in code4_in code3_in code2_in code1_in code0_in
++ data7 data6 data5 data4 data3 data2 data1 data0 valid decision
++ level15 level14 level13 level12 level11 level10 level9 level8
++ level7 level6 level5 level4 level3 level2 level1 level0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=2n t_fall=2n
+bvin vin_source 0 v={vref/(256*256*vdd)}*(32768*v(level15) + 16384*v(level14) + 8192*v(level13) + 4096*v(level12) + 2048*v(level11) + 1024*v(level10) + 512*v(level9) + 256*v(level8) + 128*v(level7) + 64*v(level6) + 32*v(level5) + 16*v(level4) + 8*v(level3) + 4*v(level2) + 2*v(level1) + 1*v(level0))
+rin vin_source vin 1k
+
+* CONVERTER
+.include cells/sar_adc.spice
+xadc vdd 0 vref vin en sample_in top_rst_in latch_in
++ code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
+
+.control
+set num_threads=1
+save v(valid) v(decision)
+tran 0.5u 185u 0 10n
+rusage all
+.endc
+.end
