@@ -13,16 +13,16 @@ abridge_in [clk en dp dn] [clk_d en_d dp_d dn_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 acontrol [clk_d en_d dp_d dn_d]
 + [sample_d top_rst_d latch_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d
++ valid_d decision_d
 + level15_d level14_d level13_d level12_d level11_d level10_d level9_d level8_d
 + level7_d level6_d level5_d level4_d level3_d level2_d level1_d level0_d] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/testmode_cosim.vvp"] delay=10p
 abridge_out [sample_d top_rst_d latch_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d
++ valid_d decision_d
 + level15_d level14_d level13_d level12_d level11_d level10_d level9_d level8_d
 + level7_d level6_d level5_d level4_d level3_d level2_d level1_d level0_d]
 + [sample_in top_rst_in latch_in code7_in code6_in code5_in code4_in code3_in code2_in code1_in code0_in
-+ data7 data6 data5 data4 data3 data2 data1 data0 valid decision
++ valid decision
 + level15 level14 level13 level12 level11 level10 level9 level8
 + level7 level6 level5 level4 level3 level2 level1 level0] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=2n t_fall=2n

@@ -1,8 +1,9 @@
 // The logic and the threshold tester in one co-simulation, since ngspice runs one Icarus engine.
+// The output vector is kept within 32 bits, which is as wide as d_cosim passes to Icarus.
 `timescale 1ns / 1ps
 module testmode_cosim (
     input  logic [3:0]  pins_in,    // clk en dp dn
-    output logic [36:0] pins_out    // sample top_rst latch code[7:0] data[7:0] valid decision level[15:0]
+    output logic [28:0] pins_out    // sample top_rst latch code[7:0] valid decision level[15:0]
 );
 
   logic        sample, top_rst, latch, valid, decision, test, scan_in;
@@ -34,6 +35,6 @@ module testmode_cosim (
   assign test     = tester_out[17];
   assign scan_in  = tester_out[16];
   assign level    = tester_out[15:0];
-  assign pins_out = {sample, top_rst, latch, code, data, valid, decision, level};
+  assign pins_out = {sample, top_rst, latch, code, valid, decision, level};
 
 endmodule
