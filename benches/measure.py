@@ -109,11 +109,14 @@ def phase_margin(frequency, gain_real, gain_imag):
     below = np.nonzero(magnitude <= 1)[0]
     if below.size == 0:
         raise MeasureError("loop gain never crosses unity")
+    phase = np.unwrap(np.angle(loop))
+    start = phase[0]
+    # the sweep must start below the dominant pole, where the loop is real
+    if min(abs(math.degrees(start)) % 180, 180 - abs(math.degrees(start)) % 180) > 20:
+        raise MeasureError("the sweep starts where the loop gain is no longer real")
     index = below[0]
     fraction = (np.log(magnitude[index - 1])) / (np.log(magnitude[index - 1]) - np.log(magnitude[index]))
-    phase = np.unwrap(np.angle(loop))
-    # a negative loop starts near 180 degrees; margin is taken from the phase lost since DC
-    start = phase[0]
+    # the margin is 180 degrees less the phase lost since DC, for either sign convention
     crossing = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
     lost = math.degrees(abs(crossing - start))
     return 180.0 - lost

@@ -76,6 +76,14 @@ def test_phase_margin_of_a_two_pole_loop():
     assert measure.phase_margin(frequency, -loop.real, -loop.imag) == pytest.approx(margin, abs=0.5)
 
 
+def test_phase_margin_fails_when_the_sweep_starts_too_high():
+    frequency = np.logspace(4, 9, 501)
+    s = 2j * np.pi * frequency
+    loop = 1000.0 / ((1 + s / (2 * np.pi * 1e3)) * (1 + s / (2 * np.pi * 1e6)))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop.real, loop.imag)
+
+
 def test_phase_margin_fails_without_a_crossing():
     frequency = np.logspace(0, 3, 10)
     with pytest.raises(measure.MeasureError):
