@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Size the sampler's transmission gates, top-plate switches and Vcm buffer from the project's tables."""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import tables  # noqa: E402
+
+UNIT_FF = 6.2                # cap_cmim unit near 2 um x 2 um
+WIRE_SHARE = 0.10            # wire and reference-switch junctions on a line
+SPREAD_ROW_NS = 3.0
+SPREAD_TARGET_NS = 1.5       # half the row, for mismatch and the table's 10 mV step
+VCM = 0.45
+SAMPLE_NS = 2000.0
+ARRAY_PF = 256 * UNIT_FF / 1000
+VCMH_PF = 64 * UNIT_FF / 1000
+BIAS_NA = 250.0
+SMALL_LINE_BOOST = {0: 1.5, 1: 1.25, 8: 1.5}   # junctions and wiring that do not shrink
+
+
+def per_um(corner, kind):
+    rows = [row for row in tables.read_table("switch.csv") if row["corner"] == corner]
+    vin = np.array([row["vin"] for row in rows])
+    column = {"nmos": "r_nmos", "pmos": "r_pmos"}[kind]
+    return vin, np.array([row[column] * row["w_um"] for row in rows])
+
+
+def tgate_resistance(corner, width_n_um, width_p_um):
+    vin, r_n = per_um(corner, "nmos")
+    _, r_p = per_um(corner, "pmos")
+    return vin, 1.0 / (width_n_um / r_n + width_p_um / r_p)
+
+
+# TRANSMISSION GATES
+def size_tgate():
+    msb_ff = 128 * UNIT_FF * (1 + WIRE_SHARE)
+    best = None
+    for ratio in np.arange(1.0, 3.01, 0.25):
+        _, resistance = tgate_resistance("ss_cold", 1.0, ratio)
+        width_n = resistance.max() * msb_ff * 1e-15 / (SPREAD_TARGET_NS * 1e-9)
+        total = width_n * (1 + ratio)
+        if best is None or total < best[2]:
+            best = (ratio, width_n, total)
+    ratio, width_n, total = best
+    width_n = float(np.ceil(width_n))
+    print("transmission gate, ss_cold, from tables/switch.csv")
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        vin, resistance = tgate_resistance(corner, 1.0, 1.0)
+        print(f"  {corner:8s} plain gate Wn=Wp=1 um: peak {resistance.max() / 1e3:7.1f} kohm at vin "
+              f"{vin[resistance.argmax()]:.2f} V, least {resistance.min() / 1e3:5.2f} kohm")
+    print(f"  best Wp/Wn {ratio:.2f}: MSB line needs Wn {width_n:.0f} um, Wp {width_n * ratio:.0f} um")
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        vin, resistance = tgate_resistance(corner, width_n, width_n * ratio)
+        delay = resistance * msb_ff * 1e-15 * 1e9
+        print(f"  {corner:8s} MSB line delay {delay.min():5.2f} to {delay.max():5.2f} ns, "
+              f"spread {delay.max() - delay.min():5.2f} ns (row {SPREAD_ROW_NS} ns)")
+    print("  plain gate holds the row, so no bootstrap")
+    for bit in range(9):
+        units = 2 ** bit if bit < 8 else 1
+        scale = units / 128 * SMALL_LINE_BOOST.get(bit, 1.0)
+        print(f"  bp{bit}: {units:3d} units, Wn {width_n * scale:6.3f} um, Wp {width_n * ratio * scale:6.3f} um")
+    return width_n, ratio
+
+
+# TOP-PLATE SWITCHES
+def size_top_switch():
+    width_um = 3.2
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        resistance = float(tables.switch_resistance(corner, "nmos", VCM, width_um))
+        tau_ns = resistance * ARRAY_PF * 1e-12 * 1e9
+        settle = SAMPLE_NS / tau_ns
+        print(f"top switch W={width_um} um at Vcm {VCM} V, {corner:8s}: {resistance / 1e3:5.1f} kohm, "
+              f"tau {tau_ns:5.1f} ns on {ARRAY_PF:.2f} pF, {settle:5.0f} tau in the sample phase")
+    print(f"vcmh switch W={width_um / 4} um on {VCMH_PF:.2f} pF: the same tau and injection per farad")
+    print("each NMOS has a PMOS of 5/8 its width beside it for the top plate thrown above vdd")
+
+
+# VCM BUFFER
+def size_buffer():
+    tail_na = BIAS_NA / 4          # four diode copies in series
+    half_na = tail_na / 2
+    output_na = BIAS_NA
+    mirror = output_na / half_na
+    print(f"buffer: tail {tail_na:.1f} nA (four diode copies in series), output near {output_na:.0f} nA, "
+          f"sink about {mirror:.0f} x the load branch")
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        diode = tables.device_curve(corner, "nmos", 4.0)
+        vgs_diode = float(np.interp(np.log(BIAS_NA * 1e-9), np.log(diode["id_per_um"]), diode["vgs"]))
+        pair = tables.device_curve(corner, "nmos", 1.0)
+        vgs_pair = float(np.interp(np.log(half_na * 1e-9 / 2.0), np.log(pair["id_per_um"]), pair["vgs"]))
+        gm_id = float(np.interp(np.log(half_na * 1e-9 / 2.0), np.log(pair["id_per_um"]), pair["gm_id"]))
+        gm_us = gm_id * half_na * 1e-3
+        print(f"  {corner:8s} diode VGS {vgs_diode:.3f} V, pair VGS {vgs_pair:.3f} V at {VCM} V common mode "
+              f"(tail keeps {VCM - vgs_pair:.3f} V), pair gm {gm_us:.2f} uS")
+    high_pf = ARRAY_PF + VCMH_PF + 1.0
+    print(f"  Miller stage, 0.3 pF; high state {high_pf:.1f} pF, low state 1.0 pF decap plus wiring")
+
+
+def main():
+    size_tgate()
+    size_top_switch()
+    size_buffer()
+
+
+if __name__ == "__main__":
+    main()
