@@ -4,9 +4,13 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all logic tables test unit logic-bench logic-report levels bench signoff clean
+.PHONY: all flow logic tables test unit logic-bench logic-report levels bench signoff clean
 
-all: logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp
+all: logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow
+
+# LOGIC FLOW
+flow:
+	bash flow/run.sh
 
 # LOGIC FOR THE DECKS
 logic: build/sar_ctrl.vvp build/testmode_cosim.vvp

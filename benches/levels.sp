@@ -39,7 +39,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-tran 0.5u 163.5u 0 10n
+tran 0.5u 163.5u
 linearize v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 wrdata levels.dat v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 rusage all

@@ -23,7 +23,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save i(vdd) i(vref_source) v(vdd) v(vref_source)
-tran 0.5u 33u 0 10n
+tran 0.5u 33u
 meas tran supply_current avg i(vdd) from=12.5u to=32.5u
 meas tran reference_current avg i(vref_source) from=12.5u to=32.5u
 meas tran supply_voltage avg v(vdd) from=12.5u to=32.5u

@@ -22,7 +22,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save i(vdd) i(vref_source)
-tran 0.5u 20u 0 20n
+tran 0.5u 20u
 meas tran supply_current avg i(vdd) from=10u to=20u
 meas tran reference_current avg i(vref_source) from=10u to=20u
 let supply_na = -(supply_current + reference_current)*1e9

@@ -9,6 +9,8 @@ vclk clk 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
 
 * TESTER
 * The tester runs with the logic in one co-simulation and bisects the input in steps of 1/256 LSB.
+* ngspice cuts trtol to 1 once XSPICE devices are present; it is set back to its default.
+.option trtol=7 xtrtol=7
 abridge_in [clk en dp dn] [clk_d en_d dp_d dn_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 acontrol [clk_d en_d dp_d dn_d]
@@ -37,7 +39,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save v(valid) v(decision)
-tran 0.5u 185u 0 10n
+tran 0.5u 185u
 rusage all
 .endc
 .end
