@@ -386,7 +386,7 @@ alter @v.xdut.vprobe[acmag] = 1
 save v(xdut.vcm) v(xdut.vcm_fb)
 
 * TOP_RST HIGH
-ac dec 40 10 1g
+ac dec 40 0.1 1g
 let loop = -v(xdut.vcm)/v(xdut.vcm_fb)
 wrdata loop_high.dat real(loop) imag(loop)
 
@@ -395,7 +395,7 @@ alter vtop_rst dc = 0
 alter vsample dc = 0
 alter vrn dc = supply
 alter vrn8 dc = supply
-ac dec 40 10 1g
+ac dec 40 0.1 1g
 let loop = -v(xdut.vcm)/v(xdut.vcm_fb)
 wrdata loop_low.dat real(loop) imag(loop)
 .endc

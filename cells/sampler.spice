@@ -76,12 +76,17 @@ XMHEAD head en_b vref vdd sg13_lv_pmos w=0.5u l=1u as=0.17p ad=0.17p ps=1.68u pd
 * BUFFER BIAS
 XMDIODE ibias_vcm ibias_vcm vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMOFF ibias_vcm en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* Four copies of the diode in series give a quarter of its current at every corner, where a
-* narrow copy loses half of it to the narrow-width shift at ss_cold.
+* Eight copies of the diode in series give an eighth of its current at every corner, where a
+* narrow copy loses half of it to the narrow-width shift at ss_cold. The tail is kept this small
+* so that the first stage winds the Miller capacitor up by only a few mV in a full-scale step.
 XMTAIL1 tail ibias_vcm t1 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTAIL2 t1 ibias_vcm t2 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTAIL3 t2 ibias_vcm t3 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTAIL4 t3 ibias_vcm vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTAIL4 t3 ibias_vcm t4 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTAIL5 t4 ibias_vcm t5 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTAIL6 t5 ibias_vcm t6 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTAIL7 t6 ibias_vcm t7 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTAIL8 t7 ibias_vcm vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INPUT STAGE
 * Zero-volt probe for the loop-break of the stability testbench only; it carries no signal.
@@ -93,18 +98,19 @@ XMLR a afb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68
 XMAOFF a en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * SINK BIAS
-XMPX vbs afb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ copy of the load, 31 nA
+XMPX1 vbs afb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ two copies of the load, 31 nA
+XMPX2 vbs afb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMNX vbs vbs vss vss sg13_lv_nmos w=0.62u l=0.5u as=0.211p ad=0.211p ps=1.92u pd=1.92u    $ one of the sink's fingers
 
 * CLASS-AB OUTPUT
 * The Miller capacitor pulls a with every fast move of vcm. The sink's gate is tied to its bias
 * while top_rst is low and floats on its capacitor to vcm while it is high. Both output devices
 * then take the array's charge far above their quiescent current.
-XMPO vcm a vdd vdd sg13_lv_pmos w=4u l=0.5u ng=8 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMNO vcm gn vss vss sg13_lv_nmos w=3.1u l=0.5u ng=5 as=1.05p ad=1.05p ps=6.88u pd=6.88u    $ weak inversion at 200 nA, tens of uA at full drive
-XCC a vcm cap_cmim w=14u l=14u
+XMPO vcm a vdd vdd sg13_lv_pmos w=5u l=0.5u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u    $ ten load fingers, so a sits at afb
+XMNO vcm gn vss vss sg13_lv_nmos w=3.1u l=0.5u ng=5 as=1.05p ad=1.05p ps=6.88u pd=6.88u    $ weak inversion at 155 nA, tens of uA at full drive
+XCC a vcm cap_cmim w=26u l=26u    $ 1 pF
 XCQ gn vcm cap_cmim w=8u l=8u
 XMREF gn topb vbs vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSOFF vbs en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCDEC vcm vss cap_cmim w=26u l=26u    $ 1 pF, halves the step that reaches vcm
+XCDEC vcm vss cap_cmim w=36.5u l=36.5u    $ 2 pF, keeps gn above the point where XMREF conducts
 .ends

@@ -79,13 +79,22 @@ def size_top_switch():
 
 
 # VCM BUFFER
+TAIL_COPIES = 8              # diode copies in series
+SINK_FINGERS = 5
+MILLER_PF = 1.0
+DECAP_PF = 2.0
+EXCURSION_NS = 300.0         # vcm far from its level after a full-scale step
+
+
 def size_buffer():
-    tail_na = BIAS_NA / 4          # four diode copies in series
+    tail_na = BIAS_NA / TAIL_COPIES
     half_na = tail_na / 2
-    output_na = BIAS_NA
-    mirror = output_na / half_na
-    print(f"buffer: tail {tail_na:.1f} nA (four diode copies in series), output near {output_na:.0f} nA, "
-          f"sink about {mirror:.0f} x the load branch")
+    bias_branch_na = 2 * half_na          # two copies of the load
+    output_na = SINK_FINGERS * bias_branch_na
+    total_na = tail_na + bias_branch_na + output_na
+    print(f"buffer: tail {tail_na:.1f} nA ({TAIL_COPIES} diode copies in series), sink bias {bias_branch_na:.1f} nA, "
+          f"output {output_na:.0f} nA ({SINK_FINGERS} sink fingers, {output_na / half_na:.0f} load fingers on the source), "
+          f"{total_na:.0f} nA from vdd")
     for corner in ("tt", "ss_cold", "ff_hot"):
         diode = tables.device_curve(corner, "nmos", 4.0)
         vgs_diode = float(np.interp(np.log(BIAS_NA * 1e-9), np.log(diode["id_per_um"]), diode["vgs"]))
@@ -93,10 +102,19 @@ def size_buffer():
         vgs_pair = float(np.interp(np.log(half_na * 1e-9 / 2.0), np.log(pair["id_per_um"]), pair["vgs"]))
         gm_id = float(np.interp(np.log(half_na * 1e-9 / 2.0), np.log(pair["id_per_um"]), pair["gm_id"]))
         gm_us = gm_id * half_na * 1e-3
-        print(f"  {corner:8s} diode VGS {vgs_diode:.3f} V, pair VGS {vgs_pair:.3f} V at {VCM} V common mode "
-              f"(tail keeps {VCM - vgs_pair:.3f} V), pair gm {gm_us:.2f} uS")
-    high_pf = ARRAY_PF + VCMH_PF + 1.0
-    print(f"  Miller stage, 0.3 pF; high state {high_pf:.1f} pF, low state 1.0 pF decap plus wiring")
+        crossover_khz = gm_us / (2 * np.pi * MILLER_PF) * 1e3
+        pair_text = f"pair VGS {vgs_pair:.3f} V" if vgs_pair > pair["vgs"].min() else "pair below the table at VGS 0"
+        print(f"  {corner:8s} diode VGS {vgs_diode:.3f} V, {pair_text} at {VCM} V common mode, "
+              f"pair gm {gm_us:.3f} uS, loop crossover near {crossover_khz:.0f} kHz")
+
+    # The first stage slews the Miller capacitor with its whole tail while vcm is far off, and
+    # the loop removes that windup only at its own crossover, so the tail is kept small.
+    windup_mv = tail_na * EXCURSION_NS / MILLER_PF * 1e-3
+    print(f"  windup of a in a {EXCURSION_NS:.0f} ns excursion: {windup_mv:.1f} mV on {MILLER_PF} pF")
+    high_pf = ARRAY_PF + VCMH_PF + DECAP_PF
+    jump_v = ARRAY_PF / (ARRAY_PF + VCMH_PF + DECAP_PF)
+    print(f"  high state {high_pf:.1f} pF, low state {DECAP_PF} pF decap plus wiring; "
+          f"a 1 V step on the array first throws vcm by up to {jump_v:.2f} V")
 
 
 def main():

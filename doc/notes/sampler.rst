@@ -32,8 +32,17 @@ Top-plate switches
 vtop has an NMOS of 3.2 um and vcmh one of 0.8 um, so both see the same charge
 injection per farad. At Vcm = 0.45 V the NMOS keeps 0.63 V of drive at 1.08 V
 and has 5.1 kohm at ss_cold (tau 8 ns on the array, about 250 tau in the
-sample phase). Each NMOS has a PMOS beside it (2 um and 0.5 um) for the start
-of sampling, when a full-scale step throws vtop up to about 1.4 V.
+sample phase).
+
+Each NMOS has a PMOS beside it (2 um and 0.5 um). The range of -0.05 to
+0.95 V holds for vtop during the conversion, but not at the start of
+sampling. There the top plate is tied to Vcm while every bottom plate moves
+by up to 1 V, and the top plate is thrown beyond the rail before the switch
+can take the charge. We ran vcm_step at ss_cold with both PMOS devices taken
+out. vtop then rose to 1.37 V, Vcm was pushed to 0.54 V, and the NMOS alone
+was left with about 0.54 V of gate drive, near its threshold. vtop was still
+96 mV above Vcm 500 ns later, and vcm_error_mv was 20.3 against 5.3 with the
+PMOS devices in. The PMOS devices stay.
 
 Vcm reference and buffer
 ------------------------
@@ -46,16 +55,22 @@ would follow its bias, so we kept the resistors.
 
 The buffer is a two-stage amplifier in unity gain:
 
-- An NMOS pair (tail of four diode copies in series, a quarter of ibias_vcm)
-  with a PMOS mirror drives node a.
-- The output source (PMOS) sits on a, with a 0.3 pF Miller capacitor to vcm.
-  Every fast move of vcm pulls a with it, so the source can give far more than
-  its quiescent current.
+- An NMOS pair (tail of eight diode copies in series, an eighth of
+  ibias_vcm) with a PMOS mirror drives node a.
+- The output source (PMOS, ten load fingers) sits on a, with a 1 pF Miller
+  capacitor to vcm.
 - The output sink (NMOS, five fingers) is biased from a one-finger copy fed by
-  a copy of the load branch. Its gate is tied to that bias while top_rst is
-  low and floats on a 0.1 pF capacitor to vcm while it is high, so it follows
-  vcm during the sampling phase.
-- A 1.0 pF cap_cmim decouples vcm.
+  two copies of the load. Its gate is tied to that bias while top_rst is low
+  and floats on a 0.1 pF capacitor to vcm while it is high.
+- A 2 pF cap_cmim decouples vcm.
+
+The output stage is class AB through its capacitors. A fast move of vcm
+carries a and the sink's gate with it, so one output device turns on far
+beyond its quiescent current (about 155 nA) and the other turns off. The
+charge on both capacitors is kept, so vcm returns to the level it had before
+the step without help from the first stage. The first stage only holds the
+level, with a crossover near 35 kHz while top_rst is high and 80 kHz while it
+is low.
 
 In power-down the diode and the sink bias are clamped to vss and a is pulled
 to vdd.
@@ -66,19 +81,75 @@ Results on the schematic
 ========================================  =======  =======  =======  =========
 Figure (bench)                            tt       ss_cold  ff_hot   Row
 ========================================  =======  =======  =======  =========
-tracking_delay_spread_ns (sampler_track)  0.16     1.02     0.33     <= 3
-tracking_delay_max_ns (sampler_track)     2.60     2.70     2.64
-vcm_error_mv (vcm_step)                   13.1     12.1     5.0      <= 10
-phase_margin_high_deg (vcm_loop)          78.8     79.0     76.5     >= 45
-phase_margin_low_deg (vcm_loop)           70.2     67.7     72.5     >= 45
-buffer_ua (vcm_step)                      0.27     0.22     0.47     <= 0.5
+tracking_delay_spread_ns (sampler_track)  0.14     1.10     0.46     <= 3
+tracking_delay_max_ns (sampler_track)     2.31     2.98     2.55
+vcm_error_mv (vcm_step)                   3.6      5.3      5.0      <= 10
+phase_margin_high_deg (vcm_loop)          84.1     83.5     84.2     >= 45
+phase_margin_low_deg (vcm_loop)           102.4    100.4    103.4    >= 45
+buffer_ua (vcm_step)                      0.24     0.19     0.43     <= 0.5
 divider_ua from vref (vcm_step)           0.091    0.066    0.139
-vcm_v (vcm_step)                          0.449    0.449    0.447
-powerdown_na, vdd and vref (vcm_step)     3.7      0.6      151
+vcm_v (vcm_step)                          0.448    0.449    0.447
+powerdown_na, vdd and vref (vcm_step)     4.1      0.9      154
 ========================================  =======  =======  =======  =========
 
-At tt and 85 C (vcm_step with the temperature set to 85 C) the sampler draws
-27 nA in power-down, and vcm_error_mv is 13.5.
+The buffer row holds at tt, where the budget is set. At tt and 85 C (vcm_step
+with the temperature set to 85 C) the sampler draws 28 nA in power-down, and
+vcm_error_mv is 6.6.
+
+vcm_loop sweeps from 0.1 Hz, below the dominant pole near 40 Hz, so that the
+phase is taken from DC.
+
+Vcm step recovery attempts
+--------------------------
+
+vcm_step throws the array by a full-scale step in both directions and reads
+Vcm 1 us after sample rises. Each row below names the change against the row
+above it. Rows marked "direct" were run with the vcm_step deck in ngspice on
+a copy of the variant cell, the others through the configuration. All are
+from the schematic.
+
+=====  ==================================================  =====  =======  ======
+Try    Change                                              tt     ss_cold  ff_hot
+=====  ==================================================  =====  =======  ======
+1      First cut: tail 62 nA, Miller 0.3 pF, decap 1 pF    13.1   12.1     5.0
+2a     Miller capacitor 1 pF (direct)                      7.4    6.2
+2b     Tail 31 nA, sink bias from one load copy (direct)   10.8   15.1
+2c     Sink bias from two load copies (direct)             3.3    3.2
+2d     Source of 16 load fingers, bias held in the         3.2    2.3      7.4
+       operating point (direct)
+2e     Decap 2 pF (direct)                                 3.6    5.3      5.9
+2f     XMREF 1 um long (direct, rejected)                                  17.4
+2g     Source of ten load fingers (final)                  3.6    5.3      5.0
+=====  ==================================================  =====  =======  ======
+
+We chose the changes from a simple model of the windup. While vcm is far
+from its level for a time T, the first stage pushes its whole tail current
+into the Miller capacitor, so a ends up off by I_tail x T / C_c. The loop then
+removes that error with its own time constant, about 0.14 V x C_c / I_tail.
+The residual after 1 us is largest when I_tail / C_c is near 0.2 V/us, which
+is where the first cut sat (62 nA on 0.3 pF). The final buffer has 0.03 V/us,
+and its windup is under 10 mV on a, or a few mV on vcm.
+
+- 2b halved the output current together with the tail, because the sink bias
+  was a copy of the load. The passive recovery then slowed and the error
+  grew. 2c restored the output current.
+- At ff_hot the floating nodes lose charge when they pass the rails. The sink
+  gate goes below vss when vcm is pulled low, and XMREF then conducts from
+  its bias. Node a rises above vdd when vcm is pulled high, and the mirror
+  output device conducts backwards. The 2 pF decap of 2e shrinks the
+  excursion, and brought the fall error at ff_hot from 7.4 to 2.2 mV.
+- 2f cut the leakage of XMREF, but its larger channel charge shifted the sink
+  gate when top_rst rose, so XMREF stays at minimum size.
+- In 2d and later the testbench holds the sink gate at its bias in the
+  operating point through 1 Gohm, as the reset phase of the converter does.
+  Without it the first conversion began from an undefined gate level, and Vcm
+  was still 6 mV low at ss_cold when the step came.
+
+The row is now met at every corner. The slow loop has a cost. A disturbance
+that does not conserve the capacitor charge, such as leakage at 85 C or the
+switching of top_rst, recovers with the loop's time constant of a few us, so
+Vcm wanders by a few mV between conversions. vtop and vcmh sample the same
+Vcm at the same instant, so this error is common mode.
 
 Design failures
 ---------------
@@ -87,23 +158,14 @@ Design failures
   no class AB. The source could not exceed eight times the tail current, and
   Vcm was still 350 mV off after 1 us. The first stage now drives a high
   impedance node, and the Miller capacitor pulls that node with vcm.
-- The NMOS top switch alone starved at ss_cold. With vtop thrown to 1.4 V and
-  Vcm pushed to 0.55 V, its gate drive fell to its threshold and it passed
-  only about 2 uA, so vtop took 400 ns to return. A PMOS beside each NMOS
-  carries that charge.
+- The NMOS top switch alone starved at ss_cold (see the top-plate switches
+  above).
 - Sink and bias copies of different finger widths did not track. A 5 um sink
   drew ten times a 0.62 um copy instead of eight, and a 0.2 um tail lost half
   its current at ss_cold. Every copy now uses the finger width of its
-  reference, and the tail is four diode copies in series.
+  reference, and the tail is a series stack of diode copies.
 - A foot switch under the divider left the divider at vref in power-down, and
   vref still drew 10 nA. A head switch lets the divider fall to vss.
 - With the array's PMOS stand-ins biased at vdd while their sources sat at
   vref, ngspice stopped on "timestep too small" at a top_rst edge. The
   testbench stand-ins now have their wells on their sources.
-- In vcm_step, Vcm is still 7 to 13 mV off 1 us after a full-scale step at tt
-  and ss_cold. The first stage winds up its Miller capacitor while vcm is
-  high (its tail is only 60 nA), so vcm overshoots the other way and returns
-  at the slew rate of that stage. The exact figure moves with the
-  decoupling, the tail current and where the sink couples, and no variant
-  tried here met the row at both tt and ss_cold. A clamp on node a, or a
-  tail that rises with the input difference, are the next steps.
