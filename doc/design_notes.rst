@@ -1,0 +1,106 @@
+Design notes
+============
+
+Each note below is a failure met while the converter was designed, with its cause and the fix
+that the design now carries. The block notes in doc/notes hold the designs themselves and their
+figures. Every figure here is from the schematic unless it says otherwise.
+
+Top level and logic
+-------------------
+
+- A co-simulation whose output vector was 37 bits wide never left its first time step. ngspice's
+  d_cosim passes at most 32 bits of a vector to Icarus, so the test-mode wrapper now leaves the
+  data word out of its outputs (29 bits). The tester inside it reads the word directly.
+- Two d_cosim instances of Icarus in one deck failed with "mismatched input counts 6/0". ngspice
+  runs one Icarus engine, so the tester and the logic now share one co-simulation.
+- A d_cosim model whose compiled file cannot be opened only gives a warning, and the deck then
+  runs with no logic at all. The levels post script fails when a word has no valid strobe, which
+  catches it.
+- The first levels run at tt took 684 s of CPU. ngspice cuts the truncation tolerance (trtol) to 1
+  once XSPICE devices are present, which more than doubles the time points. The decks with the
+  logic set trtol and xtrtol back to 7, and the same run took 377 s with every code right.
+- Device evaluation takes about 90% of the levels run (338 of 376 s), at about 3.7 Newton
+  iterations a time point. The KLU solver made it slower, not faster, and a relative tolerance of
+  1e-3 broke the conversions, so neither is used. The trapezoidal rule gave the same 16 codes as
+  gear in 232 s against 437 s, on a machine loaded by other runs, so the decks with the logic
+  use it.
+- In Icarus the reset synchronizer stays unknown if en is already high at the first clock edge,
+  and the state register then never sees its reset. en is the reset, so every testbench holds en
+  low across at least one rising clock edge, and the datasheet asks the same of the user.
+- With the Vcm buffer slowed to stop a full-scale step from winding it up, Vcm took over 20 us to
+  come up after en rose. The first sampling phase ends about 4.3 us after en rises, so the first
+  two conversions sampled with Vcm near 0 V and came out as 2 and 245 for levels 1 and 254.
+  VCM_WAKE_FIX
+
+Bias generator
+--------------
+
+- The first loop break at the gate of MN1 closed the sink mirror's positive path around z. The
+  open loop read there had a right-half-plane pole, so no margin could be read from it. The loop
+  is now broken at the gate line of the PMOS copies, where both paths are open.
+- With 2 pF on z the start-up tail had a time constant of about 0.7 us and missed 1.5 us at
+  ss_cold. The capacitor is 0.66 pF, and MN1, MN4 and MNS were shrunk to 0.15/4 um to move the
+  pole at x above 3 MHz, so that 57 degrees remain at ss_cold.
+- A start-up inverter with a PMOS pull-up gated by x drew about 250 nA in operation. The start-up
+  node is now precharged while en is low and held by a keeper of 1/8 of a unit (15 nA).
+- With the start-up path's enable switch at its source, the source node coupled the start-up node
+  down at en rising, and z took 500 ns to reach MP1's threshold at ss_cold. The enable switch was
+  moved to the z side of MS1.
+
+Sampler and Vcm buffer
+----------------------
+
+- A diode-loaded first stage with the output source mirrored from it gave no class AB, and Vcm
+  was still 350 mV off 1 us after a full-scale step. The first stage now drives a
+  high-impedance node that the Miller capacitor pulls with vcm.
+- The NMOS top-plate switch alone starved at ss_cold. At the start of sampling the top plate is
+  thrown to about 1.4 V while every bottom plate moves by up to 1 V, and the NMOS is left near
+  its threshold. Each top-plate NMOS has a PMOS beside it.
+- Copies of different finger widths did not track (a 5 um sink drew ten times a 0.62 um copy
+  instead of eight). Every copy now uses the finger width of its reference.
+- A foot switch under the Vcm divider left it at vref in power-down, and vref drew 10 nA. A head
+  switch lets the divider fall to vss.
+- The first buffer (tail 62 nA on a 0.3 pF Miller capacitor) wound up during a full-scale step and
+  left Vcm 13.1 mV off at tt and 12.1 mV at ss_cold after 1 us. The residue is largest when the
+  tail current over the Miller capacitor is near 0.2 V/us. The final buffer has 31 nA on 1 pF and
+  2 pF of decoupling, and the error is 3.6, 5.3 and 5.0 mV at tt, ss_cold and ff_hot.
+
+DAC
+---
+
+- When the sampler opens, its charge injection pulls vtop down by about 60 mV while the lines
+  float for the hold-off. The charge on vtop is kept, so the step returns once the reference
+  switches close and does not enter the settled value.
+
+Comparator
+----------
+
+- The first DC run read 28 uA. The SR latch had settled at its metastable point in the operating
+  point and drew crowbar current. The DC bench now clocks one decision before it measures.
+- The preamplifier output sat 20% high. The rhigh model narrows the drawn width by 0.08 um, not
+  0.04 um, and the NMOS copy of the ibias diode carried about 300 nA because of its drain
+  voltage. The sizing script uses the model's width and the measured mirror gain.
+- With the pair's well on its source, the pair's drain came within 0.12 V of its source and the
+  gain fell short. The well is on vdd.
+- A 0.5 mV trial after a 0.5 V opposite one was decided wrongly at tt. The NAND latch sat on the
+  StrongARM outputs and preferred its last decision through unequal Miller charge. Each
+  StrongARM output now drives an inverter, and the inverters set a NOR latch.
+- Kickback on vcmh was 1.7 mV with a 2 um latch pair. Halving the pair and adding 30 fF on each
+  preamplifier output brought it to about 0.6 mV.
+- With the generator in place of the bench feed, the gain at ff_hot was 9.4 because the
+  generator's VGS falls there. The loads were raised to 805 kohm.
+- Some mismatch samples stopped on "timestep too small" at clk edges, naming ibias. The benches
+  now load ibias with 200 fF for the bias line and its decoupling.
+
+Logic flow
+----------
+
+- The first SDC gave latch an output delay, and the path from the falling clock edge through the
+  gate showed -250 ns. latch is now a generated clock on its port.
+- OpenSTA infers no clock-gating check on the nor2b gate that makes latch. The final timing
+  session adds a data check of the enable against the rising clock edge at that gate.
+- adjust_rc scales from the extracted values, and a second extraction kept the first factor, so
+  the fast corner got 0.80 instead of 0.89. The session extracts once and sets each factor in turn.
+- read_vcd with a scope that matches nothing annotates no pin without an error. The flow script
+  fails unless pins were annotated.
+- With sg13g2_buf_4 in the clock tree the logic took 3.33 uW. sg13g2_buf_1 gives 2.98 uW.
