@@ -98,7 +98,7 @@ design carries and the bench or run that covers it. A case that no run covers ye
      - The test-mode protocol did not say when a code is loaded, how a new one is loaded or which
        decision counts.
      - Blocks a tester built from the datasheet
-     - The protocol is fixed in the logic and the datasheet: eight shifts from the third rising
+     - The protocol is fixed in the logic and in the interface notes: eight shifts from the third rising
        edge after test rises, then repeated three-cycle frames, each decision marked by valid. A
        new code is loaded by taking test low for two clocks and raising it again.
      - logic bench; testmode
