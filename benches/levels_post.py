@@ -1,5 +1,6 @@
 """Codes of the levels deck: each word is read in the middle of its valid strobe."""
 
+import argparse
 import os
 import re
 import sys
@@ -51,12 +52,21 @@ def analysis_seconds(log_text):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--levels", default=",".join(str(level) for level in LEVELS),
+                        help="codes whose centres the deck applies, in order")
+    parser.add_argument("--data", default="levels.dat")
+    arguments = parser.parse_args()
+    levels = [int(level) for level in arguments.levels.split(",")]
+
     folder = measure.run_folder()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    codes = read_codes(measure.read_wrdata(folder / "levels.dat", columns=BITS + 1), vdd)
-    for level, code in zip(LEVELS, codes):
+    data = measure.read_wrdata(folder / arguments.data, columns=BITS + 1)
+    codes = read_codes(data, vdd, count=len(levels))
+    for level, code in zip(levels, codes):
         measure.print_figure(f"code_at_{level:03d}", code)
-    measure.print_figure("code_error_lsb", worst_error(codes))
+    measure.print_figure("code_error_lsb", worst_error(codes, levels))
+    measure.print_figure("cpu_s", analysis_seconds((folder / "run.log").read_text()))
     measure.print_figure("cpu_s", analysis_seconds((folder / "run.log").read_text()))
 
 
