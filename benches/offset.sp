@@ -1,0 +1,142 @@
+bandtag-sar offset: MSB threshold with the sampler and the array attached
+
+.csparam vdd_value={vdd}
+.csparam vref_value={vref}
+
+* SUPPLIES AND BENCH SOURCES
+vdd vdd 0 {vdd}
+vref_source vref_source 0 {vref}
+rref vref_source vref 20
+ven en 0 {vdd}
+
+* One frame as the logic drives it, with clock edges at 0.5, 1.5 and 2.5 us: two cycles of
+* sampling, then the MSB trial and the latch clock in the second half of that cycle.
+vsample sample_in 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0)
+vtop_rst top_rst_in 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0)
+vlatch latch_in 0 pwl(0 0 3u 0 3.002u {vdd} 3.5u {vdd} 3.502u 0)
+vcode7 code7_in 0 pwl(0 0 2.5u 0 2.502u {vdd})
+vcode6 code6_in 0 0
+vcode5 code5_in 0 0
+vcode4 code4_in 0 0
+vcode3 code3_in 0 0
+vcode2 code2_in 0 0
+vcode1 code1_in 0 0
+vcode0 code0_in 0 0
+
+* INPUT
+* The search moves only the small source on top of vref/2, so that the printed value of each
+* trial input keeps its resolution.
+vmid vin_mid 0 {vref/2}
+vdelta vin_source vin_mid 0
+rin vin_source vin 1k
+
+* CONVERTER
+.include cells/sar_adc.spice
+xadc vdd 0 vref vin en sample_in top_rst_in latch_in
++ code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
+
+* A 1 Tohm shunt on every node, because without it the operating point at ss_cold ends with
+* every node NaN. It moves vtop - vcmh by under 1 uV over a decision.
+.option rshunt=1e12
+
+.control
+set num_threads=1
+save v(dp) v(dn) v(vin) v(xadc.vtop) v(xadc.vcmh) v(xadc.xsampler.vcm) v(xadc.xsampler.top) v(xadc.xsampler.track)
+
+let lsb = vref_value/256
+let high_level = 0.8*vdd_value
+let low_level = 0.2*vdd_value
+let vcm_level = 0.45*vref_value
+let window = 8
+let low = -window
+let high = window
+let first = 1
+let failed = 0
+let injection = 0
+
+* BISECTION
+* A failed measure keeps its old value, so every measured vector is set to -1 first, and any
+* trial that does not end in a clean pair of logic levels stops the search.
+repeat 12
+  let trial = (low + high)/2
+  let delta = trial*lsb
+  alter vdelta dc = $&delta
+  tran 50n 3.31u
+
+  let vcm_start = -1
+  let dp_read = -1
+  let dn_read = -1
+  meas tran vcm_start find v(xadc.xsampler.vcm) at=0.49u
+  meas tran dp_read find v(dp) at=3.3u
+  meas tran dn_read find v(dn) at=3.3u
+
+  * A failed operating point leaves the bias or the Vcm buffer off, which shows in Vcm.
+  if abs(vcm_start - vcm_level) gt 20m
+    echo "Error: Vcm at $&vcm_start V before sampling"
+    let failed = 1
+    break
+  end
+  let above = (dp_read gt high_level) & (dn_read lt low_level)
+  let below = (dn_read gt high_level) & (dp_read lt low_level)
+  if (above | below) eq 0
+    echo "Error: no clean decision at $&trial LSB (dp $&dp_read V, dn $&dn_read V)"
+    let failed = 1
+    break
+  end
+
+  * INJECTION
+  * Read between the top-plate switches opening and the sampler's gates opening. The input
+  * dips through its 1 kohm source as the top plate lets go, and vtop follows it through
+  * the array without any change of the sampled charge, so that dip is taken out.
+  if first
+    let top_time = -1
+    let track_time = -1
+    meas tran top_time when v(xadc.xsampler.top)=low_level fall=1
+    meas tran track_time when v(xadc.xsampler.track)=high_level fall=1
+    if (top_time lt 2.49u) | (track_time le top_time)
+      echo "Error: top-plate switches not open before the sampler's gates"
+      let failed = 1
+      break
+    end
+    let read_time = (top_time + track_time)/2
+    let vtop_before = -1
+    let vcmh_before = -1
+    let vin_before = -1
+    let vtop_after = -1
+    let vcmh_after = -1
+    let vin_after = -1
+    meas tran vtop_before find v(xadc.vtop) at=2.49u
+    meas tran vcmh_before find v(xadc.vcmh) at=2.49u
+    meas tran vin_before find v(vin) at=2.49u
+    meas tran vtop_after find v(xadc.vtop) at=$&read_time
+    meas tran vcmh_after find v(xadc.vcmh) at=$&read_time
+    meas tran vin_after find v(vin) at=$&read_time
+    let injection = ((vtop_after - vcmh_after) - (vtop_before - vcmh_before) - (vin_after - vin_before))*1e3
+    let first = 0
+  end
+
+  if above
+    let high = trial
+  else
+    let low = trial
+  end
+  destroy $curplot
+end
+
+* FIGURES
+if failed eq 0
+  if (low eq -window) | (high eq window)
+    echo "Error: MSB threshold outside +-8 LSB of vref/2"
+  else
+    let offset_lsb = (low + high)/2
+    let offset_mv = offset_lsb*lsb*1e3
+    let offset_abs_lsb = abs(offset_lsb)
+    echo "offset_lsb = $&offset_lsb"
+    echo "offset_mv = $&offset_mv"
+    echo "offset_abs_lsb = $&offset_abs_lsb"
+    echo "injection_mv = $&injection"
+  end
+end
+rusage totalcputime
+.endc
+.end
