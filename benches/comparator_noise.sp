@@ -1,0 +1,56 @@
+comparator preamplifier noise
+
+* BIAS FEED
+* ibias comes from 3 V through a resistor that follows the rhigh sheet of the corner and its
+* temperature coefficients, as the VGS/R generator's output does (250 nA at tt). A kit rhigh or a
+* current-controlled copy of one in this place made transients stall at ibias at clk edges.
+vbiasref biasref 0 3.0
+rbiasfeed biasref ibias r={10.92e6 * rsh_rhigh / 1360} tc1=-2.3e-3 tc2=2.1e-6
+xcbiaswire ibias 0 cparasitic c=20f
+
+* SUPPLY AND CLOCK
+vdd vdd 0 {vdd}
+vlogic vlogic 0 {vdd}
+vclk clk 0 0
+
+* INPUTS
+* The source resistors are noiseless, because the held top plate and vcmh carry no source noise
+* of their own; their sampled kT/C is budgeted apart.
+vtopsrc topsrc 0 dc 0.45 ac 1
+rtop topsrc vtop 10k noisy=0
+ctop vtop 0 1.6p
+vcmhsrc cmhsrc 0 0.45
+rcmh cmhsrc vcmh 40k noisy=0
+ccmh vcmh 0 0.4p
+
+* DEVICE AND LOAD
+xdut vdd 0 vtop vcmh ibias clk dp dn comparator
+xloadp qp dp vlogic 0 sg13g2_inv_1
+xloadn qn dn vlogic 0 sg13g2_inv_1
+.nodeset v(dp)={vdd} v(dn)=0
+
+* RESISTOR NOISE CHECK
+* One copy of the load resistor is measured for its value, the other for its noise.
+vcheckdc checkdc 0 0.5
+xrcheckdc checkdc checksense 0 rhigh w=0.5u l=24.2u b=9
+vchecksense checksense 0 0
+vchecknoise checknoise 0 dc 0 ac 1
+xrchecknoise checknoise checkopen 0 rhigh w=0.5u l=24.2u b=9
+rcheckopen checkopen 0 1e10 noisy=0
+
+.control
+set num_threads=1
+noise v(checkopen) vchecknoise dec 1 1k 10k
+setplot noise1
+wrdata comparator_noise_check.dat onoise_spectrum
+op
+let check_ohm = 0.5 / i(vchecksense)
+wrdata comparator_noise_check_ohm.dat check_ohm
+ac dec 1 10 10
+let gain = mag(v(xdut.outa) - v(xdut.outb))
+wrdata comparator_noise_gain.dat gain
+noise v(xdut.outa, xdut.outb) vtopsrc dec 20 10 1G
+setplot noise3
+wrdata comparator_noise_spectrum.dat onoise_spectrum
+.endc
+.end

@@ -1,0 +1,52 @@
+.subckt comparator vdd vss vtop vcmh ibias clk dp dn
+
+* BIAS MIRROR
+XMBD ibias ibias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; receiving diode of the 250 nA feed
+XMBN pbias ibias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 1:1 copy into the PMOS diode
+XMBP pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; diode of the tail mirror, gm/ID near 20
+
+* PREAMPLIFIER TAIL
+* Five repeated units instead of m=5, so that each unit takes its own mismatch draw.
+XMT1 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT2 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT3 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT4 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMT5 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* PREAMPLIFIER
+* The pair's well goes to vdd: the body effect lifts the tail, which leaves the pair room to saturate.
+XMIT outa vtop tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u    ; weak inversion, gm/ID 29 at tt
+XMIC outb vcmh tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
+XRA outa vss vss rhigh w=0.5u l=24.2u b=9                                                   ; 805 kohm, output level 0.6 V
+XRB outb vss vss rhigh w=0.5u l=24.2u b=9
+XCWA outa vss cparasitic c=2f                                                                ; wire to the latch
+XCWB outb vss cparasitic c=2f
+XCKA outa vss cap_cmim w=4.5u l=4.5u                                                         ; 30 fF, soaks up the latch kick
+XCKB outb vss cap_cmim w=4.5u l=4.5u
+
+* STRONGARM LATCH
+XMLT latchtail clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMLA dia outa latchtail vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NMOS pair, 0.17 V of overdrive at ss_cold
+XMLB dib outb latchtail vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNA xa xb dia vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMNB xb xa dib vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPA xa xb vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPB xb xa vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* RESET SWITCHES
+XMRA xa clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRB xb clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRC dia clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRD dib clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* OUTPUT BUFFERS
+* Both latch outputs see an inverter that starts low after every reset. A NAND latch placed
+* straight on them loads them by its held state and gave the latch a preference for its last decision.
+XBFA seta xa vdd vss sg13g2_inv_1
+XBFB setb xb vdd vss sg13g2_inv_1
+
+* SR LATCH
+XSRP dp setb dn vdd vss sg13g2_nor2_1
+XSRN dn seta dp vdd vss sg13g2_nor2_1
+
+.ends comparator
