@@ -1,20 +1,22 @@
 bandtag-sar droop: conversions while the supply droops from 1.32 to 1.08 V and returns
 
 * SUPPLIES AND BENCH SOURCES
+* The supplies ramp up from zero and the run skips the operating point, which does not converge
+* at ss_cold with the logic's bridges in place.
 * The supply falls in cycles 3 to 5 of the second conversion and rises in the same cycles of the fourth.
-vdd vdd 0 pwl(0 1.32 15.5u 1.32 17.5u 1.08 35.5u 1.08 37.5u 1.32)
-vref_source vref_source 0 {vref}
+vdd vdd 0 pwl(0 0 400n 1.32 16.5u 1.32 18.5u 1.08 36.5u 1.08 38.5u 1.32)
+vref_source vref_source 0 pwl(0 0 400n {vref})
 rref vref_source vref 20
-ven en 0 pwl(0 0 200n 0 202n 1.32)
+ven en 0 pwl(0 0 1u 0 1.002u 1.32)
 vtest test 0 0
 vscan scan_in 0 0
 vclk clk 0 pulse(0 1.2 500n 2n 2n 498n 1u)
 
 vlevel vin_source 0 pwl(0 {0.138672*vref}
-+ 12.505u {0.138672*vref} 12.515u {0.861328*vref}
-+ 22.505u {0.861328*vref} 22.515u {0.466797*vref}
-+ 32.505u {0.466797*vref} 32.515u {0.533203*vref}
-+ 42.505u {0.533203*vref} 42.515u {0.205078*vref})
++ 13.505u {0.138672*vref} 13.515u {0.861328*vref}
++ 23.505u {0.861328*vref} 23.515u {0.466797*vref}
++ 33.505u {0.466797*vref} 33.515u {0.533203*vref}
++ 43.505u {0.533203*vref} 43.515u {0.205078*vref})
 rin vin_source vin 1k
 
 * CONVERTER
@@ -28,7 +30,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-tran 0.5u 53.5u
+tran 0.5u 54.5u uic
 linearize v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 wrdata droop.dat v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 rusage all

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 LEVELS = [1, 254, 18, 237, 35, 220, 52, 203, 68, 187, 85, 170, 102, 153, 119, 136]
-FIRST_WORD_S = 13.0e-6          # middle of the first valid strobe
+FIRST_WORD_S = 14.0e-6          # middle of the first valid strobe
 WORD_PERIOD_S = 10.0e-6
 BITS = 8
 

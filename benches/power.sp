@@ -1,15 +1,17 @@
 bandtag-sar power: analog supply and reference power over two conversions
 
 * SUPPLIES AND BENCH SOURCES
-vdd vdd 0 {vdd}
-vref_source vref_source 0 {vref}
+* The supplies ramp up from zero and the run skips the operating point, which does not converge
+* at ss_cold with the logic's bridges in place.
+vdd vdd 0 pwl(0 0 400n {vdd})
+vref_source vref_source 0 pwl(0 0 400n {vref})
 rref vref_source vref 20
-ven en 0 pwl(0 0 200n 0 202n {vdd})
+ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 vtest test 0 0
 vscan scan_in 0 0
 vclk clk 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
 * a mid-scale input that toggles most bits
-vlevel vin_source 0 pwl(0 {0.333984*vref} 22.505u {0.333984*vref} 22.515u {0.666016*vref})
+vlevel vin_source 0 pwl(0 {0.333984*vref} 23.505u {0.333984*vref} 23.515u {0.666016*vref})
 rin vin_source vin 1k
 
 * CONVERTER
@@ -23,11 +25,11 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save i(vdd) i(vref_source) v(vdd) v(vref_source)
-tran 0.5u 33u
-meas tran supply_current avg i(vdd) from=12.5u to=32.5u
-meas tran reference_current avg i(vref_source) from=12.5u to=32.5u
-meas tran supply_voltage avg v(vdd) from=12.5u to=32.5u
-meas tran reference_voltage avg v(vref_source) from=12.5u to=32.5u
+tran 0.5u 34u uic
+meas tran supply_current avg i(vdd) from=13.5u to=33.5u
+meas tran reference_current avg i(vref_source) from=13.5u to=33.5u
+meas tran supply_voltage avg v(vdd) from=13.5u to=33.5u
+meas tran reference_voltage avg v(vref_source) from=13.5u to=33.5u
 let analog_power = -(supply_current*supply_voltage + reference_current*reference_voltage)*1e6
 let supply_ua = -supply_current*1e6
 let reference_ua = -reference_current*1e6

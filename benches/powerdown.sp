@@ -1,8 +1,10 @@
 bandtag-sar powerdown: supply and reference current with en low
 
 * SUPPLIES AND BENCH SOURCES
-vdd vdd 0 {vdd}
-vref_source vref_source 0 {vref}
+* The supplies ramp up from zero and the run skips the operating point, which does not converge
+* at ss_cold with the logic's bridges in place.
+vdd vdd 0 pwl(0 0 400n {vdd})
+vref_source vref_source 0 pwl(0 0 400n {vref})
 rref vref_source vref 20
 ven en 0 0
 vtest test 0 0
@@ -22,7 +24,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save i(vdd) i(vref_source)
-tran 0.5u 20u
+tran 0.5u 20u uic
 meas tran supply_current avg i(vdd) from=10u to=20u
 meas tran reference_current avg i(vref_source) from=10u to=20u
 let supply_na = -(supply_current + reference_current)*1e9

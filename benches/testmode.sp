@@ -1,10 +1,12 @@
 bandtag-sar testmode: code-128 threshold by conversions and by the test-mode frame
 
 * SUPPLIES AND BENCH SOURCES
-vdd vdd 0 {vdd}
-vref_source vref_source 0 {vref}
+* The supplies ramp up from zero and the run skips the operating point, which does not converge
+* at ss_cold with the logic's bridges in place.
+vdd vdd 0 pwl(0 0 400n {vdd})
+vref_source vref_source 0 pwl(0 0 400n {vref})
 rref vref_source vref 20
-ven en 0 pwl(0 0 200n 0 202n {vdd})
+ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 vclk clk 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
 
 * TESTER
@@ -40,7 +42,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save v(valid) v(decision)
-tran 0.5u 185u
+tran 0.5u 187u uic
 rusage all
 .endc
 .end

@@ -17,7 +17,7 @@ def strobes(codes, valid=True, glitch=None):
     data = np.zeros((len(time), 10))
     data[:, 0] = time
     for index, code in enumerate(codes):
-        start = 12.5e-6 + index * 10e-6
+        start = 13.5e-6 + index * 10e-6
         inside = (time >= start) & (time < start + 10e-6)
         strobe = inside & (time < start + 1e-6)
         data[strobe, 1] = VDD if valid else 0.0
@@ -25,7 +25,7 @@ def strobes(codes, valid=True, glitch=None):
             if code >> (7 - bit) & 1:
                 data[inside, 2 + bit] = VDD
     if glitch is not None:
-        data[np.argmin(np.abs(time - 13e-6)), 2 + glitch] = 0.5 * VDD
+        data[np.argmin(np.abs(time - 14e-6)), 2 + glitch] = 0.5 * VDD
     return data
 
 
