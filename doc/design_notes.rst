@@ -24,6 +24,11 @@ Top level and logic
   1e-3 broke the conversions, so neither is used. The trapezoidal rule gave the same 16 codes as
   gear in 232 s against 437 s, on a machine loaded by other runs, so the decks with the logic
   use it.
+- The operating point of the whole converter did not converge at ss_cold, through gmin and source
+  stepping and the transient fallback, with the logic's bridges in place. A shunt of 1 Tohm on
+  every node did not help. The decks with the logic now ramp vdd and vref up from zero in 400 ns
+  and skip the operating point. The trapezoidal rule stopped on "timestep too small" with a
+  100 ns ramp, and the 400 ns ramp runs with it.
 - In Icarus the reset synchronizer stays unknown if en is already high at the first clock edge,
   and the state register then never sees its reset. en is the reset, so every testbench holds en
   low across at least one rising clock edge, and the datasheet asks the same of the user.

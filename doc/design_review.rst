@@ -30,7 +30,7 @@ design carries and the bench or run that covers it. A case that no run covers ye
      - Blocks code_error_typical, threatens model_agreement
      - 64 units on vcmh (a quarter of the array) with a switch a quarter of the vtop switch. The
        offset is taken from a run with the sampler and array attached.
-     - levels at tt; offset bench (not built yet)
+     - levels at tt; offset bench (sampled_offset row) at every corner
    * - R2
      - The logic had no reset. An unknown counter at power-up stays unknown, a word abandoned by en
        falling went out with valid, and the latch clock ran in power-down.
@@ -50,13 +50,13 @@ design carries and the bench or run that covers it. A case that no run covers ye
      - Blocks the one-conversion wake, misses powerdown_current
      - A class-AB Vcm buffer biased from the generator and gated by en. The levels order alternates
        low and high codes so that every step is large.
-     - levels (alternating order, en rising at the start); vcm_step; powerdown
+     - levels (alternating order, en rising at the start); vcm_step; vcm_wake; powerdown
    * - R5
      - With the compensation capacitor from Z to vss, a supply droop of 0.24 V in 2 us leaves Z
        behind and cuts the bias current by about a third.
      - Degrades margin
      - The compensation capacitor is tied from Z to vdd.
-     - droop bench (not built yet)
+     - droop bench, a stretch row (droop_code_error)
    * - R6
      - A DC tracking rule allows a tracking time constant that varies 2:1 with the input. Near
        Nyquist at ss_cold that gives about 6 LSB of error.
@@ -86,7 +86,7 @@ design carries and the bench or run that covers it. A case that no run covers ye
      - About 17 full-length transients in CI. Above 7 CPU minutes each the 30-minute aim is lost.
      - Threatens CI
      - The levels deck has a budget of 5 CPU minutes at tt and saves only the nodes that it reads.
-     - levels prints cpu_s; CI prints the analysis time
+     - levels prints cpu_s (267 s at tt, schematic, on a machine shared with other runs)
    * - S1
      - The levels and model rows use ideal schematic weights. Routing of 40 fF from the MSB line to
        vtop moves the code-128 threshold by 3.1 LSB while DRC, LVS and settling still pass.

@@ -15,13 +15,15 @@ The tail is five repeated PMOS units copied from a PMOS diode, which is fed by a
 the 250 nA receiving diode on ibias. The pair's well is tied to vdd. The body effect lifts the
 tail node, so the pair stays in saturation with its drain at 0.6 V.
 
-| Port | Direction | Function |
-|---|---|---|
-| vtop, vcmh | input | top plate and reference node, near 0.45 V |
-| ibias | input | 250 nA into the w=1u l=4u receiving diode |
-| clk | input | high: evaluate, low: reset |
-| dp | output | high when v(vcmh) > v(vtop) at the last rising clk edge |
-| dn | output | complement of dp, held by the SR latch through reset |
+==========  =========  =======================================================
+Port        Direction  Function
+==========  =========  =======================================================
+vtop, vcmh  input      top plate and reference node, near 0.45 V
+ibias       input      250 nA into the w=1u l=4u receiving diode
+clk         input      high: evaluate, low: reset
+dp          output     high when v(vcmh) > v(vtop) at the last rising clk edge
+dn          output     complement of dp, held by the SR latch through reset
+==========  =========  =======================================================
 
 We made the following choices:
 
@@ -40,19 +42,21 @@ All figures are from the schematic, one bench run at each corner. comparator_off
 8 mismatch samples gives an offset sigma of 1.16 mV (samples from -1.67 to 1.93 mV) and a
 hysteresis of at most 0.005 mV. Its nominal ff_hot run stalls (see below).
 
-| Figure | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|
-| preamp_gain | 15.9 | 18.1 | 12.8 | comparator_dc |
-| supply_ua (clk low) | 1.81 | 1.18 | 2.90 | comparator_dc |
-| tail_headroom_mv | 323 | 166 | 489 | comparator_dc |
-| decision_ns | 0.60 | 1.63 | 0.47 | comparator_timing |
-| wrong_decisions | 0 | 0 | 0 | comparator_timing |
-| memory_errors | 0 | 0 | 0 | comparator_timing |
-| kickback_small_vtop_mv | 0.17 | 0.11 | 0.21 | comparator_timing |
-| kickback_small_vcmh_mv | 0.57 | 0.39 | 0.71 | comparator_timing |
-| kickback_mv (any input) | 3.5 | 2.5 | 4.2 | comparator_timing |
-| noise_uv_rms | 100 | 84 | 126 | comparator_noise |
-| hysteresis_mv | 0.005 | 0.005 | stalled | comparator_offset |
+=======================  =====  =======  =======  =================
+Figure                   tt     ss_cold  ff_hot   Bench
+=======================  =====  =======  =======  =================
+preamp_gain              15.9   18.1     12.8     comparator_dc
+supply_ua (clk low)      1.81   1.18     2.90     comparator_dc
+tail_headroom_mv         323    166      489      comparator_dc
+decision_ns              0.60   1.63     0.47     comparator_timing
+wrong_decisions          0      0        0        comparator_timing
+memory_errors            0      0        0        comparator_timing
+kickback_small_vtop_mv   0.17   0.11     0.21     comparator_timing
+kickback_small_vcmh_mv   0.57   0.39     0.71     comparator_timing
+kickback_mv (any input)  3.5    2.5      4.2      comparator_timing
+noise_uv_rms             100    84       126      comparator_noise
+hysteresis_mv            0.005  0.005    stalled  comparator_offset
+=======================  =====  =======  =======  =================
 
 The noise figure is an estimate from .noise. ngspice has no periodic noise analysis and its
 devices are silent in transient. The output noise of the preamplifier is integrated from

@@ -13,13 +13,15 @@ through 1 kohm.
 
 Each run of the bench repeats one test-mode frame 12 times:
 
-| Time (us) | Event |
-|---|---|
-| 0 | operating point with en high |
-| 0.5 | sample and top_rst rise |
-| 2.5 | sample and top_rst fall, code7 rises (MSB trial) |
-| 3.0 | latch clock rises |
-| 3.3 | dp and dn are read, run ends |
+=========  ================================================
+Time (us)  Event
+=========  ================================================
+0          operating point with en high
+0.5        sample and top_rst rise
+2.5        sample and top_rst fall, code7 rises (MSB trial)
+3.0        latch clock rises
+3.3        dp and dn are read, run ends
+=========  ================================================
 
 The input is vref/2 plus a small source that the control loop alters before each frame. The
 search bisects that source over +-8 LSB in 12 frames, so the threshold is known to 1/256 LSB.
@@ -28,12 +30,14 @@ dp high means that the input was above the trial, and the upper bound moves down
 Figures
 -------
 
-| Figure | Unit | Meaning |
-|---|---|---|
-| offset_lsb | LSB | MSB threshold less vref/2, signed |
-| offset_mv | mV | the same in volts at the input |
-| offset_abs_lsb | LSB | magnitude of offset_lsb |
-| injection_mv | mV | step of vtop - vcmh as the top-plate switches open |
+==============  ====  ==================================================
+Figure          Unit  Meaning
+==============  ====  ==================================================
+offset_lsb      LSB   MSB threshold less vref/2, signed
+offset_mv       mV    the same in volts at the input
+offset_abs_lsb  LSB   magnitude of offset_lsb
+injection_mv    mV    step of vtop - vcmh as the top-plate switches open
+==============  ====  ==================================================
 
 injection_mv is read halfway between the top-plate gate falling through 20% of vdd and the
 sampler's NMOS gates falling through 80% of vdd. The input dips by about 0.5 mV through its
@@ -51,22 +55,26 @@ Results
 
 All figures are from the schematic, from one run of the offset bench at each corner.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| offset_lsb | -0.029 | -0.018 | -0.041 |
-| offset_mv | -0.114 | -0.069 | -0.160 |
-| injection_mv | -0.048 | -0.077 | -0.051 |
-| Vcm before sampling (V) | 0.4465 | 0.4479 | 0.4409 |
-| CPU time (s) | 103 | 143 | 123 |
+=======================  ======  =======  ======
+Figure                   tt      ss_cold  ff_hot
+=======================  ======  =======  ======
+offset_lsb               -0.029  -0.018   -0.041
+offset_mv                -0.114  -0.069   -0.160
+injection_mv             -0.048  -0.077   -0.051
+Vcm before sampling (V)  0.4465  0.4479   0.4409
+CPU time (s)             103     143      123
+=======================  ======  =======  ======
 
 Two mismatch samples at tt (seeds 1 and 2) gave:
 
-| Figure | seed 1 | seed 2 |
-|---|---|---|
-| offset_lsb | -0.174 | 0.467 |
-| offset_mv | -0.679 | 1.823 |
-| injection_mv | -0.052 | -0.032 |
-| Vcm before sampling (V) | 0.4451 | 0.4606 |
+=======================  ======  ======
+Figure                   seed 1  seed 2
+=======================  ======  ======
+offset_lsb               -0.174  0.467
+offset_mv                -0.679  1.823
+injection_mv             -0.052  -0.032
+Vcm before sampling (V)  0.4451  0.4606
+=======================  ======  ======
 
 With the quarter-size capacitor and switch on vcmh the two sides inject almost equally, and
 the difference is under 0.1 mV at every corner. The systematic threshold error at tt is about
