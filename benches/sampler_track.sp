@@ -79,6 +79,10 @@ xrn8 bp8 rn8 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.
 * SAMPLER
 xdut vdd 0 vref en ibias_vcm vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh sample top_rst sampler
 
+* The run stays in a sampling phase, where the sink's gate floats. This 1 Gohm resistor gives it
+* its bias in the operating point, as the reset phase does in the converter.
+rhold xdut.gn xdut.vbs 1g
+
 * ARRAY AND WIRING
 xc0_0 vtop bp0 cap_cmim w=2u l=2u
 xc1_0 vtop bp1 cap_cmim w=2u l=2u

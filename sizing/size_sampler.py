@@ -117,10 +117,42 @@ def size_buffer():
           f"a 1 V step on the array first throws vcm by up to {jump_v:.2f} V")
 
 
+# WAKE-UP
+WAKE_TAIL_COPIES = 6         # diode fingers in the wake-up tail
+FLAG_SHARE = 1 / 8           # flag device's share of the vcm side
+HOLD_FINGERS = 32            # load fingers on the hold of a
+HOLD_COPIES = 2              # diode copies sinking from the hold
+SWITCH_SWING_V = 0.6         # s falls this far before the keeper takes over
+FLAG_CAP_FF = 84.0
+
+
+def size_wake():
+    tail_na = WAKE_TAIL_COPIES * BIAS_NA
+    source_na = tail_na * (1 - FLAG_SHARE)
+    moving_pf = DECAP_PF + MILLER_PF
+    slew = source_na * 1e-9 / (moving_pf * 1e-12) * 1e-6
+    print(f"wake-up stage: tail {tail_na:.0f} nA, sources up to {source_na:.0f} nA into "
+          f"{moving_pf:.0f} pF (decap and Miller), {slew:.2f} V/us, {VCM / slew:.1f} us for {VCM} V")
+    hold_na = HOLD_COPIES * BIAS_NA
+    print(f"  hold of a: {hold_na:.0f} nA in {HOLD_FINGERS} load fingers, {hold_na / HOLD_FINGERS:.1f} nA a finger "
+          f"against {BIAS_NA / TAIL_COPIES / 2:.1f} nA in the load")
+    miller_na = MILLER_PF * slew * 1e3
+    print(f"  the Miller capacitor pushes {miller_na:.0f} nA into the hold while vcm slews, "
+          f"under its {hold_na:.0f} nA")
+    flag_na = tail_na / 2 * FLAG_SHARE
+    hold_us = FLAG_CAP_FF * 1e-15 * SWITCH_SWING_V / (flag_na * 1e-9) * 1e6
+    print(f"  flag {flag_na:.0f} nA at balance on {FLAG_CAP_FF:.0f} fF: release {hold_us:.2f} us after the balance")
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        pair = tables.device_curve(corner, "nmos", 4.0)
+        vgs = float(np.interp(np.log(tail_na * 1e-9 / 4.0), np.log(pair["id_per_um"]), pair["vgs"]))
+        print(f"  {corner:8s} pair VGS {vgs:.3f} V with the whole tail on ref, tail headroom {VCM - vgs:.3f} V")
+
+
 def main():
     size_tgate()
     size_top_switch()
     size_buffer()
+    size_wake()
 
 
 if __name__ == "__main__":

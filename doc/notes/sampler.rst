@@ -72,8 +72,8 @@ the step without help from the first stage. The first stage only holds the
 level, with a crossover near 35 kHz while top_rst is high and 80 kHz while it
 is low.
 
-In power-down the diode and the sink bias are clamped to vss and a is pulled
-to vdd.
+In power-down the diode and the sink bias are clamped to vss, a is pulled to
+vdd and vcm is pulled to vss.
 
 Results on the schematic
 ------------------------
@@ -81,20 +81,29 @@ Results on the schematic
 ========================================  =======  =======  =======  =========
 Figure (bench)                            tt       ss_cold  ff_hot   Row
 ========================================  =======  =======  =======  =========
-tracking_delay_spread_ns (sampler_track)  0.14     1.10     0.46     <= 3
-tracking_delay_max_ns (sampler_track)     2.31     2.98     2.55
-vcm_error_mv (vcm_step)                   3.6      5.3      5.0      <= 10
-phase_margin_high_deg (vcm_loop)          84.1     83.5     84.2     >= 45
-phase_margin_low_deg (vcm_loop)           102.4    100.4    103.4    >= 45
-buffer_ua (vcm_step)                      0.24     0.19     0.43     <= 0.5
+tracking_delay_spread_ns (sampler_track)  0.14     1.33     0.46     <= 3
+tracking_delay_max_ns (sampler_track)     2.31     3.68     2.55
+vcm_error_mv (vcm_step)                   3.6      5.4      5.1      <= 10
+vcm_wake_mv (vcm_wake)                    1.8      2.6      0.7      <= 10
+vcm_wake_us (vcm_wake)                    2.9      7.4      5.1
+phase_margin_high_deg (vcm_loop)          84.1     83.5     84.1     >= 45
+phase_margin_low_deg (vcm_loop)           102.3    95.6     103.1    >= 45
+buffer_ua (vcm_step)                      0.24     0.19     0.44     <= 0.5
 divider_ua from vref (vcm_step)           0.091    0.066    0.139
-vcm_v (vcm_step)                          0.448    0.449    0.447
-powerdown_na, vdd and vref (vcm_step)     4.1      0.9      154
+vcm_v (vcm_step)                          0.448    0.449    0.444
+powerdown_na, vdd and vref (vcm_step)     3.8      0.4      169
 ========================================  =======  =======  =======  =========
 
 The buffer row holds at tt, where the budget is set. At tt and 85 C (vcm_step
-with the temperature set to 85 C) the sampler draws 28 nA in power-down, and
-vcm_error_mv is 6.6.
+with the temperature set to 85 C) the sampler draws 31 nA in power-down, and
+vcm_error_mv is 6.7. The whole converter draws 81 nA in the powerdown
+testbench at tt and 85 C.
+
+sampler_track holds top_rst high for its whole run, so the sink's gate
+floats. With the wake-up circuit in place its operating point no longer
+converged at ss_cold, and the testbench now gives the gate its bias through
+1 Gohm, as vcm_step does. The spread at ss_cold went from 1.12 to 1.33 ns
+with it.
 
 vcm_loop sweeps from 0.1 Hz, below the dominant pole near 40 Hz, so that the
 phase is taken from DC.
@@ -150,6 +159,110 @@ that does not conserve the capacitor charge, such as leakage at 85 C or the
 switching of top_rst, recovers with the loop's time constant of a few us, so
 Vcm wanders by a few mV between conversions. vtop and vcmh sample the same
 Vcm at the same instant, so this error is common mode.
+
+Vcm wake-up
+-----------
+
+The first conversion after en rises must find Vcm settled when its sampling
+phase ends, 4.3 us after en (2 us of reset, 2 us of sampling). The buffer
+alone cannot do it. In power-down a sits at vdd and vcm near vss, so the
+Miller capacitor holds about 1.2 V against 0.45 V in operation, and the first
+stage moves that charge with its 31 nA tail at 0.03 V/us. In the vcm_wake
+testbench without any wake-up circuit, Vcm was still at 0.25 V 20 us after
+en.
+
+A wake-up circuit runs from en rising until vcm first reaches ref:
+
+- s is precharged high while en is low. run (s and en) drives every switch
+  of the circuit, so no branch conducts in power-down.
+- a is held at c, a diode of 32 load fingers on two copies of the bias
+  diode. c has the current density of the load, so a sits at its working
+  level and the Miller capacitor gets its working charge while vcm rises.
+- An auxiliary five-transistor stage (tail of six diode fingers, about
+  1.4 uA) drives vcm to ref with a crossover near 0.9 MHz. It sees ref through
+  a transmission gate (node rg).
+- A flag device, an eighth of the stage's vcm side, discharges s through a
+  diode once the stage balances. The 84 fF on s holds the release about
+  0.4 us past the balance, so the stage and the hold have settled. The keeper
+  then latches s low until the next power-down.
+- While run is high, XMREF keeps the sink's gate on its bias even when a
+  sampling phase has started.
+
+At the release the transmission gate opens first and rg is pulled to vss
+after it, so the pair's channel charge stays off the divider. The stage's
+supply head, its tail and the hold's sink are then off, and the circuit draws
+only leakage. vcm is clamped to vss in power-down, so it always starts below
+ref and the flag cannot release the stage before vcm has risen.
+
+vcm_wake wakes the real bias generator (with the comparator's receiving
+diode on ibias) and the sampler with the real array, its code inputs low.
+The supplies ramp up in 100 ns, en rises at 0.2 us, and sample and top_rst
+are high from 2.5 to 4.5 us with vin at mid-scale through 1 kohm.
+vcm_wake_mv is the distance at 4.5 us from the level at 20 us, with the array
+idle since 4.5 us. vcm_wake_us comes from a second run with the array idle
+throughout, because every sampling phase moves Vcm by more than the 2 mV band.
+The settled level includes the divider's own start-up, which at ss_cold takes
+about 2.5 us after en.
+
+Each row below names the change against the row above it. Rows marked
+"direct" were run in ngspice on the configuration's netlist with the
+variant cell, the others through the configuration. All are from the
+schematic. The last column is the powerdown testbench at tt and 85 C, where
+the cell without a wake-up circuit gave 76.7 nA (direct).
+
+=====  ==========================================  ======  =======  ======  ========
+Try    Change                                      tt      ss_cold  ff_hot  pd (nA)
+=====  ==========================================  ======  =======  ======  ========
+0      No wake-up circuit                          96.5
+1a     Stage, hold and flag, keeper always on      95.0
+1b     Keeper gated by en                          24.7
+1c     Flag reaches s through a diode              3.5
+1d     Switches on run, mirror 2 um long           3.1
+1e     Pair through rg, 4 um long (direct, idle)   2.3
+2a     Supplies ramp in the testbench                      48.5     0.4
+2b     Sink gate held on its bias while running    1.5     3.6      0.5     93.1
+2c     run gated by en                                                      82.1
+2d     Without the vcm clamp                       19.7                     81.4
+2e     Supply head on the stage, clamp restored    1.5                      80.2
+2f     XMREF gated by NAND, smaller hold gate      1.8     2.6      0.7     81.2
+=====  ==========================================  ======  =======  ======  ========
+
+- Row 0 is taken against the level at 20 us, which was still 0.25 V.
+- Row 1e was run with the array idle and compares 4.5 us with 10 us.
+- In 1a the keeper was stronger than the precharge device, so s never rose
+  and nothing changed.
+- In 1b the stage worked, but after the release vcm had a path through the
+  stage's input device and the flag into the keeper. It drew 0.72 uA, and a
+  settled 60 mV below the hold's level.
+- In 1c the switches followed s itself, which falls slowly while the flag
+  integrates. The hold weakened before the stage did, and vcm dropped by
+  about 20 mV at the release.
+- In 1d the release kicked ref up by 9 mV, the pair's channel charge
+  leaving through the divider's Thevenin resistance of 2.5 Mohm. The stage
+  also settled 11 mV above ref, from the drain voltage difference of its pair
+  (0.25 V against 0.58 V) at 1 um. At 4 um the offset was 5 mV.
+- In 2a the power-down operating point of this testbench did not converge
+  at ss_cold, with the original cell as well, so the supplies now ramp from
+  zero. At ss_cold the bias starts later and sampling began before the
+  release. The sink's floating gate then rose with vcm and the sink fought
+  the stage, leaving vcm at 0.40 V at 4.5 us.
+- 2c to 2e cut the leakage that the circuit added in power-down. The largest
+  paths were the stage's reference device from a precharged sd (10 nA) and
+  the hold's sink from c (3.6 nA). Without the vcm clamp (2d) vcm floated up
+  to 0.4 V during the supply ramp, above the still rising ref, and the flag
+  released the stage at once.
+- After 2e vcm_step at ff_hot fell back from 5.0 to 6.8 mV, because a second
+  switch on the sink's gate leaked from the bias when the gate passed below
+  vss. XMREF alone now holds the gate, through a NAND of top_rst and done.
+
+With the whole converter in the levels testbench at tt, the first two
+conversions now give codes 1 and 254 (2 and 245 before). code_error_lsb is 0
+at the nominal run and at most 1 over the eight mismatch seeds.
+
+The circuit draws nothing measurable once settled (buffer_ua at tt is 0.24
+against 0.24 before) and adds about 4.5 nA to the macro in power-down at 85 C.
+The phase margins hold. While top_rst is low, the margin at ss_cold went from
+100.4 to 95.6 degrees.
 
 Design failures
 ---------------

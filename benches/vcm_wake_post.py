@@ -1,0 +1,32 @@
+"""Vcm error at the end of the first sampling phase after en rises, and the wake-up time."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+EN_RISE = 0.2e-6
+SAMPLE_END = 4.5e-6
+SETTLED = 20e-6
+TOLERANCE = 2e-3
+
+
+def main():
+    folder = measure.run_folder()
+    conversion = measure.read_wrdata(folder / "vcm_wake.dat", columns=1)
+    idle = measure.read_wrdata(folder / "vcm_idle.dat", columns=1)
+    settled = measure.value_at(conversion[:, 0], conversion[:, 1], SETTLED)
+    at_sample_end = measure.value_at(conversion[:, 0], conversion[:, 1], SAMPLE_END)
+
+    # The wake time is read from the run with the array idle, because every later sampling
+    # phase moves Vcm by more than the 2 mV band and would hide the wake itself.
+    wake = measure.settle_time(idle[:, 0], idle[:, 1], EN_RISE, TOLERANCE, final=settled)
+
+    measure.print_figure("vcm_settled_v", settled)
+    measure.print_figure("vcm_wake_mv", abs(at_sample_end - settled) * 1e3)
+    measure.print_figure("vcm_wake_us", wake * 1e6)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,94 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+import vcm_wake_post as wake  # noqa: E402
+
+LEVEL = 0.45
+
+
+# KNOWN WAKE-UPS
+def write_run(path, time, vcm):
+    rows = [f"{t:.9e} {v:.9e}" for t, v in zip(time, vcm)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def rising(time, start, tau):
+    """Vcm at zero until start, then an exponential approach to LEVEL."""
+    return np.where(time < start, 0.0, LEVEL * (1 - np.exp(-(time - start) / tau)))
+
+
+def figures(capsys):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())}
+
+
+def test_known_wake_and_sample_error(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 20e-6, 20001)
+    start, tau = 1e-6, 0.2e-6
+    idle = rising(time, start, tau)
+    conversion = idle.copy()
+    during = (time >= 2.5e-6) & (time <= 4.5e-6)
+    conversion[during] -= 0.004
+    write_run(tmp_path / "vcm_idle.dat", time, idle)
+    write_run(tmp_path / "vcm_wake.dat", time, conversion)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    wake.main()
+    printed = figures(capsys)
+    assert printed["vcm_settled_v"] == pytest.approx(LEVEL, abs=1e-6)
+    assert printed["vcm_wake_mv"] == pytest.approx(4.0, abs=0.05)
+    expected_us = (start + tau * np.log(LEVEL / 2e-3) - wake.EN_RISE) * 1e6
+    assert printed["vcm_wake_us"] == pytest.approx(expected_us, abs=0.01)
+
+
+def test_sample_error_has_no_sign(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 20e-6, 20001)
+    idle = rising(time, 1e-6, 0.2e-6)
+    for offset in (-0.006, 0.006):
+        conversion = idle.copy()
+        conversion[(time >= 2.5e-6) & (time <= 4.5e-6)] += offset
+        write_run(tmp_path / "vcm_idle.dat", time, idle)
+        write_run(tmp_path / "vcm_wake.dat", time, conversion)
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        wake.main()
+        assert figures(capsys)["vcm_wake_mv"] == pytest.approx(6.0, abs=0.05)
+
+
+# FAILURES
+def test_a_vcm_that_never_settles_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 20e-6, 2001)
+    ramp = LEVEL * time / time[-1]
+    write_run(tmp_path / "vcm_idle.dat", time, ramp + 0.01 * np.sin(time * 3e6))
+    write_run(tmp_path / "vcm_wake.dat", time, ramp)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        wake.main()
+
+
+def test_a_short_record_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 10e-6, 1001)
+    write_run(tmp_path / "vcm_idle.dat", time, rising(time, 1e-6, 0.5e-6))
+    write_run(tmp_path / "vcm_wake.dat", time, rising(time, 1e-6, 0.5e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        wake.main()
+
+
+def test_a_missing_run_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 20e-6, 2001)
+    write_run(tmp_path / "vcm_wake.dat", time, rising(time, 1e-6, 0.5e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        wake.main()
+
+
+def test_a_garbled_run_fails(tmp_path, monkeypatch):
+    (tmp_path / "vcm_wake.dat").write_text("0 0\n1e-6 0.4?\n")
+    (tmp_path / "vcm_idle.dat").write_text("0 0\n1e-6 0.4\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(measure.MeasureError):
+        wake.main()
