@@ -35,7 +35,10 @@ Top level and logic
 - With the Vcm buffer slowed to stop a full-scale step from winding it up, Vcm took over 20 us to
   come up after en rose. The first sampling phase ends about 4.3 us after en rises, so the first
   two conversions sampled with Vcm near 0 V and came out as 2 and 245 for levels 1 and 254.
-  VCM_WAKE_FIX
+  A wake-up path now holds the buffer's inner node at its working level and drives Vcm from an
+  auxiliary stage of about 1.4 uA from en rising until Vcm first reaches its reference, and
+  then latches itself off until the next power-down. Vcm is within 2.6 mV of its level at the
+  end of the first sampling phase at every corner (vcm_wake), and the first two codes are right.
 
 Bias generator
 --------------
