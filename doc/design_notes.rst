@@ -40,6 +40,14 @@ Top level and logic
   then latches itself off until the next power-down. Vcm is within 2.6 mV of its level at the
   end of the first sampling phase at every corner (vcm_wake), and the first two codes are right.
 
+- The droop bench stopped on "timestep too small" while the supply ramped with the trapezoidal
+  rule, so it keeps gear. It then reads codes 215 for level 220 while vdd falls from 1.32 to
+  1.08 V in 2 us during the trials, and 141 for level 136 while vdd rises again, against codes
+  within 0 LSB at a steady supply. The row is a stretch row of the project's own and stays open.
+  Supply coupling into the floating top plate and vcmh, which hold 1.6 pF and 0.4 pF, is the
+  first suspect, since any capacitance to vdd that is not scaled 4:1 between them turns a supply
+  step into a differential error.
+
 Bias generator
 --------------
 

@@ -28,7 +28,46 @@ about 30 clocks without a histogram.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/bandtag_sar.toml` as `.ci/run` runs it, with every block as transistors on the schematic (no layout is extracted yet) and the logic acting through d_cosim. Worst is the worst corner or mismatch seed, and Where names it. Rows not measured are on the list of open items in `signoff/pending`.
+
+| Row | Limit | Worst | Unit | Where | Status |
+|---|---|---|---|---|---|
+| Worst code error at 16 DC levels, typical | at most 1.5 | 0 | LSB | tt | met on the schematic |
+| Worst code error at 16 DC levels, every corner | at most 3 | 0 | LSB | tt | met on the schematic |
+| Worst code error at 16 DC levels, mismatch seeds | at most 3 | 1 | LSB | tt sample 8 | met on the schematic |
+| Code-128 threshold, test mode against conversions | at most 0.5 | 0 | LSB | tt sample 1 | met on the schematic |
+| MSB settling to a quarter LSB, extracted DAC | at most 200 | 26.383 | ns | ss_cold temp=-20 | met on the schematic |
+| Bias current change over 1.08 to 1.32 V | at most 3 | 0.16622 | % | ff_hot | met on the schematic |
+| Bias current within 5% of final after enable | at most 1500 | 738.9 | ns | ss_cold | met on the schematic |
+| Phase margin of the bias generator loop | at least 45 | 56.728 | deg | ss_cold | met on the schematic |
+| Analog power on transistors plus logic power from the flow, 100 kS/s | at most 10 | 7.3238 | uW | tt | met on the schematic |
+| Power-down supply current at 85 C | at most 100 | 81.224 | nA | tt temp=85 | met on the schematic (stretch) |
+| SNDR near Nyquist on the model | at least 46 | - | dB | - | not measured |
+| SNDR near Nyquist on the model | at least 48 | - | dB | - | not measured (stretch) |
+| Model codes against transistor codes at 16 levels | at most 1 | - | LSB | - | not measured |
+| Self-checking logic bench failures | at most 0 | 0 |  | tt | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 99.581 | ns | tt | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1379 | ns | tt | met |
+| Routing violations after detailed route | at most 0 | 0 |  | tt | met |
+| Preamplifier gain | at least 10 | 12.828 |  | ff_hot | met on the schematic |
+| Comparator static current with the latch in reset | at most 2 | 1.8092 | uA | tt | met on the schematic |
+| Drain-source voltage left on the preamplifier tail | at least 100 | 165.79 | mV | ss_cold | met on the schematic |
+| Decision time for 1 mV of input, both signs | at most 50 | 1.6325 | ns | ss_cold | met on the schematic |
+| Wrong decisions for 1 mV of input, both signs | at most 0 | 0 |  | tt | met on the schematic |
+| Wrong decisions for 0.5 mV after a large opposite input | at most 0 | 0 |  | tt | met on the schematic |
+| Kickback on vcmh near the threshold | at most 1 | 0.7079 | mV | ff_hot | met on the schematic |
+| Input-referred preamplifier noise, an estimate from .noise | at most 400 | 125.63 | uV | ff_hot | met on the schematic |
+| Comparator input offset, sigma over mismatch seeds | at most 2 | 1.1593 | mV | tt, sigma of 8 samples | met on the schematic |
+| Threshold difference between rising and falling input ramps | at most 0.8 | - | mV | - | not measured |
+| MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.041016 | LSB | ff_hot | met on the schematic |
+| Tracking delay change of the bottom-plate lines over 0 to 1 V | at most 3 | 1.3331 | ns | ss_cold | met on the schematic |
+| Vcm error 1 us after a full-scale step on the array | at most 10 | 5.4085 | mV | ss_cold | met on the schematic |
+| Vcm error at the end of the first sampling phase after en rises | at most 10 | 2.5633 | mV | ss_cold | met on the schematic |
+| Quiescent current of the Vcm buffer | at most 0.5 | 0.23586 | uA | tt | met on the schematic |
+| Phase margin of the Vcm buffer with the array attached | at least 45 | 83.486 | deg | ss_cold | met on the schematic |
+| Phase margin of the Vcm buffer with the array released | at least 45 | 100.28 | deg | ss_cold | met on the schematic |
+| Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 | - | LSB | - | not measured (stretch) |
 
 ## Running it
 
