@@ -28,7 +28,7 @@ about 30 clocks without a histogram.
 
 ## Results
 
-The figures below come from `signoff run signoff/bandtag_sar.toml` as `.ci/run` runs it, with every block as transistors on the schematic (no layout is extracted yet) and the logic acting through d_cosim. Worst is the worst corner or mismatch seed, and Where names it. Rows not measured are on the list of open items in `signoff/pending`.
+The figures below come from `signoff run signoff/bandtag_sar.toml` as `.ci/run` runs it, with every block as transistors on the schematic (no layout is extracted yet) and the logic acting through d_cosim. Worst is the worst corner or mismatch seed, and Where names it. Rows not measured are on the list of open items in `signoff/pending`. In that run the levels deck took 194 s of CPU at tt.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The figures below come from `signoff run signoff/bandtag_sar.toml` as `.ci/run` 
 | Kickback on vcmh near the threshold | at most 1 | 0.7079 | mV | ff_hot | met on the schematic |
 | Input-referred preamplifier noise, an estimate from .noise | at most 400 | 125.63 | uV | ff_hot | met on the schematic |
 | Comparator input offset, sigma over mismatch seeds | at most 2 | 1.1593 | mV | tt, sigma of 8 samples | met on the schematic |
-| Threshold difference between rising and falling input ramps | at most 0.8 | - | mV | - | not measured |
+| Threshold difference between rising and falling input ramps | at most 0.8 | 0.0047002 | mV | tt | met on the schematic |
 | MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.041016 | LSB | ff_hot | met on the schematic |
 | Tracking delay change of the bottom-plate lines over 0 to 1 V | at most 3 | 1.3331 | ns | ss_cold | met on the schematic |
 | Vcm error 1 us after a full-scale step on the array | at most 10 | 5.4085 | mV | ss_cold | met on the schematic |
@@ -67,7 +67,7 @@ The figures below come from `signoff run signoff/bandtag_sar.toml` as `.ci/run` 
 | Quiescent current of the Vcm buffer | at most 0.5 | 0.23586 | uA | tt | met on the schematic |
 | Phase margin of the Vcm buffer with the array attached | at least 45 | 83.486 | deg | ss_cold | met on the schematic |
 | Phase margin of the Vcm buffer with the array released | at least 45 | 100.28 | deg | ss_cold | met on the schematic |
-| Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 | - | LSB | - | not measured (stretch) |
+| Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 | 5 | LSB | tt | missed on the schematic (stretch) |
 
 ## Running it
 
