@@ -67,7 +67,6 @@ def main():
         measure.print_figure(f"code_at_{level:03d}", code)
     measure.print_figure("code_error_lsb", worst_error(codes, levels))
     measure.print_figure("cpu_s", analysis_seconds((folder / "run.log").read_text()))
-    measure.print_figure("cpu_s", analysis_seconds((folder / "run.log").read_text()))
 
 
 if __name__ == "__main__":
