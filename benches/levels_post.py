@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -45,10 +44,7 @@ def worst_error(codes, levels=LEVELS):
 
 
 def analysis_seconds(log_text):
-    found = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log_text)
-    if not found:
-        raise measure.MeasureError("run.log has no total analysis time")
-    return float(found[-1])
+    return measure.figure_in_text(log_text, "Total analysis time (seconds)", "run.log")
 
 
 def main():

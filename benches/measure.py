@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -47,6 +48,18 @@ def read_wrdata(path, columns=None):
     if not np.all(np.isfinite(result)):
         raise MeasureError(f"{path}: non-finite values")
     return result
+
+
+def figure_in_text(text, name, source, prefix=""):
+    """The one value printed as 'prefix name = value' on a line of a log."""
+    pattern = rf"^{re.escape(prefix)}{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$"
+    found = re.findall(pattern, text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"expected one {name} in {source}, found {len(found)}")
+    try:
+        return float(found[0])
+    except ValueError as error:
+        raise MeasureError(f"{name} in {source} is not a number: {found[0]!r}") from error
 
 
 # OUTPUT

@@ -1,6 +1,5 @@
 """Total power: the deck's analog power plus the logic's power from the routed flow."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,10 +10,7 @@ LOGIC_POWER = Path(__file__).resolve().parent.parent / "flow" / "logic_power.txt
 
 
 def figure(text, name, source):
-    found = re.findall(rf"^{name} = ([-+0-9.eE]+)\s*$", text, flags=re.MULTILINE)
-    if len(found) != 1:
-        raise measure.MeasureError(f"expected one {name} in {source}, found {len(found)}")
-    value = float(found[0])
+    value = measure.figure_in_text(text, name, source)
     if value < 0:
         raise measure.MeasureError(f"{name} in {source} is negative")
     return value

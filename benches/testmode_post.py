@@ -1,6 +1,5 @@
 """Difference between the code-128 thresholds found in test mode and by conversions."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,13 +10,13 @@ STEPS_PER_LSB = 256
 
 
 def thresholds(log_text):
-    found = {}
+    codes = []
     for name in ("conversion_threshold_code", "test_mode_threshold_code"):
-        values = re.findall(rf"tester: {name} = (\d+)\s*$", log_text, flags=re.MULTILINE)
-        if len(values) != 1:
-            raise measure.MeasureError(f"expected one {name} line from the tester, found {len(values)}")
-        found[name] = int(values[0])
-    return found["conversion_threshold_code"], found["test_mode_threshold_code"]
+        value = measure.figure_in_text(log_text, name, "the tester's lines", prefix="tester: ")
+        if value != int(value):
+            raise measure.MeasureError(f"{name} is not a whole code: {value}")
+        codes.append(int(value))
+    return tuple(codes)
 
 
 def difference_lsb(conversion_code, test_code):

@@ -97,3 +97,15 @@ def test_print_figure_refuses_nan(capsys):
     assert capsys.readouterr().out == "x_ns = 12.5\n"
     with pytest.raises(measure.MeasureError):
         measure.print_figure("x_ns", float("nan"))
+
+
+def test_figure_in_text_takes_exactly_one_value():
+    text = "noise\ntester: code = 32845\nanalog_uw = 4.25\n"
+    assert measure.figure_in_text(text, "analog_uw", "log") == pytest.approx(4.25)
+    assert measure.figure_in_text(text, "code", "log", prefix="tester: ") == 32845
+    with pytest.raises(measure.MeasureError):
+        measure.figure_in_text(text, "code", "log")
+    with pytest.raises(measure.MeasureError):
+        measure.figure_in_text(text + "analog_uw = 1\n", "analog_uw", "log")
+    with pytest.raises(measure.MeasureError):
+        measure.figure_in_text("analog_uw = 1.2.3\n", "analog_uw", "log")
