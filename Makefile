@@ -4,9 +4,17 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all flow logic tables test unit logic-bench logic-report levels bench signoff clean
+.PHONY: all python flow logic tables test unit logic-bench logic-report levels bench signoff clean
 
-all: logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow
+all: python logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow
+
+# PYTHON PACKAGES
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
+	touch $@
 
 # LOGIC FLOW
 flow:
@@ -38,7 +46,7 @@ tables:
 # TESTS
 test: unit logic-bench
 
-unit:
+unit: python
 	$(PYTHON) -m pytest -q tests
 
 logic-bench: build/sar_ctrl_tb.vvp
@@ -51,13 +59,13 @@ logic-report: build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp
 	vvp -n build/sar_ctrl_reset_tb.vvp | grep -E "^(unknown)"
 
 # MAIN JOB AND BENCHES
-levels: logic
+levels: python logic
 	signoff sim $(CONFIG) levels --corner $(CORNER) --samples 0
 
-bench: logic
+bench: python logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: logic
+signoff: python logic
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:
