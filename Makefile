@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all python flow logic tables test unit logic-bench logic-report levels bench signoff clean
+.PHONY: all python flow logic tables test unit logic-bench logic-report levels bench signoff crossings clean
 
 all: python logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow
 
@@ -67,6 +67,13 @@ bench: python logic
 
 signoff: python logic
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# CROSSINGS
+# Run once outside CI. The table in doc/crossings.rst is rewritten from the run, misses too,
+# and the target fails when a row is missed.
+crossings: python logic
+	status=0; signoff run crossings/crossings.toml || status=$$?; \
+	$(PYTHON) crossings/report.py && exit $$status
 
 clean:
 	rm -rf build
