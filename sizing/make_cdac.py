@@ -18,10 +18,6 @@ MSB_RESISTANCE = 1500.0  # per switch at ss_cold; gives tau near 2 ns on the MSB
 MINIMUM_WIDTH_UM = 0.3
 DELAY_RESISTOR_UM = (0.5, 50.0)  # rhigh w, l: about 150 kohm
 DELAY_CAP_UM = 8.0
-WIRE_FF = {7: 20.0}  # estimated routing per line; the rest get WIRE_DEFAULT_FF plus a share per unit
-WIRE_DEFAULT_FF = 2.0
-WIRE_PER_UNIT_FF = 0.05
-VTOP_WIRE_FF = 30.0
 OUTPUT = kit.ROOT / "cells" / "cdac.spice"
 
 
@@ -81,12 +77,6 @@ def netlist(widths):
         lines.append(f"XCH_{index} vcmh vss cap_cmim {unit}")
     lines.append("")
 
-    lines.append("* WIRE LOADS")
-    for bit in range(9):
-        units = 2 ** bit if bit < BITS else 1
-        load = WIRE_FF.get(bit, WIRE_DEFAULT_FF + WIRE_PER_UNIT_FF * units)
-        lines.append(f"XW{bit} bp{bit} vss cparasitic c={load:.3g}f")
-    lines.append(f"XWTOP vtop vss cparasitic c={VTOP_WIRE_FF:.3g}f")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
