@@ -4,9 +4,9 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all flow logic tables test unit logic-bench logic-report levels bench signoff clean
+.PHONY: all flow logic layout picture tables test unit logic-bench logic-report levels bench signoff clean
 
-all: logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow
+all: logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow layout
 
 # LOGIC FLOW
 flow:
@@ -30,6 +30,24 @@ build/sar_ctrl_tb.vvp: rtl/sar_ctrl.sv tb/sar_ctrl_tb.sv
 build/sar_ctrl_reset_tb.vvp: rtl/sar_ctrl.sv tb/sar_ctrl_reset_tb.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -s sar_ctrl_reset_tb -o $@ $^
+
+# CDAC LAYOUT
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout: build/layout/cdac.gds
+
+build/layout/devices.gds: layout/devices.py
+	mkdir -p build/layout
+	klayout -zz -r layout/devices.py
+
+build/layout/cdac.gds: layout/cdac.py build/layout/devices.gds cells/cdac.spice
+	$(PYTHON) layout/cdac.py
+
+picture: doc/cdac_layout.png
+
+doc/cdac_layout.png: layout/picture.py build/layout/cdac.gds
+	klayout -zz -r layout/picture.py
 
 # SIZING TABLES
 tables:

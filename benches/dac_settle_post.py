@@ -11,12 +11,16 @@ MINIMUM_STEP = 0.25  # volts the MSB trial must move vtop
 
 
 def falling_edge(time, sample):
-    level = 0.5 * sample[0]
-    if sample[0] <= 0.5 or sample[-1] >= level:
+    """Time of the first fall of sample through half its high level."""
+    level = 0.5 * sample.max()
+    if level < 0.25:
+        raise measure.MeasureError("sample never rises in the record")
+    falls = np.nonzero((sample[:-1] >= level) & (sample[1:] < level))[0]
+    if falls.size == 0:
         raise measure.MeasureError("sample does not fall in the record")
-    below = np.nonzero(sample < level)[0][0]
-    fraction = (sample[below - 1] - level) / (sample[below - 1] - sample[below])
-    return float(time[below - 1] + fraction * (time[below] - time[below - 1]))
+    index = falls[0]
+    fraction = (sample[index] - level) / (sample[index] - sample[index + 1])
+    return float(time[index] + fraction * (time[index + 1] - time[index]))
 
 
 def msb_settle(data, vref):

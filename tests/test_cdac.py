@@ -60,3 +60,18 @@ def test_post_fails_on_missing_inputs(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VREF")
     with pytest.raises(measure.MeasureError):
         dac_settle_post.main()
+
+
+def test_settle_from_a_sample_that_rises_first():
+    data = record()
+    low = data[:, 0] < 0.3e-6
+    data[low, 2] = 0.0
+    expected = -1e-9 + 10e-9 + 2e-9 * math.log(0.48 / QUARTER_LSB)
+    assert dac_settle_post.msb_settle(data, 1.0) == pytest.approx(expected, abs=0.3e-9)
+
+
+def test_sample_that_never_rises_fails():
+    data = record()
+    data[:, 2] = 0.0
+    with pytest.raises(measure.MeasureError):
+        dac_settle_post.msb_settle(data, 1.0)
