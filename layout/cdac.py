@@ -29,7 +29,7 @@ COLUMNS, ROWS = 16, 20
 VCMH_ROWS = (2, 7, 12, 17)
 PITCH_X, PITCH_Y = 5.0, 4.2
 CHANNEL = 3.0  # extra room between the dummy columns and the core for the top-plate spines
-PLATE_X, PLATE_Y = 2.3, 1.6  # bottom-plate half sizes, wide enough to cover the column tracks
+PLATE_X, PLATE_Y = 2.3, 1.95  # bottom-plate half sizes, wide enough to cover the column tracks
 TRACK_PITCH = 0.44
 TRACKS = 10  # bp0 to bp8, then vss
 STRAP = 1.64
@@ -90,9 +90,11 @@ def label(cell, layer, text, x, y, half=0.1):
 def pattern():
     """Bit of every core position: 0 to 8 for the bottom-plate lines, 'h' for vcmh.
 
-    Positions pair off under a half turn about the centre, and the pairs are dealt out nearest
-    the centre first, so that pair n goes to bit 7 - (trailing zeros of n). The first pair holds
-    bit 0 and the terminating unit.
+    Positions pair off under a half turn about the centre, and pair n goes to bit 7 - (trailing
+    zeros of n), so that every bit takes its share of any run of pairs. The pairs are dealt out
+    first in the rows between two vtop rows, then in the rows beside a vcmh or dummy row, each
+    nearest the centre first, because a unit couples to the straps of the rows beside it too.
+    The first pair holds bit 0 and the terminating unit.
     """
     grid = {}
     centre = ((COLUMNS - 1) / 2, (ROWS - 1) / 2)
@@ -105,9 +107,10 @@ def pattern():
             mirror = (ROWS - 1 - row, COLUMNS - 1 - column)
             if (row, column) < mirror:
                 dx, dy = column - centre[0], (row - centre[1]) * PITCH_Y / PITCH_X
-                pairs.append((round(math.hypot(dx, dy), 6), round(math.atan2(dy, dx) % math.pi, 6), (row, column), mirror))
+                edge = any(side in VCMH_ROWS or side in (-1, ROWS) for side in (row - 1, row + 1))
+                pairs.append((edge, round(math.hypot(dx, dy), 6), round(math.atan2(dy, dx) % math.pi, 6), (row, column), mirror))
     pairs.sort()
-    for number, (_, _, first, second) in enumerate(pairs):
+    for number, (_, _, _, first, second) in enumerate(pairs):
         if number == 0:
             grid[first], grid[second] = 0, 8
             continue
