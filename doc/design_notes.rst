@@ -87,6 +87,26 @@ DAC
 - When the sampler opens, its charge injection pulls vtop down by about 60 mV while the lines
   float for the hold-off. The charge on vtop is kept, so the step returns once the reference
   switches close and does not enter the settled value.
+- In the first drawn array every column carried all ten tracks over its whole height. The
+  extraction put about 310 fF between each pair of neighbouring bottom-plate lines and 3.1 fF
+  from bp0 to vtop, half of its single unit. Each track now stops at the last unit of its line
+  in that column, and bp0 couples 0.6 fF to vtop (extracted).
+- The extracted weights then read -0.134 LSB on bit 7 and 0.43 LSB summed over the bits at tt
+  (cdac_weights). A unit beside a vcmh or dummy row couples to one vtop strap instead of two,
+  and dealing the pairs nearest the centre first had given the small bits only rows between
+  two vtop rows. The pattern now deals those rows first and the rows beside vcmh or the dummies
+  after them, and the bottom plates are 3.9 um tall, so that only 0.3 um gaps show the tracks to
+  the straps. Bit 7 reads -0.051 LSB and the sum 0.161 LSB at tt (extracted).
+- The limits of the weight and parasitic rows of signoff/cdac.toml come from the code error
+  budget. The sum of the bits' weight errors bounds every code's error from the weights and gets
+  0.5 LSB of the 1.5 LSB at typical, the worst bit half of that, and vtop's capacitance to vss
+  and the supplies at most 10% of the array, so that the comparator's offset referred to the
+  input stays within the 1 LSB that is left. The derivation is in the block notes.
+- With the whole converter in place of the stand-ins, dac_settle reads 126.1 ns at ss_cold and
+  -20 C (extracted) instead of 26.4 ns. When the MSB trial throws vtop to 0.91 V, the
+  preamplifier's output on that side falls to 0 V with a time constant of about 70 ns and pulls
+  vtop down by 2.5 mV through the input device's gate-drain capacitance. The row holds with
+  74 ns to spare, so the circuit is unchanged.
 
 Comparator
 ----------

@@ -6,10 +6,10 @@ Array and switches
 
 The array holds 256 cap_cmim units of 2 um x 2 um (6.32 fF with the
 perimeter term, 1.62 pF in all) from vtop to the nine bottom-plate lines, and
-64 units from vcmh to vss (0.40 pF). sizing/make_cdac.py writes the netlist
-and sizes the reference switches from the switch table at ss_cold. The MSB
-switches aim at 1.5 kohm each, and the lower bits scale down by two per bit
-until they reach 0.3 um.
+64 units from vcmh to vss (0.40 pF). Every unit is its own instance.
+sizing/make_cdac.py writes the netlist and sizes the reference switches from
+the switch table at ss_cold. The MSB switches aim at 1.5 kohm each, and the
+lower bits scale down by two per bit until they reach 0.3 um.
 
 ===  =========  ==========  ==========
 Bit  Line (fF)  PMOS (um)   NMOS (um)
@@ -27,33 +27,175 @@ cap_cmim RC (about 150 kohm and 97 fF). Every switch therefore opens as soon
 as sample rises, and closes only after the delay once sample falls. The
 terminating line bp8 has an NMOS to vss only, driven by the same enable.
 
-Results on the schematic
-------------------------
+The netlist carries no estimated wire loads. The block is drawn, and every
+configuration simulates the netlist that signoff extracts from the layout.
 
-The dac_settle bench loads vtop with a PMOS of 8/0.5 um (stand-in for the
-preamp input device) and 20 fF, and drives every bottom plate to 0 V through
-NMOS stand-ins of the sampler while sample is high, so the MSB trial moves
-vtop by the full 0.48 V.
+Layout
+------
 
-==========  ======  ===========  ============
-Corner      Temp    MSB settle   Hold-off
-==========  ======  ===========  ============
-ss_cold     -20 C   26.4 ns      21.1 ns
-ss_cold     85 C    22.9 ns      16.6 ns
-tt          -20 C   19.6 ns      not run
-tt          85 C    16.1 ns      not run
-ff_hot      -20 C   13.5 ns      10.1 ns
-ff_hot      85 C    11.0 ns      8.1 ns
-==========  ======  ===========  ============
+layout/cdac.py draws the block with gdstk into build/layout/cdac.gds.
+layout/devices.py makes the unit, the delay capacitor, the switches, the
+substrate ties and the delay resistor from the kit's PCells in KLayout
+(build/layout/devices.gds), and the standard cells are referenced from the
+kit's own GDS. `make layout` builds both, and `make picture` draws
+doc/cdac_layout.png from the GDS.
 
-The hold-off runs from the 50% fall of sample to bp7 crossing 0.3 V. Most of
-the settle time is this delay. The top plate itself settles
-to a quarter LSB in about 6 ns.
+.. image:: ../cdac_layout.png
+   :width: 400
+
+The floorplan is, from the top down:
+
+- the unit array, 16 columns by 20 rows at a pitch of 5.0 um by 4.2 um, in a
+  ring of 76 dummy units, with the vtop spine in a channel on the left and
+  the vcmh spine in a channel on the right;
+- a band of ten Metal3 buses, one for each bottom-plate line and one for vss;
+- the vref and vss tracks and the reference switches, one slice of 8.16 um
+  for each bit, with the bp8 switch beside them;
+- one row of kit standard cells, the drivers of each bit under its switches
+  and the hold-off cells at the right end;
+- the delay resistor along the row and the delay capacitor at its right.
+
+The layers are used as follows.
+
+===========  ===================================================
+Layer        Use
+===========  ===================================================
+TopMetal1    top plates: one strap a row, joined to its spine
+Metal5       bottom plates, 4.6 um x 3.9 um, one a unit
+Metal4       column tracks, ten a column at 0.44 um pitch
+Metal3       buses, horizontal tracks of the drivers, vref, vss
+Metal2       vertical lines from the pins and the switches
+Metal1       cell pins, switch terminals, the row's rails
+===========  ===================================================
+
+Each unit's bottom plate reaches down through one Via4 to the track of its
+line under the same column. A track runs from its bus up to the last unit of
+its line in that column and no further. The tracks lie under the bottom
+plates, so that TopMetal1 sees them only through the 0.3 um gaps between the
+plates, and no bottom-plate wire runs under a top-plate strap outside the
+array. Each dummy has both plates on vss through a TopVia1 beside its MIM.
+The dummies are shorted devices, which LVS drops, so the schematic does not
+carry them.
+
+Pattern
+-------
+
+A row holds either vtop units or vcmh units, so that its strap is one net.
+The vcmh rows are 2, 7, 12 and 17, which are symmetric about the centre.
+The other 256 positions pair off under a half turn about the centre of the
+array, so every bit with two or more units has its centroid there. Pair n
+goes to bit 7 - (trailing zeros of n), which gives every bit its share of
+any run of pairs. The first pair, nearest the centre, holds bit 0 and the
+terminating unit.
+
+The pairs are dealt out first in the rows that lie between two vtop rows
+(4, 5, 9, 10, 14 and 15) and then in the rows beside a vcmh or dummy row,
+each group nearest the centre first. A unit's bottom plate also couples to
+the straps of the rows beside it, so a unit beside a vcmh or dummy row has
+less capacitance to vtop than one between two vtop rows. Dealing the two
+groups in turn gives bits 3 to 7 close to the same share of each.
+
+Ports
+-----
+
+Every port is labelled in the top cell.
+
+=============  ===========  ==============================
+Port           Layer        Place
+=============  ===========  ==============================
+vtop, vcmh     TopMetal1    top ends of the two spines
+bp0 to bp8     Metal3       left ends of the buses
+vref, vss      Metal3       left ends of their tracks
+vdd            Metal1       left end of the row's rail
+code0 to code7 Metal3       short track under each slice
+sample         Metal3       short track under the hold-off
+=============  ===========  ==============================
+
+Results on the extracted layout
+-------------------------------
+
+`signoff run signoff/cdac.toml` passes with zero DRC errors in the kit's
+KLayout decks and a unique LVS match. The extraction takes under 2 s
+(`signoff extract signoff/cdac.toml cdac`) and finds 1.60 pF of wiring. The
+figures below come from the cdac_weights bench in that run, on the cdac
+alone.
+
+=====================================  =======  =======  =======
+Figure                                 tt       ss_cold  ff_hot
+=====================================  =======  =======  =======
+Bit 7 weight error (LSB)               -0.051   -0.046   -0.054
+Bit 6 weight error (LSB)               -0.030   -0.027   -0.032
+Worst other bit (LSB)                  0.022    0.020    0.024
+Sum of the weight errors (LSB)         0.161    0.146    0.172
+vtop to vss and supplies (% of array)  1.82     1.68     2.00
+vtop to vcmh (% of array)              2.07     1.91     2.27
+=====================================  =======  =======  =======
+
+The same bench on the schematic reads under 0.003 LSB for every bit, so the
+errors above are the layout's own. The extraction puts 170 fF from the
+bottom-plate lines onto vtop (70 fF from bp7), which is 7% to 10% of each
+line's units and is part of each bit's weight, and 166 to 201 fF between the
+neighbouring tracks of bits 5, 6 and 7, which loads only their switches.
+
+`signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold` runs the
+whole converter with the extracted cdac. The MSB settles to a quarter LSB in
+126.1 ns at -20 C and 67.8 ns at 85 C (limit 200 ns). The hold-off takes
+24.6 ns and 19.5 ns of this. The same run on the schematic gave 135.0 ns and
+88.8 ns. With `levels --corner tt` the extracted cdac converts all 16
+levels with zero code error, in 213.8 s of CPU against 210.3 s for the
+schematic in a run just before it on the same loaded machine.
+
+MSB settling
+------------
+
+The bench drives sample_in, top_rst_in and code7_in of the top level from
+sources with 2 ns edges, holds the latch clock low and samples 0 V behind
+1 kohm. The MSB trial therefore throws vtop from 0.45 V to 0.91 V, and vtop
+is within 2.5 mV of its final value 24 ns after the hold-off ends. The rest
+of the settle time is the preamplifier. With vtop at
+0.91 V the input device on vtop turns off, and its output node falls from
+0.67 V to 0 V through its 805 kohm load with a time constant of about 70 ns
+at ss_cold. That node pulls vtop down by 2.5 mV through the device's
+gate-drain capacitance. vcmh rises by 56 mV over the same time, through the
+preamplifier's common source node and the 36 fF between the vtop and vcmh
+straps of neighbouring rows.
+
+Row limits
+----------
+
+The weight rows and the parasitic row are the project's own and are held at
+every corner of signoff/cdac.toml.
+
+- A code's error from the weights is the sum of the errors of the bits that
+  it sets, so the sum of the bits' errors bounds the error of every code.
+  We give the layout's systematic weight errors 0.5 LSB of the 1.5 LSB that
+  the specification allows at typical, which leaves 1 LSB for the comparator's
+  offset (3 sigma of 1.16 mV is 0.89 LSB), settling and injection. At the
+  corners and mismatch seeds the same 0.5 LSB leaves 2.5 LSB of the 3 LSB.
+- No single bit may take more than half of that, so the worst bit is held to
+  0.25 LSB. This also bounds the step at the major carry.
+- The capacitance from vtop to vss and the supplies does not move the
+  codes, but it scales the comparator's offset and noise referred to the
+  input. At 10% of the array the offset's 3 sigma grows to 0.98 LSB, which
+  still fits the 1 LSB left above.
+
+The weight error is taken against the line through codes 0 and 255: each
+bit's step is divided by the sum of the eight steps over 255. The
+terminating unit cannot be switched by the block, so it enters the parasitic
+share as one mean unit.
+
+Planted fault
+-------------
+
+tests/faults/layout_unit_on_wrong_line.patch moves one unit of bit 6 onto
+the line of bit 5. signoff/cdac.toml lists it with `make -s layout` as its
+build, and LVS catches it (area 132 against 128 on bp5 and 252 against 256
+on bp6).
 
 Notes
 -----
 
-- When the sampler stand-in opens, its charge injection pulls vtop down by
-  about 60 mV while the lines float for the hold-off delay. The charge on
+- When the sampler opens, its charge injection pulls vtop down by
+  about 30 mV while the lines float for the hold-off delay. The charge on
   vtop is kept, so the step returns once the reference switches close and
   does not enter the settled value.
