@@ -93,7 +93,8 @@ design carries and the bench or run that covers it. A case that no run covers ye
      - Blocks the extracted layout
      - The analog configuration of the drawn cdac must run dac_settle on the extracted netlist and
        hold each bit's extracted weight error, and the model must read the extracted weights.
-     - not built yet (cdac layout)
+     - cdac_weights at every corner of signoff/cdac.toml and dac_settle, both extracted; the
+       model is not built yet
    * - S2
      - The test-mode protocol did not say when a code is loaded, how a new one is loaded or which
        decision counts.

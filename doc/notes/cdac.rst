@@ -131,8 +131,10 @@ vtop to vss and supplies (% of array)  1.82     1.68     2.00
 vtop to vcmh (% of array)              2.07     1.91     2.27
 =====================================  =======  =======  =======
 
-The same bench on the schematic reads under 0.003 LSB for every bit, so the
-errors above are the layout's own. The extraction puts 170 fF from the
+The bench has no sampler or comparator on vtop, because their capacitance is
+common to every bit and only scales the steps. The same bench on the
+schematic reads under 0.003 LSB for every bit, so the errors above are the
+layout's own. The extraction puts 170 fF from the
 bottom-plate lines onto vtop (70 fF from bp7), which is 7% to 10% of each
 line's units and is part of each bit's weight, and 166 to 201 fF between the
 neighbouring tracks of bits 5, 6 and 7, which loads only their switches.
