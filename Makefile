@@ -32,14 +32,13 @@ build/sar_ctrl_reset_tb.vvp: rtl/sar_ctrl.sv tb/sar_ctrl_reset_tb.sv
 	$(IVERILOG) -g2012 -s sar_ctrl_reset_tb -o $@ $^
 
 # CDAC LAYOUT
-KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-export KLAYOUT_PATH
+KIT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout: build/layout/cdac.gds
 
 build/layout/devices.gds: layout/devices.py
 	mkdir -p build/layout
-	klayout -zz -r layout/devices.py
+	$(KIT_KLAYOUT) -r layout/devices.py
 
 build/layout/cdac.gds: layout/cdac.py build/layout/devices.gds cells/cdac.spice
 	$(PYTHON) layout/cdac.py
@@ -47,7 +46,7 @@ build/layout/cdac.gds: layout/cdac.py build/layout/devices.gds cells/cdac.spice
 picture: doc/cdac_layout.png
 
 doc/cdac_layout.png: layout/picture.py build/layout/cdac.gds
-	klayout -zz -r layout/picture.py
+	$(KIT_KLAYOUT) -r layout/picture.py
 
 # SIZING TABLES
 tables:
