@@ -4,9 +4,9 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all python flow logic tables test unit logic-bench logic-report levels bench signoff crossings clean
+.PHONY: all python flow logic layout picture tables test unit logic-bench logic-report levels bench signoff crossings clean
 
-all: python logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow
+all: python logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow layout
 
 # PYTHON PACKAGES
 python: build/python.stamp
@@ -39,6 +39,23 @@ build/sar_ctrl_reset_tb.vvp: rtl/sar_ctrl.sv tb/sar_ctrl_reset_tb.sv
 	mkdir -p build
 	$(IVERILOG) -g2012 -s sar_ctrl_reset_tb -o $@ $^
 
+# CDAC LAYOUT
+KIT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: python build/layout/cdac.gds
+
+build/layout/devices.gds: layout/devices.py
+	mkdir -p build/layout
+	$(KIT_KLAYOUT) -r layout/devices.py
+
+build/layout/cdac.gds: layout/cdac.py build/layout/devices.gds cells/cdac.spice
+	$(PYTHON) layout/cdac.py
+
+picture: doc/cdac_layout.png
+
+doc/cdac_layout.png: layout/picture.py build/layout/cdac.gds
+	$(KIT_KLAYOUT) -r layout/picture.py
+
 # SIZING TABLES
 tables:
 	$(PYTHON) sizing/sweep_tables.py --jobs 4
@@ -59,19 +76,19 @@ logic-report: build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp
 	vvp -n build/sar_ctrl_reset_tb.vvp | grep -E "^(unknown)"
 
 # MAIN JOB AND BENCHES
-levels: python logic
+levels: python logic layout
 	signoff sim $(CONFIG) levels --corner $(CORNER) --samples 0
 
-bench: python logic
+bench: python logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
-signoff: python logic
+signoff: python logic layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # CROSSINGS
 # Run once outside CI. The table in doc/crossings.rst is rewritten from the run, misses too,
 # and the target fails when a row is missed.
-crossings: python logic
+crossings: python logic layout
 	status=0; signoff run crossings/crossings.toml || status=$$?; \
 	$(PYTHON) crossings/report.py && exit $$status
 
