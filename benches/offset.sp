@@ -41,7 +41,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 
 .control
 set num_threads=1
-save v(dp) v(dn) v(vin) v(xadc.vtop) v(xadc.vcmh) v(xadc.xsampler.vcm) v(xadc.xsampler.top) v(xadc.xsampler.track)
+save v(dp) v(dn) v(vin) v(xadc.vtop) v(xadc.vcmh) v(xadc.vcm) v(xadc.xsampler.top) v(xadc.xsampler.track)
 
 let lsb = vref_value/256
 let high_level = 0.8*vdd_value
@@ -66,7 +66,7 @@ repeat 12
   let vcm_start = -1
   let dp_read = -1
   let dn_read = -1
-  meas tran vcm_start find v(xadc.xsampler.vcm) at=0.49u
+  meas tran vcm_start find v(xadc.vcm) at=0.49u
   meas tran dp_read find v(dp) at=3.3u
   meas tran dn_read find v(dn) at=3.3u
 

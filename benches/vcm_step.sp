@@ -2,10 +2,10 @@ bandtag-sar vcm_step: Vcm recovery after a full-scale step on the array
 
 * SUPPLIES AND BENCH SOURCES
 vdd vdd 0 {vdd}
+* The buffer has a supply source of its own, so that its current is read without the drivers.
+vdd_buffer vdd_buffer 0 {vdd}
 vref_source vref_source 0 {vref}
 rref vref_source vref 20
-vref_switch_source vref_switch_source 0 {vref}
-rref_switch vref_switch_source vrefsw 20
 ven en 0 pwl(0 {vdd} 21u {vdd} 21.002u 0)
 * Stands in for the bias generator's PMOS copy; it stops with en as the generator does.
 ibias 0 ibias_vcm pwl(0 250n 21u 250n 21.002u 0)
@@ -14,383 +14,39 @@ vtop_rst top_rst 0 pwl(0 {vdd} 3u {vdd} 3.002u 0 10u 0 10.002u {vdd} 12u {vdd} 1
 vin_source vin_source 0 pwl(0 0 9u 0 9.002u {vref} 17u {vref} 17.002u 0)
 rin vin_source vin 1k
 
-* REFERENCE SWITCHES OF THE ARRAY
-* Last trial of the first conversion is code 0 (every line at vss), of the second code 255.
-* The switches open at once when sample rises and close 10 ns after it falls.
-vrn rn 0 pwl(0 0 3.010u 0 3.012u {vdd} 10u {vdd} 10.002u 0 20.010u 0 20.012u {vdd})
-vrp rp 0 pwl(0 {vdd} 12.010u {vdd} 12.012u 0 18u 0 18.002u {vdd})
-vrn8 rn8 0 pwl(0 0 3.010u 0 3.012u {vdd} 10u {vdd} 10.002u 0 12.010u 0 12.012u {vdd} 18u {vdd} 18.002u 0 20.010u 0 20.012u {vdd})
-xrn0 bp0 rn 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrp0 bp0 rp vrefsw vrefsw sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrn1 bp1 rn 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xrp1 bp1 rp vrefsw vrefsw sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xrn2 bp2 rn 0 0 sg13_lv_nmos w=0.2u l=0.13u as=0.068p ad=0.068p ps=1.08u pd=1.08u
-xrp2 bp2 rp vrefsw vrefsw sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xrn3 bp3 rn 0 0 sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xrp3 bp3 rp vrefsw vrefsw sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xrn4 bp4 rn 0 0 sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xrp4 bp4 rp vrefsw vrefsw sg13_lv_pmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xrn5 bp5 rn 0 0 sg13_lv_nmos w=1.6u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
-xrp5 bp5 rp vrefsw vrefsw sg13_lv_pmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
-xrn6 bp6 rn 0 0 sg13_lv_nmos w=3.2u l=0.13u as=1.088p ad=1.088p ps=7.08u pd=7.08u
-xrp6 bp6 rp vrefsw vrefsw sg13_lv_pmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-xrn7 bp7 rn 0 0 sg13_lv_nmos w=6.4u l=0.13u as=2.176p ad=2.176p ps=13.48u pd=13.48u
-xrp7 bp7 rp vrefsw vrefsw sg13_lv_pmos w=12.8u l=0.13u as=4.352p ad=4.352p ps=26.28u pd=26.28u
-xrn8 bp8 rn8 0 0 sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* CODES
+* The first conversion ends at code 0 (every line at vss), the second at code 255.
+vcode code 0 pwl(0 0 11.9u 0 11.902u {vdd} 19.9u {vdd} 19.902u 0)
 
-* SAMPLER
-xdut vdd 0 vref en ibias_vcm vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh sample top_rst sampler
+* VCM BUFFER, SAMPLER AND ARRAY
+xdut vdd_buffer 0 vref en ibias_vcm top_rst vcm vcm_buffer
+xsampler vdd 0 vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh vcm sample top_rst sampler
+xcdac vdd 0 vref bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh code code code code code code code code sample cdac
 
 * The run starts in a sampling phase, where the sink's gate floats. This 1 Gohm resistor gives it
-* its bias in the operating point, as the reset phase does in the converter. It moves vcm_error_mv
-* by under 0.2 mV against 100 Gohm.
+* its bias in the operating point, as the reset phase does in the converter.
 rhold xdut.gn xdut.vbs 1g
 
-* ARRAY AND WIRING
-xc0_0 vtop bp0 cap_cmim w=2u l=2u
-xc1_0 vtop bp1 cap_cmim w=2u l=2u
-xc1_1 vtop bp1 cap_cmim w=2u l=2u
-xc2_0 vtop bp2 cap_cmim w=2u l=2u
-xc2_1 vtop bp2 cap_cmim w=2u l=2u
-xc2_2 vtop bp2 cap_cmim w=2u l=2u
-xc2_3 vtop bp2 cap_cmim w=2u l=2u
-xc3_0 vtop bp3 cap_cmim w=2u l=2u
-xc3_1 vtop bp3 cap_cmim w=2u l=2u
-xc3_2 vtop bp3 cap_cmim w=2u l=2u
-xc3_3 vtop bp3 cap_cmim w=2u l=2u
-xc3_4 vtop bp3 cap_cmim w=2u l=2u
-xc3_5 vtop bp3 cap_cmim w=2u l=2u
-xc3_6 vtop bp3 cap_cmim w=2u l=2u
-xc3_7 vtop bp3 cap_cmim w=2u l=2u
-xc4_0 vtop bp4 cap_cmim w=2u l=2u
-xc4_1 vtop bp4 cap_cmim w=2u l=2u
-xc4_2 vtop bp4 cap_cmim w=2u l=2u
-xc4_3 vtop bp4 cap_cmim w=2u l=2u
-xc4_4 vtop bp4 cap_cmim w=2u l=2u
-xc4_5 vtop bp4 cap_cmim w=2u l=2u
-xc4_6 vtop bp4 cap_cmim w=2u l=2u
-xc4_7 vtop bp4 cap_cmim w=2u l=2u
-xc4_8 vtop bp4 cap_cmim w=2u l=2u
-xc4_9 vtop bp4 cap_cmim w=2u l=2u
-xc4_10 vtop bp4 cap_cmim w=2u l=2u
-xc4_11 vtop bp4 cap_cmim w=2u l=2u
-xc4_12 vtop bp4 cap_cmim w=2u l=2u
-xc4_13 vtop bp4 cap_cmim w=2u l=2u
-xc4_14 vtop bp4 cap_cmim w=2u l=2u
-xc4_15 vtop bp4 cap_cmim w=2u l=2u
-xc5_0 vtop bp5 cap_cmim w=2u l=2u
-xc5_1 vtop bp5 cap_cmim w=2u l=2u
-xc5_2 vtop bp5 cap_cmim w=2u l=2u
-xc5_3 vtop bp5 cap_cmim w=2u l=2u
-xc5_4 vtop bp5 cap_cmim w=2u l=2u
-xc5_5 vtop bp5 cap_cmim w=2u l=2u
-xc5_6 vtop bp5 cap_cmim w=2u l=2u
-xc5_7 vtop bp5 cap_cmim w=2u l=2u
-xc5_8 vtop bp5 cap_cmim w=2u l=2u
-xc5_9 vtop bp5 cap_cmim w=2u l=2u
-xc5_10 vtop bp5 cap_cmim w=2u l=2u
-xc5_11 vtop bp5 cap_cmim w=2u l=2u
-xc5_12 vtop bp5 cap_cmim w=2u l=2u
-xc5_13 vtop bp5 cap_cmim w=2u l=2u
-xc5_14 vtop bp5 cap_cmim w=2u l=2u
-xc5_15 vtop bp5 cap_cmim w=2u l=2u
-xc5_16 vtop bp5 cap_cmim w=2u l=2u
-xc5_17 vtop bp5 cap_cmim w=2u l=2u
-xc5_18 vtop bp5 cap_cmim w=2u l=2u
-xc5_19 vtop bp5 cap_cmim w=2u l=2u
-xc5_20 vtop bp5 cap_cmim w=2u l=2u
-xc5_21 vtop bp5 cap_cmim w=2u l=2u
-xc5_22 vtop bp5 cap_cmim w=2u l=2u
-xc5_23 vtop bp5 cap_cmim w=2u l=2u
-xc5_24 vtop bp5 cap_cmim w=2u l=2u
-xc5_25 vtop bp5 cap_cmim w=2u l=2u
-xc5_26 vtop bp5 cap_cmim w=2u l=2u
-xc5_27 vtop bp5 cap_cmim w=2u l=2u
-xc5_28 vtop bp5 cap_cmim w=2u l=2u
-xc5_29 vtop bp5 cap_cmim w=2u l=2u
-xc5_30 vtop bp5 cap_cmim w=2u l=2u
-xc5_31 vtop bp5 cap_cmim w=2u l=2u
-xc6_0 vtop bp6 cap_cmim w=2u l=2u
-xc6_1 vtop bp6 cap_cmim w=2u l=2u
-xc6_2 vtop bp6 cap_cmim w=2u l=2u
-xc6_3 vtop bp6 cap_cmim w=2u l=2u
-xc6_4 vtop bp6 cap_cmim w=2u l=2u
-xc6_5 vtop bp6 cap_cmim w=2u l=2u
-xc6_6 vtop bp6 cap_cmim w=2u l=2u
-xc6_7 vtop bp6 cap_cmim w=2u l=2u
-xc6_8 vtop bp6 cap_cmim w=2u l=2u
-xc6_9 vtop bp6 cap_cmim w=2u l=2u
-xc6_10 vtop bp6 cap_cmim w=2u l=2u
-xc6_11 vtop bp6 cap_cmim w=2u l=2u
-xc6_12 vtop bp6 cap_cmim w=2u l=2u
-xc6_13 vtop bp6 cap_cmim w=2u l=2u
-xc6_14 vtop bp6 cap_cmim w=2u l=2u
-xc6_15 vtop bp6 cap_cmim w=2u l=2u
-xc6_16 vtop bp6 cap_cmim w=2u l=2u
-xc6_17 vtop bp6 cap_cmim w=2u l=2u
-xc6_18 vtop bp6 cap_cmim w=2u l=2u
-xc6_19 vtop bp6 cap_cmim w=2u l=2u
-xc6_20 vtop bp6 cap_cmim w=2u l=2u
-xc6_21 vtop bp6 cap_cmim w=2u l=2u
-xc6_22 vtop bp6 cap_cmim w=2u l=2u
-xc6_23 vtop bp6 cap_cmim w=2u l=2u
-xc6_24 vtop bp6 cap_cmim w=2u l=2u
-xc6_25 vtop bp6 cap_cmim w=2u l=2u
-xc6_26 vtop bp6 cap_cmim w=2u l=2u
-xc6_27 vtop bp6 cap_cmim w=2u l=2u
-xc6_28 vtop bp6 cap_cmim w=2u l=2u
-xc6_29 vtop bp6 cap_cmim w=2u l=2u
-xc6_30 vtop bp6 cap_cmim w=2u l=2u
-xc6_31 vtop bp6 cap_cmim w=2u l=2u
-xc6_32 vtop bp6 cap_cmim w=2u l=2u
-xc6_33 vtop bp6 cap_cmim w=2u l=2u
-xc6_34 vtop bp6 cap_cmim w=2u l=2u
-xc6_35 vtop bp6 cap_cmim w=2u l=2u
-xc6_36 vtop bp6 cap_cmim w=2u l=2u
-xc6_37 vtop bp6 cap_cmim w=2u l=2u
-xc6_38 vtop bp6 cap_cmim w=2u l=2u
-xc6_39 vtop bp6 cap_cmim w=2u l=2u
-xc6_40 vtop bp6 cap_cmim w=2u l=2u
-xc6_41 vtop bp6 cap_cmim w=2u l=2u
-xc6_42 vtop bp6 cap_cmim w=2u l=2u
-xc6_43 vtop bp6 cap_cmim w=2u l=2u
-xc6_44 vtop bp6 cap_cmim w=2u l=2u
-xc6_45 vtop bp6 cap_cmim w=2u l=2u
-xc6_46 vtop bp6 cap_cmim w=2u l=2u
-xc6_47 vtop bp6 cap_cmim w=2u l=2u
-xc6_48 vtop bp6 cap_cmim w=2u l=2u
-xc6_49 vtop bp6 cap_cmim w=2u l=2u
-xc6_50 vtop bp6 cap_cmim w=2u l=2u
-xc6_51 vtop bp6 cap_cmim w=2u l=2u
-xc6_52 vtop bp6 cap_cmim w=2u l=2u
-xc6_53 vtop bp6 cap_cmim w=2u l=2u
-xc6_54 vtop bp6 cap_cmim w=2u l=2u
-xc6_55 vtop bp6 cap_cmim w=2u l=2u
-xc6_56 vtop bp6 cap_cmim w=2u l=2u
-xc6_57 vtop bp6 cap_cmim w=2u l=2u
-xc6_58 vtop bp6 cap_cmim w=2u l=2u
-xc6_59 vtop bp6 cap_cmim w=2u l=2u
-xc6_60 vtop bp6 cap_cmim w=2u l=2u
-xc6_61 vtop bp6 cap_cmim w=2u l=2u
-xc6_62 vtop bp6 cap_cmim w=2u l=2u
-xc6_63 vtop bp6 cap_cmim w=2u l=2u
-xc7_0 vtop bp7 cap_cmim w=2u l=2u
-xc7_1 vtop bp7 cap_cmim w=2u l=2u
-xc7_2 vtop bp7 cap_cmim w=2u l=2u
-xc7_3 vtop bp7 cap_cmim w=2u l=2u
-xc7_4 vtop bp7 cap_cmim w=2u l=2u
-xc7_5 vtop bp7 cap_cmim w=2u l=2u
-xc7_6 vtop bp7 cap_cmim w=2u l=2u
-xc7_7 vtop bp7 cap_cmim w=2u l=2u
-xc7_8 vtop bp7 cap_cmim w=2u l=2u
-xc7_9 vtop bp7 cap_cmim w=2u l=2u
-xc7_10 vtop bp7 cap_cmim w=2u l=2u
-xc7_11 vtop bp7 cap_cmim w=2u l=2u
-xc7_12 vtop bp7 cap_cmim w=2u l=2u
-xc7_13 vtop bp7 cap_cmim w=2u l=2u
-xc7_14 vtop bp7 cap_cmim w=2u l=2u
-xc7_15 vtop bp7 cap_cmim w=2u l=2u
-xc7_16 vtop bp7 cap_cmim w=2u l=2u
-xc7_17 vtop bp7 cap_cmim w=2u l=2u
-xc7_18 vtop bp7 cap_cmim w=2u l=2u
-xc7_19 vtop bp7 cap_cmim w=2u l=2u
-xc7_20 vtop bp7 cap_cmim w=2u l=2u
-xc7_21 vtop bp7 cap_cmim w=2u l=2u
-xc7_22 vtop bp7 cap_cmim w=2u l=2u
-xc7_23 vtop bp7 cap_cmim w=2u l=2u
-xc7_24 vtop bp7 cap_cmim w=2u l=2u
-xc7_25 vtop bp7 cap_cmim w=2u l=2u
-xc7_26 vtop bp7 cap_cmim w=2u l=2u
-xc7_27 vtop bp7 cap_cmim w=2u l=2u
-xc7_28 vtop bp7 cap_cmim w=2u l=2u
-xc7_29 vtop bp7 cap_cmim w=2u l=2u
-xc7_30 vtop bp7 cap_cmim w=2u l=2u
-xc7_31 vtop bp7 cap_cmim w=2u l=2u
-xc7_32 vtop bp7 cap_cmim w=2u l=2u
-xc7_33 vtop bp7 cap_cmim w=2u l=2u
-xc7_34 vtop bp7 cap_cmim w=2u l=2u
-xc7_35 vtop bp7 cap_cmim w=2u l=2u
-xc7_36 vtop bp7 cap_cmim w=2u l=2u
-xc7_37 vtop bp7 cap_cmim w=2u l=2u
-xc7_38 vtop bp7 cap_cmim w=2u l=2u
-xc7_39 vtop bp7 cap_cmim w=2u l=2u
-xc7_40 vtop bp7 cap_cmim w=2u l=2u
-xc7_41 vtop bp7 cap_cmim w=2u l=2u
-xc7_42 vtop bp7 cap_cmim w=2u l=2u
-xc7_43 vtop bp7 cap_cmim w=2u l=2u
-xc7_44 vtop bp7 cap_cmim w=2u l=2u
-xc7_45 vtop bp7 cap_cmim w=2u l=2u
-xc7_46 vtop bp7 cap_cmim w=2u l=2u
-xc7_47 vtop bp7 cap_cmim w=2u l=2u
-xc7_48 vtop bp7 cap_cmim w=2u l=2u
-xc7_49 vtop bp7 cap_cmim w=2u l=2u
-xc7_50 vtop bp7 cap_cmim w=2u l=2u
-xc7_51 vtop bp7 cap_cmim w=2u l=2u
-xc7_52 vtop bp7 cap_cmim w=2u l=2u
-xc7_53 vtop bp7 cap_cmim w=2u l=2u
-xc7_54 vtop bp7 cap_cmim w=2u l=2u
-xc7_55 vtop bp7 cap_cmim w=2u l=2u
-xc7_56 vtop bp7 cap_cmim w=2u l=2u
-xc7_57 vtop bp7 cap_cmim w=2u l=2u
-xc7_58 vtop bp7 cap_cmim w=2u l=2u
-xc7_59 vtop bp7 cap_cmim w=2u l=2u
-xc7_60 vtop bp7 cap_cmim w=2u l=2u
-xc7_61 vtop bp7 cap_cmim w=2u l=2u
-xc7_62 vtop bp7 cap_cmim w=2u l=2u
-xc7_63 vtop bp7 cap_cmim w=2u l=2u
-xc7_64 vtop bp7 cap_cmim w=2u l=2u
-xc7_65 vtop bp7 cap_cmim w=2u l=2u
-xc7_66 vtop bp7 cap_cmim w=2u l=2u
-xc7_67 vtop bp7 cap_cmim w=2u l=2u
-xc7_68 vtop bp7 cap_cmim w=2u l=2u
-xc7_69 vtop bp7 cap_cmim w=2u l=2u
-xc7_70 vtop bp7 cap_cmim w=2u l=2u
-xc7_71 vtop bp7 cap_cmim w=2u l=2u
-xc7_72 vtop bp7 cap_cmim w=2u l=2u
-xc7_73 vtop bp7 cap_cmim w=2u l=2u
-xc7_74 vtop bp7 cap_cmim w=2u l=2u
-xc7_75 vtop bp7 cap_cmim w=2u l=2u
-xc7_76 vtop bp7 cap_cmim w=2u l=2u
-xc7_77 vtop bp7 cap_cmim w=2u l=2u
-xc7_78 vtop bp7 cap_cmim w=2u l=2u
-xc7_79 vtop bp7 cap_cmim w=2u l=2u
-xc7_80 vtop bp7 cap_cmim w=2u l=2u
-xc7_81 vtop bp7 cap_cmim w=2u l=2u
-xc7_82 vtop bp7 cap_cmim w=2u l=2u
-xc7_83 vtop bp7 cap_cmim w=2u l=2u
-xc7_84 vtop bp7 cap_cmim w=2u l=2u
-xc7_85 vtop bp7 cap_cmim w=2u l=2u
-xc7_86 vtop bp7 cap_cmim w=2u l=2u
-xc7_87 vtop bp7 cap_cmim w=2u l=2u
-xc7_88 vtop bp7 cap_cmim w=2u l=2u
-xc7_89 vtop bp7 cap_cmim w=2u l=2u
-xc7_90 vtop bp7 cap_cmim w=2u l=2u
-xc7_91 vtop bp7 cap_cmim w=2u l=2u
-xc7_92 vtop bp7 cap_cmim w=2u l=2u
-xc7_93 vtop bp7 cap_cmim w=2u l=2u
-xc7_94 vtop bp7 cap_cmim w=2u l=2u
-xc7_95 vtop bp7 cap_cmim w=2u l=2u
-xc7_96 vtop bp7 cap_cmim w=2u l=2u
-xc7_97 vtop bp7 cap_cmim w=2u l=2u
-xc7_98 vtop bp7 cap_cmim w=2u l=2u
-xc7_99 vtop bp7 cap_cmim w=2u l=2u
-xc7_100 vtop bp7 cap_cmim w=2u l=2u
-xc7_101 vtop bp7 cap_cmim w=2u l=2u
-xc7_102 vtop bp7 cap_cmim w=2u l=2u
-xc7_103 vtop bp7 cap_cmim w=2u l=2u
-xc7_104 vtop bp7 cap_cmim w=2u l=2u
-xc7_105 vtop bp7 cap_cmim w=2u l=2u
-xc7_106 vtop bp7 cap_cmim w=2u l=2u
-xc7_107 vtop bp7 cap_cmim w=2u l=2u
-xc7_108 vtop bp7 cap_cmim w=2u l=2u
-xc7_109 vtop bp7 cap_cmim w=2u l=2u
-xc7_110 vtop bp7 cap_cmim w=2u l=2u
-xc7_111 vtop bp7 cap_cmim w=2u l=2u
-xc7_112 vtop bp7 cap_cmim w=2u l=2u
-xc7_113 vtop bp7 cap_cmim w=2u l=2u
-xc7_114 vtop bp7 cap_cmim w=2u l=2u
-xc7_115 vtop bp7 cap_cmim w=2u l=2u
-xc7_116 vtop bp7 cap_cmim w=2u l=2u
-xc7_117 vtop bp7 cap_cmim w=2u l=2u
-xc7_118 vtop bp7 cap_cmim w=2u l=2u
-xc7_119 vtop bp7 cap_cmim w=2u l=2u
-xc7_120 vtop bp7 cap_cmim w=2u l=2u
-xc7_121 vtop bp7 cap_cmim w=2u l=2u
-xc7_122 vtop bp7 cap_cmim w=2u l=2u
-xc7_123 vtop bp7 cap_cmim w=2u l=2u
-xc7_124 vtop bp7 cap_cmim w=2u l=2u
-xc7_125 vtop bp7 cap_cmim w=2u l=2u
-xc7_126 vtop bp7 cap_cmim w=2u l=2u
-xc7_127 vtop bp7 cap_cmim w=2u l=2u
-xc8_0 vtop bp8 cap_cmim w=2u l=2u
-xh0 vcmh 0 cap_cmim w=2u l=2u
-xh1 vcmh 0 cap_cmim w=2u l=2u
-xh2 vcmh 0 cap_cmim w=2u l=2u
-xh3 vcmh 0 cap_cmim w=2u l=2u
-xh4 vcmh 0 cap_cmim w=2u l=2u
-xh5 vcmh 0 cap_cmim w=2u l=2u
-xh6 vcmh 0 cap_cmim w=2u l=2u
-xh7 vcmh 0 cap_cmim w=2u l=2u
-xh8 vcmh 0 cap_cmim w=2u l=2u
-xh9 vcmh 0 cap_cmim w=2u l=2u
-xh10 vcmh 0 cap_cmim w=2u l=2u
-xh11 vcmh 0 cap_cmim w=2u l=2u
-xh12 vcmh 0 cap_cmim w=2u l=2u
-xh13 vcmh 0 cap_cmim w=2u l=2u
-xh14 vcmh 0 cap_cmim w=2u l=2u
-xh15 vcmh 0 cap_cmim w=2u l=2u
-xh16 vcmh 0 cap_cmim w=2u l=2u
-xh17 vcmh 0 cap_cmim w=2u l=2u
-xh18 vcmh 0 cap_cmim w=2u l=2u
-xh19 vcmh 0 cap_cmim w=2u l=2u
-xh20 vcmh 0 cap_cmim w=2u l=2u
-xh21 vcmh 0 cap_cmim w=2u l=2u
-xh22 vcmh 0 cap_cmim w=2u l=2u
-xh23 vcmh 0 cap_cmim w=2u l=2u
-xh24 vcmh 0 cap_cmim w=2u l=2u
-xh25 vcmh 0 cap_cmim w=2u l=2u
-xh26 vcmh 0 cap_cmim w=2u l=2u
-xh27 vcmh 0 cap_cmim w=2u l=2u
-xh28 vcmh 0 cap_cmim w=2u l=2u
-xh29 vcmh 0 cap_cmim w=2u l=2u
-xh30 vcmh 0 cap_cmim w=2u l=2u
-xh31 vcmh 0 cap_cmim w=2u l=2u
-xh32 vcmh 0 cap_cmim w=2u l=2u
-xh33 vcmh 0 cap_cmim w=2u l=2u
-xh34 vcmh 0 cap_cmim w=2u l=2u
-xh35 vcmh 0 cap_cmim w=2u l=2u
-xh36 vcmh 0 cap_cmim w=2u l=2u
-xh37 vcmh 0 cap_cmim w=2u l=2u
-xh38 vcmh 0 cap_cmim w=2u l=2u
-xh39 vcmh 0 cap_cmim w=2u l=2u
-xh40 vcmh 0 cap_cmim w=2u l=2u
-xh41 vcmh 0 cap_cmim w=2u l=2u
-xh42 vcmh 0 cap_cmim w=2u l=2u
-xh43 vcmh 0 cap_cmim w=2u l=2u
-xh44 vcmh 0 cap_cmim w=2u l=2u
-xh45 vcmh 0 cap_cmim w=2u l=2u
-xh46 vcmh 0 cap_cmim w=2u l=2u
-xh47 vcmh 0 cap_cmim w=2u l=2u
-xh48 vcmh 0 cap_cmim w=2u l=2u
-xh49 vcmh 0 cap_cmim w=2u l=2u
-xh50 vcmh 0 cap_cmim w=2u l=2u
-xh51 vcmh 0 cap_cmim w=2u l=2u
-xh52 vcmh 0 cap_cmim w=2u l=2u
-xh53 vcmh 0 cap_cmim w=2u l=2u
-xh54 vcmh 0 cap_cmim w=2u l=2u
-xh55 vcmh 0 cap_cmim w=2u l=2u
-xh56 vcmh 0 cap_cmim w=2u l=2u
-xh57 vcmh 0 cap_cmim w=2u l=2u
-xh58 vcmh 0 cap_cmim w=2u l=2u
-xh59 vcmh 0 cap_cmim w=2u l=2u
-xh60 vcmh 0 cap_cmim w=2u l=2u
-xh61 vcmh 0 cap_cmim w=2u l=2u
-xh62 vcmh 0 cap_cmim w=2u l=2u
-xh63 vcmh 0 cap_cmim w=2u l=2u
-xw0 bp0 0 cparasitic c=0.6f
-xw1 bp1 0 cparasitic c=1.2f
-xw2 bp2 0 cparasitic c=2.4f
-xw3 bp3 0 cparasitic c=4.8f
-xw4 bp4 0 cparasitic c=9.6f
-xw5 bp5 0 cparasitic c=19.2f
-xw6 bp6 0 cparasitic c=38.4f
-xw7 bp7 0 cparasitic c=76.8f
-xw8 bp8 0 cparasitic c=0.6f
-xwtop vtop 0 cparasitic c=20f
-xwcmh vcmh 0 cparasitic c=10f
-xwin vin 0 cparasitic c=20f
+* WIRING
+xwire_vtop vtop 0 cparasitic c=20f
+xwire_vcmh vcmh 0 cparasitic c=10f
+xwire_vcm vcm 0 cparasitic c=10f
+xwire_ibias_vcm ibias_vcm 0 cparasitic c=20f
+xwire_sample sample 0 cparasitic c=30f
+xwire_top_rst top_rst 0 cparasitic c=30f
+xwire_vin vin 0 cparasitic c=30f
 
 .control
 set num_threads=1
-save v(xdut.vcm) i(vdd) i(vref_source)
+save v(vcm) i(vdd_buffer) i(vref_source)
 tran 2n 25u 0 5n
-meas tran vcm_before_rise find v(xdut.vcm) at=9.99u
-meas tran vcm_after_rise find v(xdut.vcm) at=11u
-meas tran vcm_before_fall find v(xdut.vcm) at=17.99u
-meas tran vcm_after_fall find v(xdut.vcm) at=19u
-meas tran vdd_quiet avg i(vdd) from=7u to=9.9u
+meas tran vcm_before_rise find v(vcm) at=9.99u
+meas tran vcm_after_rise find v(vcm) at=11u
+meas tran vcm_before_fall find v(vcm) at=17.99u
+meas tran vcm_after_fall find v(vcm) at=19u
+meas tran vdd_quiet avg i(vdd_buffer) from=7u to=9.9u
 meas tran vref_quiet avg i(vref_source) from=7u to=9.9u
-meas tran vdd_off avg i(vdd) from=24u to=25u
+meas tran vdd_off avg i(vdd_buffer) from=24u to=25u
 meas tran vref_off avg i(vref_source) from=24u to=25u
 let rise_error = abs(vcm_after_rise - vcm_before_rise)*1e3
 let fall_error = abs(vcm_after_fall - vcm_before_fall)*1e3
@@ -406,6 +62,5 @@ echo "vcm_v = $&vcm_v"
 echo "buffer_ua = $&buffer_ua"
 echo "divider_ua = $&divider_ua"
 echo "powerdown_na = $&powerdown_na"
-wrdata vcm_step.dat v(xdut.vcm)
 .endc
 .end

@@ -17,13 +17,15 @@ rin vin_source vin 1k
 xbias vdd 0 en ibias ibias_vcm bias_vgsr
 xdiode ibias ibias 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* SAMPLER AND ARRAY
-xdut vdd 0 vref en ibias_vcm vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh sample top_rst sampler
+* VCM BUFFER, SAMPLER AND ARRAY
+xdut vdd 0 vref en ibias_vcm top_rst vcm vcm_buffer
+xsampler vdd 0 vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh vcm sample top_rst sampler
 xcdac vdd 0 vref bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh 0 0 0 0 0 0 0 0 sample cdac
 
 * WIRING
 xwire_vtop vtop 0 cparasitic c=20f
 xwire_vcmh vcmh 0 cparasitic c=10f
+xwire_vcm vcm 0 cparasitic c=10f
 xwire_ibias ibias 0 cparasitic c=20f
 xwire_ibias_vcm ibias_vcm 0 cparasitic c=20f
 xwire_sample sample 0 cparasitic c=30f
@@ -32,16 +34,16 @@ xwire_vin vin 0 cparasitic c=30f
 
 .control
 set num_threads=1
-save v(xdut.vcm)
+save v(vcm)
 
 * FIRST CONVERSION
 tran 2n 20u 0 5n
-wrdata vcm_wake.dat v(xdut.vcm)
+wrdata vcm_wake.dat v(vcm)
 
 * ARRAY IDLE
 alter @vsample[pwl] = [ 0 0 20u 0 ]
 alter @vtop_rst[pwl] = [ 0 0 20u 0 ]
 tran 2n 20u 0 5n
-wrdata vcm_idle.dat v(xdut.vcm)
+wrdata vcm_idle.dat v(vcm)
 .endc
 .end

@@ -1,5 +1,6 @@
 """Vcm error at the end of the first sampling phase after en rises, and the wake-up time."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -10,10 +11,25 @@ EN_RISE = 0.2e-6
 SAMPLE_END = 4.5e-6
 SETTLED = 20e-6
 TOLERANCE = 2e-3
+LEVEL_SHARE = 0.45
+
+
+def reference_volts():
+    text = os.environ.get("SIGNOFF_VREF")
+    if text is None:
+        raise measure.MeasureError("SIGNOFF_VREF is not set")
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise measure.MeasureError(f"SIGNOFF_VREF is not a number: {text!r}") from error
+    if value <= 0:
+        raise measure.MeasureError(f"SIGNOFF_VREF is {value} V")
+    return value
 
 
 def main():
     folder = measure.run_folder()
+    level = LEVEL_SHARE * reference_volts()
     conversion = measure.read_wrdata(folder / "vcm_wake.dat", columns=1)
     idle = measure.read_wrdata(folder / "vcm_idle.dat", columns=1)
     settled = measure.value_at(conversion[:, 0], conversion[:, 1], SETTLED)
@@ -24,6 +40,7 @@ def main():
     wake = measure.settle_time(idle[:, 0], idle[:, 1], EN_RISE, TOLERANCE, final=settled)
 
     measure.print_figure("vcm_settled_v", settled)
+    measure.print_figure("vcm_level_error_mv", abs(settled - level) * 1e3)
     measure.print_figure("vcm_wake_mv", abs(at_sample_end - settled) * 1e3)
     measure.print_figure("vcm_wake_us", wake * 1e6)
 

@@ -21,8 +21,8 @@ xbuf_dn dn dn_core vdd vss sg13g2_buf_1
 
 * BLOCKS
 xbias vdd vss en_buf ibias ibias_vcm bias_vgsr
-xsampler vdd vss vref en_buf ibias_vcm vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh
-+ sample top_rst sampler
+xvcm vdd vss vref en_buf ibias_vcm top_rst vcm vcm_buffer
+xsampler vdd vss vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh vcm sample top_rst sampler
 xcdac vdd vss vref bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh
 + code0 code1 code2 code3 code4 code5 code6 code7 sample cdac
 xcomparator vdd vss vtop vcmh ibias latch dp_core dn_core comparator
@@ -31,6 +31,7 @@ xcomparator vdd vss vtop vcmh ibias latch dp_core dn_core comparator
 * Routing between the blocks, about 0.2 fF/um on Metal2 over the lengths of the floorplan.
 xwire_vtop vtop vss cparasitic c=20f
 xwire_vcmh vcmh vss cparasitic c=10f
+xwire_vcm vcm vss cparasitic c=10f
 xwire_ibias ibias vss cparasitic c=20f
 xwire_ibias_vcm ibias_vcm vss cparasitic c=20f
 xwire_sample sample vss cparasitic c=30f

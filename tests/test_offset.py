@@ -14,8 +14,7 @@ RESOLUTION_LSB = 1.0 / 256
 # An ideal comparator on vin with a known threshold, and a top plate that steps by a known
 # amount when the top-plate gate falls. The nodes carry the names that the deck probes.
 STAND_IN = """
-.subckt stand_in_sampler vref sample_in top_rst_in vtop vcmh
-bvcm vcm 0 v=0.45*v(vref)
+.subckt stand_in_sampler vcm sample_in top_rst_in vtop vcmh
 rtop top_rst_in top 1k
 ctop top 0 0.5p
 rtrack sample_in track 1k
@@ -26,7 +25,8 @@ bvcmh vcmh 0 v=v(vcm)
 
 .subckt sar_adc vdd vss vref vin en sample_in top_rst_in latch_in
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn
-xsampler vref sample_in top_rst_in vtop vcmh stand_in_sampler
+bvcm vcm 0 v=0.45*v(vref)
+xsampler vcm sample_in top_rst_in vtop vcmh stand_in_sampler
 bdp dp vss v={dp}
 bdn dn vss v={dn}
 .ends sar_adc

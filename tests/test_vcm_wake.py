@@ -37,9 +37,11 @@ def test_known_wake_and_sample_error(tmp_path, monkeypatch, capsys):
     write_run(tmp_path / "vcm_idle.dat", time, idle)
     write_run(tmp_path / "vcm_wake.dat", time, conversion)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
     wake.main()
     printed = figures(capsys)
     assert printed["vcm_settled_v"] == pytest.approx(LEVEL, abs=1e-6)
+    assert printed["vcm_level_error_mv"] == pytest.approx(0.0, abs=1e-3)
     assert printed["vcm_wake_mv"] == pytest.approx(4.0, abs=0.05)
     expected_us = (start + tau * np.log(LEVEL / 2e-3) - wake.EN_RISE) * 1e6
     assert printed["vcm_wake_us"] == pytest.approx(expected_us, abs=0.01)
@@ -54,8 +56,49 @@ def test_sample_error_has_no_sign(tmp_path, monkeypatch, capsys):
         write_run(tmp_path / "vcm_idle.dat", time, idle)
         write_run(tmp_path / "vcm_wake.dat", time, conversion)
         monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        monkeypatch.setenv("SIGNOFF_VREF", "1.0")
         wake.main()
         assert figures(capsys)["vcm_wake_mv"] == pytest.approx(6.0, abs=0.05)
+
+
+# SETTLED LEVEL
+def run_level(tmp_path, monkeypatch, capsys, final, vref="1.0"):
+    time = np.linspace(0, 20e-6, 20001)
+    trace = rising(time, 1e-6, 0.2e-6) * final / LEVEL
+    write_run(tmp_path / "vcm_idle.dat", time, trace)
+    write_run(tmp_path / "vcm_wake.dat", time, trace)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", vref)
+    wake.main()
+    return figures(capsys)
+
+
+def test_level_error_of_a_known_offset(tmp_path, monkeypatch, capsys):
+    assert run_level(tmp_path, monkeypatch, capsys, 0.453)["vcm_level_error_mv"] == pytest.approx(3.0, abs=0.01)
+    assert run_level(tmp_path, monkeypatch, capsys, 0.446)["vcm_level_error_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_level_follows_the_reference(tmp_path, monkeypatch, capsys):
+    printed = run_level(tmp_path, monkeypatch, capsys, 0.453, vref="1.1")
+    assert printed["vcm_level_error_mv"] == pytest.approx(42.0, abs=0.01)
+
+
+def test_a_divider_off_by_a_factor_of_two_reads_its_whole_error(tmp_path, monkeypatch, capsys):
+    assert run_level(tmp_path, monkeypatch, capsys, 0.225)["vcm_level_error_mv"] == pytest.approx(225.0, abs=0.01)
+    assert run_level(tmp_path, monkeypatch, capsys, 0.9)["vcm_level_error_mv"] == pytest.approx(450.0, abs=0.01)
+
+
+def test_a_buffer_that_never_wakes_reads_the_whole_level(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 20e-6, 2001)
+    dead = np.full_like(time, 1e-4)
+    write_run(tmp_path / "vcm_idle.dat", time, dead)
+    write_run(tmp_path / "vcm_wake.dat", time, dead)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    wake.main()
+    printed = figures(capsys)
+    assert printed["vcm_wake_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert printed["vcm_level_error_mv"] == pytest.approx(449.9, abs=0.01)
 
 
 # FAILURES
@@ -65,6 +108,7 @@ def test_a_vcm_that_never_settles_fails(tmp_path, monkeypatch):
     write_run(tmp_path / "vcm_idle.dat", time, ramp + 0.01 * np.sin(time * 3e6))
     write_run(tmp_path / "vcm_wake.dat", time, ramp)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
     with pytest.raises(measure.MeasureError):
         wake.main()
 
@@ -74,6 +118,7 @@ def test_a_short_record_fails(tmp_path, monkeypatch):
     write_run(tmp_path / "vcm_idle.dat", time, rising(time, 1e-6, 0.5e-6))
     write_run(tmp_path / "vcm_wake.dat", time, rising(time, 1e-6, 0.5e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
     with pytest.raises(measure.MeasureError):
         wake.main()
 
@@ -82,6 +127,7 @@ def test_a_missing_run_fails(tmp_path, monkeypatch):
     time = np.linspace(0, 20e-6, 2001)
     write_run(tmp_path / "vcm_wake.dat", time, rising(time, 1e-6, 0.5e-6))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
     with pytest.raises(measure.MeasureError):
         wake.main()
 
@@ -90,5 +136,19 @@ def test_a_garbled_run_fails(tmp_path, monkeypatch):
     (tmp_path / "vcm_wake.dat").write_text("0 0\n1e-6 0.4?\n")
     (tmp_path / "vcm_idle.dat").write_text("0 0\n1e-6 0.4\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    with pytest.raises(measure.MeasureError):
+        wake.main()
+
+
+def test_a_missing_reference_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 20e-6, 2001)
+    write_run(tmp_path / "vcm_idle.dat", time, rising(time, 1e-6, 0.5e-6))
+    write_run(tmp_path / "vcm_wake.dat", time, rising(time, 1e-6, 0.5e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VREF", raising=False)
+    with pytest.raises(measure.MeasureError):
+        wake.main()
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0V")
     with pytest.raises(measure.MeasureError):
         wake.main()
