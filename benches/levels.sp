@@ -45,7 +45,10 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-tran 0.5u 164.5u uic
+* Steps are held to 100 ns. The trapezoidal rule stopped on "timestep too small" at ss_cold
+* when a fast event came after a longer step, as at the wake-up release of the Vcm buffer with
+* vin at full scale.
+tran 0.5u 164.5u 0 100n uic
 linearize v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 wrdata levels.dat v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 rusage all

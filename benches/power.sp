@@ -29,7 +29,10 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save i(vdd) i(vref_source) v(vdd) v(vref_source)
-tran 0.5u 34u uic
+* Steps are held to 100 ns. The trapezoidal rule stopped on "timestep too small" at ss_cold
+* when a fast event came after a longer step, as at the wake-up release of the Vcm buffer with
+* vin at full scale.
+tran 0.5u 34u 0 100n uic
 meas tran supply_current avg i(vdd) from=13.5u to=33.5u
 meas tran reference_current avg i(vref_source) from=13.5u to=33.5u
 meas tran supply_voltage avg v(vdd) from=13.5u to=33.5u

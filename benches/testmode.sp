@@ -46,7 +46,10 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save v(valid) v(decision)
-tran 0.5u 187u uic
+* Steps are held to 100 ns. The trapezoidal rule stopped on "timestep too small" at ss_cold
+* when a fast event came after a longer step, as at the wake-up release of the Vcm buffer with
+* vin at full scale.
+tran 0.5u 187u 0 100n uic
 rusage all
 .endc
 .end

@@ -40,6 +40,29 @@ Top level and logic
   then latches itself off until the next power-down. Vcm is within 2.6 mV of its level at the
   end of the first sampling phase at every corner (vcm_wake), and the first two codes are right.
 
+- Decks built like the levels deck stopped on "timestep too small" at ss_cold near 0.1 us, inside
+  the supply ramp, with the input present from the start at some levels. We ran the first 1.5 us
+  of the power-up bench directly in ngspice at 26 input levels from 6 mV to 1.0 V. At ss_cold 5 of
+  them stopped (0.025, 0.0625, 0.09, 0.15 and 0.2 of vref) between 0.10 and 0.25 us, and none at
+  tt or ff_hot. ngspice named no node. The sampler's junctions are not the cause. With the
+  junction areas of its PMOS devices set to zero 6 of 26 still stopped, and 1 fF more on the vin
+  wire moved the failures to other levels. In each failed run the trapezoidal rule had grown its
+  step to about 50 ns while every device was off, and the next step did not converge. The ramps
+  are now cut into 20 ns pieces, whose corners are breakpoints, and all 26 levels then ran at
+  every corner.
+- With the input at 1.0 V the power-up bench then stopped at ss_cold at 5.17 us, naming vref, as
+  the wake-up latch of the Vcm buffer released during the first sampling phase (its node s at
+  0.56 V) after a step of 82 ns. The co-simulated decks now hold the step to 100 ns, and the
+  26 levels then ran through the first conversion at ss_cold (14.5 us each, direct ngspice runs
+  on the schematic). A full-scale input delays the release because the first sample dumps about
+  1.6 pC into Vcm while the wake-up stage still drives it.
+- While vdd is below vin, the input forward-biases the drain junctions of the sampler's PMOS
+  devices into their n-well on vdd. With vin at 1.0 V through 1 kohm and vdd at 30 mV, the input
+  delivers 127 uA at ss_cold, 239 uA at tt and 335 uA at ff_hot, and the junctions pull vin down
+  to 0.87, 0.76 and 0.67 V (gear runs on the schematic). The current falls below 1 uA at 0.22,
+  0.27 and 0.29 us of the 400 ns ramp, when vdd has reached 0.6 to 0.95 V. A real tag will see this current from its sensor whenever the sensor's output
+  is up before the macro's supply. It did not cause the stopped runs, and no row bounds it yet.
+  The power-up bench converts the first word after such a ramp.
 - The droop bench stopped on "timestep too small" while the supply ramped with the trapezoidal
   rule, so it keeps gear. It then reads codes 215 for level 220 while vdd falls from 1.32 to
   1.08 V in 2 us during the trials, and 141 for level 136 while vdd rises again, against codes
@@ -80,6 +103,14 @@ Sampler and Vcm buffer
   left Vcm 13.1 mV off at tt and 12.1 mV at ss_cold after 1 us. The residue is largest when the
   tail current over the Miller capacitor is near 0.2 V/us. The final buffer has 31 nA on 1 pF and
   2 pF of decoupling, and the error is 3.6, 5.3 and 5.0 mV at tt, ss_cold and ff_hot.
+- vcm_wake compared Vcm at the end of the first sampling phase with its own level at 20 us, so a
+  buffer that never woke passed with both near 0 V. The bench now also prints the settled level
+  against 0.45 x vref, held to 10 mV by the vcm_level row. The worst is 5.4 mV at ff_hot
+  (signoff sim of vcm_wake on the schematic), and a dead buffer reads 450 mV.
+- The divider, the buffer and its wake-up path now form the vcm_buffer cell, and the sampler takes
+  vcm as a port. Loaded by the sampler and the cdac cell in place of the earlier stand-in
+  switches, vcm_error_mv is 3.8, 5.6 and 5.2 mV at tt, ss_cold and ff_hot, and the tracking spread
+  at ss_cold is 1.60 ns against 1.33 ns (signoff sim on the schematic).
 
 DAC
 ---

@@ -1,5 +1,22 @@
-Sampler and Vcm buffer (sampler)
-================================
+Sampler (sampler)
+=================
+
+The sampler contains the nine transmission gates from vin to the bottom-plate
+lines, their track delay and the top-plate switches from vtop and vcmh to vcm.
+vcm comes from the Vcm buffer (doc/notes/vcm_buffer.rst).
+
+========  =========  ===================================================
+Port      Direction  Function
+========  =========  ===================================================
+vdd, vss  supply
+vin       input      converter input, 0 to vref
+bp0..bp8  output     bottom-plate lines of the array
+vtop      inout      top plate, tied to vcm while top_rst is high
+vcmh      inout      comparator reference node, tied to vcm with vtop
+vcm       input      common-mode level from the Vcm buffer
+sample    input      transmission gates on while high
+top_rst   input      top-plate switches on while high
+========  =========  ===================================================
 
 Transmission gates
 ------------------
@@ -44,241 +61,36 @@ was left with about 0.54 V of gate drive, near its threshold. vtop was still
 96 mV above Vcm 500 ns later, and vcm_error_mv was 20.3 against 5.3 with the
 PMOS devices in. The PMOS devices stay.
 
-Vcm reference and buffer
-------------------------
-
-Vcm is 0.45 x vref from twenty equal rhigh units of 500 kohm (100 nA from
-vref at tt). A PMOS head switch opens the divider with en and the divider
-falls to vss, so vref draws only leakage in power-down. The divider costs
-about 3.4 mm of 0.5 um rhigh. A MOS divider would be smaller, but its ratio
-would follow its bias, so we kept the resistors.
-
-The buffer is a two-stage amplifier in unity gain:
-
-- An NMOS pair (tail of eight diode copies in series, an eighth of
-  ibias_vcm) with a PMOS mirror drives node a.
-- The output source (PMOS, ten load fingers) sits on a, with a 1 pF Miller
-  capacitor to vcm.
-- The output sink (NMOS, five fingers) is biased from a one-finger copy fed by
-  two copies of the load. Its gate is tied to that bias while top_rst is low
-  and floats on a 0.1 pF capacitor to vcm while it is high.
-- A 2 pF cap_cmim decouples vcm.
-
-The output stage is class AB through its capacitors. A fast move of vcm
-carries a and the sink's gate with it, so one output device turns on far
-beyond its quiescent current (about 155 nA) and the other turns off. The
-charge on both capacitors is kept, so vcm returns to the level it had before
-the step without help from the first stage. The first stage only holds the
-level, with a crossover near 35 kHz while top_rst is high and 80 kHz while it
-is low.
-
-In power-down the diode and the sink bias are clamped to vss, a is pulled to
-vdd and vcm is pulled to vss.
-
 Results on the schematic
 ------------------------
+
+The figures come from signoff sim of sampler_track at each corner after the
+Vcm buffer moved to its own cell. The testbench loads the sampler with the
+cdac cell (its switches held off by sample) and takes vcm from the
+vcm_buffer cell.
 
 ========================================  =======  =======  =======  =========
 Figure (bench)                            tt       ss_cold  ff_hot   Row
 ========================================  =======  =======  =======  =========
-tracking_delay_spread_ns (sampler_track)  0.14     1.33     0.46     <= 3
-tracking_delay_max_ns (sampler_track)     2.31     3.68     2.55
-vcm_error_mv (vcm_step)                   3.6      5.4      5.1      <= 10
-vcm_wake_mv (vcm_wake)                    1.8      2.6      0.7      <= 10
-vcm_wake_us (vcm_wake)                    2.9      7.4      5.1
-phase_margin_high_deg (vcm_loop)          84.1     83.5     84.1     >= 45
-phase_margin_low_deg (vcm_loop)           102.3    95.6     103.1    >= 45
-buffer_ua (vcm_step)                      0.24     0.19     0.44     <= 0.5
-divider_ua from vref (vcm_step)           0.091    0.066    0.139
-vcm_v (vcm_step)                          0.448    0.449    0.444
-powerdown_na, vdd and vref (vcm_step)     3.8      0.4      169
+tracking_delay_spread_ns (sampler_track)  0.14     1.60     FFSPREAD     <= 3
+tracking_delay_max_ns (sampler_track)     2.19     3.81     FFMAX
 ========================================  =======  =======  =======  =========
 
-The buffer row holds at tt, where the budget is set. At tt and 85 C (vcm_step
-with the temperature set to 85 C) the sampler draws 31 nA in power-down, and
-vcm_error_mv is 6.7. The whole converter draws 81 nA in the powerdown
-testbench at tt and 85 C.
+With the cdac cell in place of the earlier stand-in switches and lines, the
+spread at ss_cold went from 1.33 to 1.60 ns. The worst lines are now bp0 and
+bp8, whose wiring in the cdac cell (2.05 fF each) is larger than the 0.6 fF
+of the stand-in.
 
-sampler_track holds top_rst high for its whole run, so the sink's gate
-floats. With the wake-up circuit in place its operating point no longer
-converged at ss_cold, and the testbench now gives the gate its bias through
-1 Gohm, as vcm_step does. The spread at ss_cold went from 1.12 to 1.33 ns
-with it.
-
-vcm_loop sweeps from 0.1 Hz, below the dominant pole near 40 Hz, so that the
-phase is taken from DC.
-
-Vcm step recovery attempts
---------------------------
-
-vcm_step throws the array by a full-scale step in both directions and reads
-Vcm 1 us after sample rises. Each row below names the change against the row
-above it. Rows marked "direct" were run with the vcm_step deck in ngspice on
-a copy of the variant cell, the others through the configuration. All are
-from the schematic.
-
-=====  ==================================================  =====  =======  ======
-Try    Change                                              tt     ss_cold  ff_hot
-=====  ==================================================  =====  =======  ======
-1      First cut: tail 62 nA, Miller 0.3 pF, decap 1 pF    13.1   12.1     5.0
-2a     Miller capacitor 1 pF (direct)                      7.4    6.2
-2b     Tail 31 nA, sink bias from one load copy (direct)   10.8   15.1
-2c     Sink bias from two load copies (direct)             3.3    3.2
-2d     Source of 16 load fingers, bias held in the         3.2    2.3      7.4
-       operating point (direct)
-2e     Decap 2 pF (direct)                                 3.6    5.3      5.9
-2f     XMREF 1 um long (direct, rejected)                                  17.4
-2g     Source of ten load fingers (final)                  3.6    5.3      5.0
-=====  ==================================================  =====  =======  ======
-
-We chose the changes from a simple model of the windup. While vcm is far
-from its level for a time T, the first stage pushes its whole tail current
-into the Miller capacitor, so a ends up off by I_tail x T / C_c. The loop then
-removes that error with its own time constant, about 0.14 V x C_c / I_tail.
-The residual after 1 us is largest when I_tail / C_c is near 0.2 V/us, which
-is where the first cut sat (62 nA on 0.3 pF). The final buffer has 0.03 V/us,
-and its windup is under 10 mV on a, or a few mV on vcm.
-
-- 2b halved the output current together with the tail, because the sink bias
-  was a copy of the load. The passive recovery then slowed and the error
-  grew. 2c restored the output current.
-- At ff_hot the floating nodes lose charge when they pass the rails. The sink
-  gate goes below vss when vcm is pulled low, and XMREF then conducts from
-  its bias. Node a rises above vdd when vcm is pulled high, and the mirror
-  output device conducts backwards. The 2 pF decap of 2e shrinks the
-  excursion, and brought the fall error at ff_hot from 7.4 to 2.2 mV.
-- 2f cut the leakage of XMREF, but its larger channel charge shifted the sink
-  gate when top_rst rose, so XMREF stays at minimum size.
-- In 2d and later the testbench holds the sink gate at its bias in the
-  operating point through 1 Gohm, as the reset phase of the converter does.
-  Without it the first conversion began from an undefined gate level, and Vcm
-  was still 6 mV low at ss_cold when the step came.
-
-The row is now met at every corner. The slow loop has a cost. A disturbance
-that does not conserve the capacitor charge, such as leakage at 85 C or the
-switching of top_rst, recovers with the loop's time constant of a few us, so
-Vcm wanders by a few mV between conversions. vtop and vcmh sample the same
-Vcm at the same instant, so this error is common mode.
-
-Vcm wake-up
------------
-
-The first conversion after en rises must find Vcm settled when its sampling
-phase ends, 4.3 us after en (2 us of reset, 2 us of sampling). The buffer
-alone cannot do it. In power-down a sits at vdd and vcm near vss, so the
-Miller capacitor holds about 1.2 V against 0.45 V in operation, and the first
-stage moves that charge with its 31 nA tail at 0.03 V/us. In the vcm_wake
-testbench without any wake-up circuit, Vcm was still at 0.25 V 20 us after
-en.
-
-A wake-up circuit runs from en rising until vcm first reaches ref:
-
-- s is precharged high while en is low. run (s and en) drives every switch
-  of the circuit, so no branch conducts in power-down.
-- a is held at c, a diode of 32 load fingers on two copies of the bias
-  diode. c has the current density of the load, so a sits at its working
-  level and the Miller capacitor gets its working charge while vcm rises.
-- An auxiliary five-transistor stage (tail of six diode fingers, about
-  1.4 uA) drives vcm to ref with a crossover near 0.9 MHz. It sees ref through
-  a transmission gate (node rg).
-- A flag device, an eighth of the stage's vcm side, discharges s through a
-  diode once the stage balances. The 84 fF on s holds the release about
-  0.4 us past the balance, so the stage and the hold have settled. The keeper
-  then latches s low until the next power-down.
-- While run is high, XMREF keeps the sink's gate on its bias even when a
-  sampling phase has started.
-
-At the release the transmission gate opens first and rg is pulled to vss
-after it, so the pair's channel charge stays off the divider. The stage's
-supply head, its tail and the hold's sink are then off, and the circuit draws
-only leakage. vcm is clamped to vss in power-down, so it always starts below
-ref and the flag cannot release the stage before vcm has risen.
-
-vcm_wake wakes the real bias generator (with the comparator's receiving
-diode on ibias) and the sampler with the real array, its code inputs low.
-The supplies ramp up in 100 ns, en rises at 0.2 us, and sample and top_rst
-are high from 2.5 to 4.5 us with vin at mid-scale through 1 kohm.
-vcm_wake_mv is the distance at 4.5 us from the level at 20 us, with the array
-idle since 4.5 us. vcm_wake_us comes from a second run with the array idle
-throughout, because every sampling phase moves Vcm by more than the 2 mV band.
-The settled level includes the divider's own start-up, which at ss_cold takes
-about 2.5 us after en.
-
-Each row below names the change against the row above it. Rows marked
-"direct" were run in ngspice on the configuration's netlist with the
-variant cell, the others through the configuration. All are from the
-schematic. The last column is the powerdown testbench at tt and 85 C, where
-the cell without a wake-up circuit gave 76.7 nA (direct).
-
-=====  ==========================================  ======  =======  ======  ========
-Try    Change                                      tt      ss_cold  ff_hot  pd (nA)
-=====  ==========================================  ======  =======  ======  ========
-0      No wake-up circuit                          96.5
-1a     Stage, hold and flag, keeper always on      95.0
-1b     Keeper gated by en                          24.7
-1c     Flag reaches s through a diode              3.5
-1d     Switches on run, mirror 2 um long           3.1
-1e     Pair through rg, 4 um long (direct, idle)   2.3
-2a     Supplies ramp in the testbench                      48.5     0.4
-2b     Sink gate held on its bias while running    1.5     3.6      0.5     93.1
-2c     run gated by en                                                      82.1
-2d     Without the vcm clamp                       19.7                     81.4
-2e     Supply head on the stage, clamp restored    1.5                      80.2
-2f     XMREF gated by NAND, smaller hold gate      1.8     2.6      0.7     81.2
-=====  ==========================================  ======  =======  ======  ========
-
-- Row 0 is taken against the level at 20 us, which was still 0.25 V.
-- Row 1e was run with the array idle and compares 4.5 us with 10 us.
-- In 1a the keeper was stronger than the precharge device, so s never rose
-  and nothing changed.
-- In 1b the stage worked, but after the release vcm had a path through the
-  stage's input device and the flag into the keeper. It drew 0.72 uA, and a
-  settled 60 mV below the hold's level.
-- In 1c the switches followed s itself, which falls slowly while the flag
-  integrates. The hold weakened before the stage did, and vcm dropped by
-  about 20 mV at the release.
-- In 1d the release kicked ref up by 9 mV, the pair's channel charge
-  leaving through the divider's Thevenin resistance of 2.5 Mohm. The stage
-  also settled 11 mV above ref, from the drain voltage difference of its pair
-  (0.25 V against 0.58 V) at 1 um. At 4 um the offset was 5 mV.
-- In 2a the power-down operating point of this testbench did not converge
-  at ss_cold, with the original cell as well, so the supplies now ramp from
-  zero. At ss_cold the bias starts later and sampling began before the
-  release. The sink's floating gate then rose with vcm and the sink fought
-  the stage, leaving vcm at 0.40 V at 4.5 us.
-- 2c to 2e cut the leakage that the circuit added in power-down. The largest
-  paths were the stage's reference device from a precharged sd (10 nA) and
-  the hold's sink from c (3.6 nA). Without the vcm clamp (2d) vcm floated up
-  to 0.4 V during the supply ramp, above the still rising ref, and the flag
-  released the stage at once.
-- After 2e vcm_step at ff_hot fell back from 5.0 to 6.8 mV, because a second
-  switch on the sink's gate leaked from the bias when the gate passed below
-  vss. XMREF alone now holds the gate, through a NAND of top_rst and done.
-
-With the whole converter in the levels testbench at tt, the first two
-conversions now give codes 1 and 254 (2 and 245 before). code_error_lsb is 0
-at the nominal run and at most 1 over the eight mismatch seeds.
-
-The circuit draws nothing measurable once settled (buffer_ua at tt is 0.24
-against 0.24 before) and adds about 4.5 nA to the macro in power-down at 85 C.
-The phase margins hold. While top_rst is low, the margin at ss_cold went from
-100.4 to 95.6 degrees.
+sampler_track holds top_rst high for its whole run, so the buffer's sink
+gate floats. Its operating point did not converge at ss_cold with the
+wake-up circuit in place, and the testbench gives the gate its bias through
+1 Gohm, as vcm_step does.
 
 Design failures
 ---------------
 
-- A diode-loaded first stage, with the output source mirrored from it, gave
-  no class AB. The source could not exceed eight times the tail current, and
-  Vcm was still 350 mV off after 1 us. The first stage now drives a high
-  impedance node, and the Miller capacitor pulls that node with vcm.
 - The NMOS top switch alone starved at ss_cold (see the top-plate switches
   above).
-- Sink and bias copies of different finger widths did not track. A 5 um sink
-  drew ten times a 0.62 um copy instead of eight, and a 0.2 um tail lost half
-  its current at ss_cold. Every copy now uses the finger width of its
-  reference, and the tail is a series stack of diode copies.
-- A foot switch under the divider left the divider at vref in power-down, and
-  vref still drew 10 nA. A head switch lets the divider fall to vss.
 - With the array's PMOS stand-ins biased at vdd while their sources sat at
   vref, ngspice stopped on "timestep too small" at a top_rst edge. The
-  testbench stand-ins now have their wells on their sources.
+  testbenches now load the sampler with the cdac cell itself.
