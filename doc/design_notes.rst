@@ -60,9 +60,15 @@ Top level and logic
   devices into their n-well on vdd. With vin at 1.0 V through 1 kohm and vdd at 30 mV, the input
   delivers 127 uA at ss_cold, 239 uA at tt and 335 uA at ff_hot, and the junctions pull vin down
   to 0.87, 0.76 and 0.67 V (gear runs on the schematic). The current falls below 1 uA at 0.22,
-  0.27 and 0.29 us of the 400 ns ramp, when vdd has reached 0.6 to 0.95 V. A real tag will see this current from its sensor whenever the sensor's output
-  is up before the macro's supply. It did not cause the stopped runs, and no row bounds it yet.
-  The power-up bench converts the first word after such a ramp.
+  0.27 and 0.29 us of the 400 ns ramp, when vdd has reached 0.6 to 0.95 V. A real tag will see
+  this current from its sensor whenever the sensor's output is up before the macro's supply. It
+  did not cause the stopped runs, and no row bounds it yet. It is on the list of open items as
+  input_backfeed.
+- The powerup bench holds the input at 66 mV, mid-scale or 1.0 V while the supplies come up and
+  reads the first word. It was right at every corner and level (code error 0, signoff sim on the
+  schematic), and each run took 18 to 22 s of CPU at ss_cold. With the 20 ns ramp pieces and the
+  100 ns step limit, the levels deck gave every code at tt in 231 s of CPU, with the machine's
+  load near 3.7.
 - The droop bench stopped on "timestep too small" while the supply ramped with the trapezoidal
   rule, so it keeps gear. It then reads codes 215 for level 220 while vdd falls from 1.32 to
   1.08 V in 2 us during the trials, and 141 for level 136 while vdd rises again, against codes

@@ -3,7 +3,7 @@ Sampler (sampler)
 
 The sampler contains the nine transmission gates from vin to the bottom-plate
 lines, their track delay and the top-plate switches from vtop and vcmh to vcm.
-vcm comes from the Vcm buffer (doc/notes/vcm_buffer.rst).
+vcm comes from the Vcm buffer (vcm_buffer).
 
 ========  =========  ===================================================
 Port      Direction  Function
@@ -72,8 +72,8 @@ vcm_buffer cell.
 ========================================  =======  =======  =======  =========
 Figure (bench)                            tt       ss_cold  ff_hot   Row
 ========================================  =======  =======  =======  =========
-tracking_delay_spread_ns (sampler_track)  0.14     1.60     FFSPREAD     <= 3
-tracking_delay_max_ns (sampler_track)     2.19     3.81     FFMAX
+tracking_delay_spread_ns (sampler_track)  0.14     1.60     0.27     <= 3
+tracking_delay_max_ns (sampler_track)     2.19     3.81     2.22
 ========================================  =======  =======  =======  =========
 
 With the cdac cell in place of the earlier stand-in switches and lines, the
