@@ -10,7 +10,8 @@ ven en 0 pwl(0 0 200n 0 202n {vdd})
 * The logic leaves reset two clocks after en and samples for the next two.
 vsample sample 0 pwl(0 0 2.5u 0 2.502u {vdd} 4.5u {vdd} 4.502u 0)
 vtop_rst top_rst 0 pwl(0 0 2.5u 0 2.502u {vdd} 4.5u {vdd} 4.502u 0)
-vin_source vin_source 0 {0.5*vref}
+* The input sits at full scale, where the first sample takes the most charge from vcm.
+vin_source vin_source 0 {vref}
 rin vin_source vin 1k
 
 * BIAS AND THE COMPARATOR'S RECEIVING DIODE

@@ -1,10 +1,11 @@
 .subckt vcm_buffer vdd vss vref en ibias_vcm top_rst vcm
 
-* ENABLE AND SINK GATE CONTROL
+* ENABLE AND TOP_RST CONTROLS
 XIEN en_b en vdd vss sg13g2_inv_1
 * The sink's gate also stays on its bias while the wake-up stage runs, because a sampling phase
 * that starts before the release would let the floating sink fight that stage.
 XIREF gref top_rst done vdd vss sg13g2_nand2_1
+XITRB top_rst_b top_rst vdd vss sg13g2_inv_1
 
 * VCM REFERENCE
 * Twenty equal rhigh units of 500 kohm set 0.45 x vref at 100 nA. The head switch opens the
@@ -76,9 +77,9 @@ XCDEC vcm vss cap_cmim w=36.5u l=36.5u    $ 2 pF, keeps gn above the point where
 * WAKE-UP
 * The first stage alone needs over 20 us to bring the Miller capacitor from vdd to its working
 * charge. Until vcm first reaches ref after en rises, s stays high, a is held at its working
-* level and an auxiliary stage of about 1.4 uA drives vcm. When that stage balances, its flag
-* device discharges s and the keeper latches it low, which stops every branch here until the
-* next power-down.
+* level and an auxiliary stage of about 1.4 uA drives vcm. When that stage balances outside a
+* sampling phase, its flag device discharges s and the keeper latches it low, which stops every
+* branch here until the next power-down.
 XMSPC s en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ precharge, stronger than the keeper stack
 XMSKN s sb sk vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ keeper
 XMSKE sk en vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ frees s for the precharge
@@ -94,7 +95,10 @@ XMSIN vcm vcm stail vss sg13_lv_nmos w=3.5u l=4u as=1.19p ad=1.19p ps=7.68u pd=7
 XMSFL sf vcm stail vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ an eighth of the vcm side
 * The flag reaches s through a diode, so that with s latched low vcm has no path through the
 * input device and the flag into the keeper.
-XMSFD s s sf vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ diode
+XMSFD s s sg vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ diode
+* The flag acts only while top_rst is low. A full-scale first sample throws vcm far above ref,
+* and a release at that moment left vcm 17 mV off at the end of the sampling phase at tt.
+XMSFG sg top_rst_b sf vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMSIR sd rg stail vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ width of the whole vcm side
 * The pair sees ref through a gate that opens with run, before the tail stops. Its channel
 * charge then goes into rg and not into the divider, where it would take microseconds to leave.

@@ -64,11 +64,14 @@ Top level and logic
   this current from its sensor whenever the sensor's output is up before the macro's supply. It
   did not cause the stopped runs, and no row bounds it yet. It is on the list of open items as
   input_backfeed.
-- The powerup bench holds the input at 66 mV, mid-scale or 1.0 V while the supplies come up and
-  reads the first word. It was right at every corner and level (code error 0, signoff sim on the
-  schematic), and each run took 18 to 22 s of CPU at ss_cold. With the 20 ns ramp pieces and the
-  100 ns step limit, the levels deck gave every code at tt in 231 s of CPU, with the machine's
-  load near 3.7.
+- The powerup bench holds the input at 66 mV, mid-scale, the centre of code 254 or 1.0 V while
+  the supplies come up and reads the first word. Code 254 is there because the first sample at
+  the top of the range dumps the most charge into Vcm while its wake-up stage still drives it,
+  and a word at 1.0 V cannot show an error upwards. The first word was right at every corner and
+  level (code error 0, signoff sim on the schematic), and each run took 18 to 22 s of CPU at
+  ss_cold. The ramp pieces and the step limit cost the levels deck 1.5% at tt (204 s of CPU
+  against 201 s, both runs direct in ngspice at the same time, load near 3), and the levels deck
+  through signoff gave every code in 231 s at tt and 218 s at ss_cold.
 - The droop bench stopped on "timestep too small" while the supply ramped with the trapezoidal
   rule, so it keeps gear. It then reads codes 215 for level 220 while vdd falls from 1.32 to
   1.08 V in 2 us during the trials, and 141 for level 136 while vdd rises again, against codes
@@ -113,6 +116,12 @@ Sampler and Vcm buffer
   buffer that never woke passed with both near 0 V. The bench now also prints the settled level
   against 0.45 x vref, held to 10 mV by the vcm_level row. The worst is 5.4 mV at ff_hot
   (signoff sim of vcm_wake on the schematic), and a dead buffer reads 450 mV.
+- With vin at full scale in vcm_wake, where the first sample takes the most charge from Vcm,
+  vcm_wake_mv was 17.3 mV at tt against 1.6 mV at mid-scale. The sample threw Vcm about 45 mV
+  above ref while the wake-up stage still drove it, the flag released the stage at once, and the
+  slow main loop left Vcm high through the sampling phase. The flag now reaches its latch only
+  while top_rst is low, and the figure is 9.4, 5.4 and 7.6 mV at tt, ss_cold and ff_hot with the
+  full-scale input, which the bench now keeps (signoff sim on the schematic).
 - The divider, the buffer and its wake-up path now form the vcm_buffer cell, and the sampler takes
   vcm as a port. Loaded by the sampler and the cdac cell in place of the earlier stand-in
   switches, vcm_error_mv is 3.8, 5.6 and 5.2 mV at tt, ss_cold and ff_hot, and the tracking spread

@@ -11,9 +11,9 @@ Port       Direction  Function
 =========  =========  ==================================================
 vdd, vss   supply
 vref       input      reference, top of the divider
-en         input      high: buffer on; low: power-down, vcm at vss
+en         input      high for operation, low for power-down with vcm at vss
 ibias_vcm  input      bias current from the bias generator (250 nA)
-top_rst    input      high: the sink's gate floats on its capacitor
+top_rst    input      the sink's gate floats on its capacitor while high
 vcm        output     0.45 x vref
 =========  =========  ==================================================
 
@@ -75,6 +75,8 @@ A wake-up circuit runs from en rising until vcm first reaches ref:
   then latches s low until the next power-down.
 - While run is high, XMREF keeps the sink's gate on its bias even when a
   sampling phase has started.
+- The flag reaches s only while top_rst is low, so the stage is never
+  released during a sampling phase.
 
 At the release the transmission gate opens first and rg is pulled to vss
 after it, so the pair's channel charge stays off the divider. The stage's
@@ -86,7 +88,8 @@ vcm_wake wakes the real bias generator (with the comparator's receiving
 diode on ibias) and the buffer, loaded by the sampler and the cdac cell with
 its code inputs low.
 The supplies ramp up in 100 ns, en rises at 0.2 us, and sample and top_rst
-are high from 2.5 to 4.5 us with vin at mid-scale through 1 kohm.
+are high from 2.5 to 4.5 us with vin at full scale through 1 kohm, where
+the first sample takes the most charge from vcm.
 vcm_wake_mv is the distance at 4.5 us from the level at 20 us, with the array
 idle since 4.5 us. vcm_wake_us comes from a second run with the array idle
 throughout, because every sampling phase moves Vcm by more than the 2 mV band.
@@ -165,15 +168,15 @@ vcm_wake from the bias generator.
 Figure (bench)                            tt       ss_cold  ff_hot   Row
 ========================================  =======  =======  =======  =========
 vcm_error_mv (vcm_step)                   3.8      5.6      5.2      <= 10
-vcm_wake_mv (vcm_wake)                    1.6      2.5      0.6      <= 10
-vcm_level_error_mv (vcm_wake)             1.6      0.9      5.4      <= 10
+vcm_wake_mv (vcm_wake)                    9.4      5.4      7.6      <= 10
+vcm_level_error_mv (vcm_wake)             1.5      0.8      5.4      <= 10
 vcm_wake_us (vcm_wake)                    2.9      7.4      5.0
 phase_margin_high_deg (vcm_loop)          84.0     83.4     84.1     >= 45
-phase_margin_low_deg (vcm_loop)           102.2    100.2    103.1    >= 45
+phase_margin_low_deg (vcm_loop)           102.2    95.6     103.1    >= 45
 buffer_ua (vcm_step)                      0.27     0.23     0.33     <= 0.5
 divider_ua from vref (vcm_step)           0.091    0.066    0.139
 vcm_v (vcm_step)                          0.448    0.449    0.444
-powerdown_na, vdd and vref (vcm_step)     0.6      0.2      28.4
+powerdown_na, vdd and vref (vcm_step)     0.7      0.2      29.8
 ========================================  =======  =======  =======  =========
 
 The buffer has a supply source of its own in vcm_step, so buffer_ua and
@@ -192,6 +195,22 @@ divider's 2.5 Mohm pulls the level down by about 5 mV.
 
 vcm_loop sweeps from 0.1 Hz, below the dominant pole near 40 Hz, so that the
 phase is taken from DC.
+
+The operating point of vcm_loop with top_rst low is not unique. At ss_cold
+the margin in that state read 100.2 degrees before the flag was gated and
+95.6 after it, and an operating point run after the same alters gave vcm at
+0.489 V with the gated flag against 0.449 V without it. Both margins hold
+the row, but the bench should pin that state before it is trusted further.
+
+A full-scale first sample throws vcm about 45 mV above ref while the
+stage still drives it. In the first cell the flag then released the stage
+at once, with vcm still 30 mV high, and the main loop took microseconds to
+bring it back. With vin at full scale in vcm_wake, vcm_wake_mv was 17.3 mV
+at tt (7.9 at ff_hot, 5.3 at ss_cold) against 1.6 mV at mid-scale. The flag
+now acts only while top_rst is low, so the stage holds vcm through the
+sampling phase and is released after it, while the top plate floats. The
+figure at tt is then 9.4 mV, most of it the stage's own offset of about
+9 mV above ref, which the main loop removes after the release.
 
 Step recovery attempts
 ----------------------
