@@ -71,7 +71,7 @@ Top level and logic
   level (code error 0, signoff sim on the schematic), and each run took 18 to 22 s of CPU at
   ss_cold. The ramp pieces and the step limit cost the levels deck 1.5% at tt (204 s of CPU
   against 201 s, both runs direct in ngspice at the same time, load near 3), and the levels deck
-  through signoff gave every code in 231 s at tt and 218 s at ss_cold.
+  through signoff gave every code in 220 s at tt and 245 s at ss_cold with the final cells.
 - The droop bench stopped on "timestep too small" while the supply ramped with the trapezoidal
   rule, so it keeps gear. It then reads codes 215 for level 220 while vdd falls from 1.32 to
   1.08 V in 2 us during the trials, and 141 for level 136 while vdd rises again, against codes
