@@ -5,7 +5,6 @@ vdd vdd 0 {vdd}
 vref_source vref_source 0 {vref}
 rref vref_source vref 20
 ven en 0 {vdd}
-ibias 0 ibias_vcm 250n
 vsample sample 0 {vdd}
 vtop_rst top_rst 0 {vdd}
 * A staircase of 25 mV steps, each held 1.2 us so that the Vcm loop settles.
@@ -51,6 +50,18 @@ vin_source vin_source 0 pwl(0 0
 + 46.8u {0.95*vref} 46.801u {0.975*vref}
 + 48u {0.975*vref} 48.001u {1*vref} 49.2u {1*vref})
 rin vin_source vin 1k
+
+* BIAS GENERATOR AND COMPARATOR
+* ibias_vcm comes from the VGS/R generator, and vtop and vcmh carry the comparator's inputs, with
+* its latch held in reset. The zero-current state of the generator is also a DC solution, so
+* the operating point is seeded.
+xbias vdd 0 en ibias ibias_vcm bias_vgsr
+xcomparator vdd 0 vtop vcmh ibias latch dp dn comparator
+vlatch latch 0 0
+xloadp qp dp vdd 0 sg13g2_inv_1
+xloadn qn dn vdd 0 sg13g2_inv_1
+xwire_ibias ibias 0 cparasitic c=20f
+.nodeset v(xbias.z)=0.6 v(xbias.x)=0.3
 
 * VCM BUFFER, SAMPLER AND ARRAY
 * sample stays high, so the array's switches stay off.

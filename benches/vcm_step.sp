@@ -7,8 +7,6 @@ vdd_buffer vdd_buffer 0 {vdd}
 vref_source vref_source 0 {vref}
 rref vref_source vref 20
 ven en 0 pwl(0 {vdd} 21u {vdd} 21.002u 0)
-* Stands in for the bias generator's PMOS copy; it stops with en as the generator does.
-ibias 0 ibias_vcm pwl(0 250n 21u 250n 21.002u 0)
 vsample sample 0 pwl(0 {vdd} 3u {vdd} 3.002u 0 10u 0 10.002u {vdd} 12u {vdd} 12.002u 0 18u 0 18.002u {vdd} 20u {vdd} 20.002u 0)
 vtop_rst top_rst 0 pwl(0 {vdd} 3u {vdd} 3.002u 0 10u 0 10.002u {vdd} 12u {vdd} 12.002u 0 18u 0 18.002u {vdd} 20u {vdd} 20.002u 0)
 vin_source vin_source 0 pwl(0 0 9u 0 9.002u {vref} 17u {vref} 17.002u 0)
@@ -17,6 +15,18 @@ rin vin_source vin 1k
 * CODES
 * The first conversion ends at code 0 (every line at vss), the second at code 255.
 vcode code 0 pwl(0 0 11.9u 0 11.902u {vdd} 19.9u {vdd} 19.902u 0)
+
+* BIAS GENERATOR AND COMPARATOR
+* ibias_vcm comes from the VGS/R generator, and vtop and vcmh carry the comparator's inputs, with
+* its latch held in reset. The zero-current state of the generator is also a DC solution, so
+* the operating point is seeded.
+xbias vdd 0 en ibias ibias_vcm bias_vgsr
+xcomparator vdd 0 vtop vcmh ibias latch dp dn comparator
+vlatch latch 0 0
+xloadp qp dp vdd 0 sg13g2_inv_1
+xloadn qn dn vdd 0 sg13g2_inv_1
+xwire_ibias ibias 0 cparasitic c=20f
+.nodeset v(xbias.z)=0.6 v(xbias.x)=0.3
 
 * VCM BUFFER, SAMPLER AND ARRAY
 xdut vdd_buffer 0 vref en ibias_vcm top_rst vcm vcm_buffer
