@@ -6,7 +6,9 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 
 * LOADS
-xload ibias ibias 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the comparator's receiving stack, two diodes
+xload ibias ibias load_mid 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_diode load_mid load_mid 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CURRENT INJECTION AT THE LOOP BREAK

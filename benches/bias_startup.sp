@@ -8,7 +8,9 @@ ben en 0 v = v(vdd) * v(enable)
 
 * LOADS
 vsense ibias ibias_load 0
-xload ibias_load ibias_load 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* the comparator's receiving stack, two diodes
+xload ibias_load ibias_load load_mid 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xload_diode load_mid load_mid 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * KICK ON Z

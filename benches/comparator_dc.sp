@@ -1,15 +1,18 @@
 comparator preamplifier gain and static current
 
 * BIAS FEED
-* ibias comes from 3 V through a resistor that follows the rhigh sheet of the corner and its
-* temperature coefficients, as the VGS/R generator's output does (250 nA at tt). A kit rhigh or a
-* current-controlled copy of one in this place made transients stall at ibias at clk edges.
-vbiasref biasref 0 3.0
-rbiasfeed biasref ibias r={10.92e6 * rsh_rhigh / 1360} tc1=-2.3e-3 tc2=2.1e-6
+* ibias comes from the VGS/R generator, as in the converter. Its second output carries the
+* Vcm buffer's receiving diode.
+ven en 0 {vdd}
+xbias vdd 0 en ibias ibias_vcm bias_vgsr
 xcbiaswire ibias 0 cparasitic c=20f
+xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SUPPLY AND CLOCK
+* The comparator draws through vcompsense, so that the generator's own current stays out of
+* the static figure.
 vdd vdd 0 {vdd}
+vcompsense vdd vddcomp 0
 vlogic vlogic 0 {vdd}
 vclk clk 0 pwl(0 0 0.2u 0 0.202u {vdd} 0.7u {vdd} 0.702u 0)
 
@@ -23,13 +26,13 @@ rcmh cmhsrc vcmh 40k
 ccmh vcmh 0 0.4p
 
 * DEVICE AND LOAD
-xdut vdd 0 vtop vcmh ibias clk dp dn comparator
+xdut vddcomp 0 vtop vcmh ibias clk dp dn comparator
 xloadp qp dp vlogic 0 sg13g2_inv_1
 xloadn qn dn vlogic 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(xdut.outa) v(xdut.outb) v(xdut.tail) v(vdd) v(vtop) v(vcmh) i(vdd)
+save v(xdut.outa) v(xdut.outb) v(xdut.tail) v(vdd) v(vtop) v(vcmh) i(vcompsense)
 tran 5n 6u
 meas tran above find v(xdut.outa) at=2.9u
 meas tran above_ref find v(xdut.outb) at=2.9u
@@ -37,11 +40,11 @@ meas tran below find v(xdut.outa) at=5.9u
 meas tran below_ref find v(xdut.outb) at=5.9u
 meas tran in_above find v(vtop) at=2.9u
 meas tran in_below find v(vtop) at=5.9u
-meas tran supply avg i(vdd) from=1u to=2.9u
+meas tran supply avg i(vcompsense) from=1u to=2.9u
 meas tran tail find v(xdut.tail) at=2.9u
 meas tran supply_v find v(vdd) at=2.9u
 let preamp_gain = ((below - below_ref) - (above - above_ref)) / (in_above - in_below)
-let supply_ua = -supply * 1e6
+let supply_ua = supply * 1e6
 let output_level = (above + above_ref) / 2
 echo "preamp_gain = $&preamp_gain"
 echo "supply_ua = $&supply_ua"

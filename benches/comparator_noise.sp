@@ -1,12 +1,12 @@
 comparator preamplifier noise
 
 * BIAS FEED
-* ibias comes from 3 V through a resistor that follows the rhigh sheet of the corner and its
-* temperature coefficients, as the VGS/R generator's output does (250 nA at tt). A kit rhigh or a
-* current-controlled copy of one in this place made transients stall at ibias at clk edges.
-vbiasref biasref 0 3.0
-rbiasfeed biasref ibias r={10.92e6 * rsh_rhigh / 1360} tc1=-2.3e-3 tc2=2.1e-6
+* ibias comes from the VGS/R generator, as in the converter. Its second output carries the
+* Vcm buffer's receiving diode.
+ven en 0 {vdd}
+xbias vdd 0 en ibias ibias_vcm bias_vgsr
 xcbiaswire ibias 0 cparasitic c=20f
+xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}

@@ -1,32 +1,44 @@
 .subckt comparator vdd vss vtop vcmh ibias clk dp dn
 
 * BIAS MIRROR
-XMBD ibias ibias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; receiving diode of the 250 nA feed
-XMBN pbias ibias vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; 1:1 copy into the PMOS diode
-XMBP pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u         ; diode of the tail mirror, gm/ID near 20
+* The copy into the PMOS diode is cascoded, so its drain sits at the level of its diode's drain
+* whatever vdd does. An NMOS copy without it moves 2.6% over 1.08 to 1.32 V.
+XMBCD ibias ibias bd vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; cascode bias, ibias at two VGS
+XMBD bd bd vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; receiving diode of the 240 nA feed
+XMBN bm bd vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; 1:1 copy into the PMOS diode
+XMBC pbias ibias bm vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP pbias pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; diode of the tail mirror, gm/ID near 20
 
 * PREAMPLIFIER TAIL
-* Five repeated units instead of m=5, so that each unit takes its own mismatch draw.
-XMT1 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMT2 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMT3 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMT4 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMT5 tail pbias vdd vdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Six repeated units instead of m=6, so that each unit takes its own mismatch draw. The units
+* are 8 um long because their drain swings with vdd and their diode's does not.
+XMT1 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT2 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT3 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT4 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT5 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT6 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * PREAMPLIFIER
 * The pair's well goes to vdd: the body effect lifts the tail, which leaves the pair room to saturate.
 XMIT outa vtop tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u    ; weak inversion, gm/ID 29 at tt
 XMIC outb vcmh tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XRA outa vss vss rhigh w=0.5u l=24.2u b=9                                                   ; 805 kohm, output level 0.6 V
-XRB outb vss vss rhigh w=0.5u l=24.2u b=9
+XRA outa vss vss rhigh w=0.5u l=26.9u b=9                                                   ; 890 kohm, output level 0.63 V at tt
+XRB outb vss vss rhigh w=0.5u l=26.9u b=9
 XCWA outa vss cparasitic c=2f                                                                ; wire to the latch
 XCWB outb vss cparasitic c=2f
 XCKA outa vss cap_cmim w=4.5u l=4.5u                                                         ; 30 fF, soaks up the latch kick
 XCKB outb vss cap_cmim w=4.5u l=4.5u
 
+* INPUT BALANCE
+* vcmh is brought up to the capacitance of the top plate, so that charge reaching both inputs
+* alike moves them alike: the pair's gate-to-well charge as vdd moves, the tail's swing and
+* the latch kick. With vcmh at a third of vtop a 240 mV supply step left 4.9 LSB between them.
+XCBAL vcmh vss cap_cmim w=27.5u l=27.5u                                                      ; 1.14 pF, vcmh near 1.75 pF in all
+
 * STRONGARM LATCH
 XMLT latchtail clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLA dia outa latchtail vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NMOS pair, 0.17 V of overdrive at ss_cold
+XMLA dia outa latchtail vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NMOS pair, its gates near 0.8 V at ss_cold
 XMLB dib outb latchtail vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNA xa xb dia vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNB xb xa dib vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
