@@ -33,8 +33,8 @@ XCKB outb vss cap_cmim w=4.5u l=4.5u
 * INPUT BALANCE
 * vcmh is brought up to the capacitance of the top plate, so that charge reaching both inputs
 * alike moves them alike: the pair's gate-to-well charge as vdd moves, the tail's swing and
-* the latch kick. With vcmh at a third of vtop a 240 mV supply step left 4.9 LSB between them.
-XCBAL vcmh vss cap_cmim w=27.5u l=27.5u                                                      ; 1.14 pF, vcmh near 1.75 pF in all
+* the latch kick. With vcmh at a third of vtop a 240 mV supply step left about 5 LSB between them.
+XCBAL vcmh vss cap_cmim w=27.5u l=27.5u                                                      ; 1.14 pF, vcmh near 1.8 pF in all
 
 * STRONGARM LATCH
 XMLT latchtail clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u

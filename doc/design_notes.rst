@@ -41,12 +41,14 @@ Top level and logic
   end of the first sampling phase at every corner (vcm_wake), and the first two codes are right.
 
 - The droop bench stopped on "timestep too small" while the supply ramped with the trapezoidal
-  rule, so it keeps gear. It then reads codes 215 for level 220 while vdd falls from 1.32 to
-  1.08 V in 2 us during the trials, and 141 for level 136 while vdd rises again, against codes
-  within 0 LSB at a steady supply. The row is a stretch row of the project's own and stays open.
-  Supply coupling into the floating top plate and vcmh, which hold 1.6 pF and 0.4 pF, is the
-  first suspect, since any capacitance to vdd that is not scaled 4:1 between them turns a supply
-  step into a differential error.
+  rule, so it keeps gear.
+- The droop bench read codes 215 for level 220 while vdd fell from 1.32 to 1.08 V in 2 us during
+  the trials, and 141 for level 136 while vdd rose again, against exact codes at a steady supply.
+  The preamplifier pair's gate-to-well capacitance put equal charge on vtop and on vcmh, which
+  held a third of vtop's capacitance, and the comparator's tail current followed vdd. The tail
+  mirror is now cascoded, and a 1.14 pF cap_cmim in the comparator brings vcmh to the top
+  plate's capacitance. droop_hold reads at most 0.11 LSB, and the droop bench reads every code
+  exactly at every corner. The droop row is now a binding row of the project's own.
 
 Bias generator
 --------------
@@ -105,8 +107,21 @@ Comparator
   preamplifier output brought it to about 0.6 mV.
 - With the generator in place of the bench feed, the gain at ff_hot was 9.4 because the
   generator's VGS falls there. The loads were raised to 805 kohm.
-- Some mismatch samples stopped on "timestep too small" at clk edges, naming ibias. The benches
-  now load ibias with 200 fF for the bias line and its decoupling.
+- Some mismatch samples stopped on "timestep too small" at clk edges, naming ibias, while a
+  resistor from 3 V fed ibias, and the nominal ff_hot run of comparator_offset stalled too. The
+  benches are now fed from the bias_vgsr cell, and every corner finishes.
+- The tail current moved 8.7% over 1.08 to 1.32 V at tt, because the NMOS copy into the tail's
+  PMOS diode had its drain at vdd - VSG and its diode's at VGS. A sinking output of the generator
+  copied from n4 moved 2.6% by itself, since the lv NMOS has an intrinsic gain near 50. The copy
+  is now cascoded from a two-diode stack on ibias, and the six tail units are 8 um long. The
+  tail moves at most 1.8% (comparator_tail, ss_cold).
+- Fed from the generator, the gain at ff_hot was 9.75 with 805 kohm loads, because the output
+  level follows the generator's VGS. The loads are 890 kohm, for a gain of 10.7 at ff_hot.
+- With vcmh at a third of vtop's capacitance, a supply step of 240 mV after sampling moved
+  vtop - vcmh by about 5 LSB. Moving the pair's well to the tail or to vref cured it but put the
+  pair near triode at ss_cold, where the kickback on vcmh rose to 1.8 and 1.1 mV. A 1.14 pF
+  cap_cmim on vcmh inside the comparator balances the two inputs and leaves 0.11 LSB, with the
+  well on vdd.
 
 Logic flow
 ----------

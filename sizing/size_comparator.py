@@ -12,15 +12,21 @@ import tables  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 VCM = 0.45
-BIAS_A = 250e-9
-TAIL_UNITS = 5
-MIRROR_GAIN = 1.2                     # NMOS copy at 0.8 V of drain against its diode at 0.27 V, from comparator_dc at tt
+BIAS_A = 236e-9                       # generator output at tt, from bias_supply
+TAIL_UNITS = 6
+MIRROR_GAIN = 1.0                     # the copy into the PMOS diode is cascoded
 TAIL_A = TAIL_UNITS * BIAS_A * MIRROR_GAIN
 
 PAIR_W_UM, PAIR_L_UM = 24.0, 1.0
-TAIL_UNIT_W_UM, TAIL_UNIT_L_UM = 2.0, 2.0
+TAIL_UNIT_W_UM, TAIL_UNIT_L_UM = 8.0, 8.0
+TABLE_L_UM = 4.0                       # longest length in the tables
 LATCH_W_UM, LATCH_L_UM = 1.0, 0.26
-OUTPUT_CM_V = 0.6                      # preamp output level at tt, raised so that ff_hot keeps a gain of 10
+OUTPUT_CM_V = 0.63                     # preamp output level at tt, raised so that ff_hot keeps a gain of 10
+
+# input balance, from droop_hold at tt without the balance capacitor
+VTOP_DROOP_MV, VCMH_DROOP_MV = 8.0, 21.6
+VCMH_PF = 0.65                         # 64 array units, the pair's gate, the switch and the wire
+CMIM_FF_UM2 = 1.5
 
 RHIGH_SHEET = 1360.0
 RHIGH_W_UM = 0.5
@@ -67,7 +73,9 @@ def preamplifier():
     print("corner   gm/ID  VSG    source  tail VSD  max drain  gain at CM")
     for corner, vdd in CORNERS.items():
         pair = at_density(corner, "pmos", PAIR_L_UM, side / PAIR_W_UM)
-        tail = at_density(corner, "pmos", TAIL_UNIT_L_UM, BIAS_A * MIRROR_GAIN / TAIL_UNIT_W_UM)
+        # the tail unit is looked up at the table's longest length with the same current per square
+        tail = at_density(corner, "pmos", TABLE_L_UM,
+                          BIAS_A * MIRROR_GAIN / TAIL_UNIT_W_UM * TAIL_UNIT_L_UM / TABLE_L_UM)
         source = VCM + pair["vgs"]
         headroom = vdd - source
         # saturation needs about 4 UT beyond weak inversion; 2/(gm/ID) covers both regions.
@@ -88,6 +96,14 @@ def kickback():
     print(f"kick capacitor: cap_cmim {side:.1f} um x {side:.1f} um, {unit * side * side:.0f} fF")
     load = OUTPUT_CM_V / (TAIL_A / 2)
     print(f"preamp output time constant with about 45 fF: {load * 45e-15 * 1e9:.0f} ns")
+
+
+# INPUT BALANCE
+def balance():
+    """cap_cmim that brings vcmh to the top plate's capacitance, from the droop of each node."""
+    added = VCMH_PF * (VCMH_DROOP_MV / VTOP_DROOP_MV - 1)
+    side = math.sqrt(added * 1e3 / CMIM_FF_UM2)
+    print(f"balance capacitor on vcmh: {added:.2f} pF, cap_cmim {side:.1f} um x {side:.1f} um")
 
 
 # LATCH
@@ -111,4 +127,5 @@ def offset(side):
 if __name__ == "__main__":
     offset(preamplifier())
     kickback()
+    balance()
     latch()

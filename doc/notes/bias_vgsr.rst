@@ -19,6 +19,15 @@ drain that follows vdd one for one (d1 and z both sit one unit VSG below vdd),
 so their channel-length modulation cancels, and the output copies see the same
 drain swing as MP1. This is why the supply figure is far inside its limit.
 
+ibias feeds the comparator's stack of two NMOS diodes, so MO1's drain sits at
+two VGS (0.57 V at tt and 0.70 V at ss_cold in comparator_dc, which leaves MO1
+0.38 V at 1.08 V) against one VGS at x. Its source-drain voltage still follows
+vdd one for one, as MP1's does, so only a fixed ratio changes. The benches
+load ibias with the same stack. MN1 and MNS carry currents that follow vdd
+through the NMOS output conductance (a copy of MNS with its drain one VSG
+below vdd moved 2.6% over the supply range at tt). Only the copies of MP1 are
+stable, so every output is a PMOS copy.
+
 Loop gain
 ---------
 
@@ -41,13 +50,15 @@ Results on the schematic
 ==============  ================  ===============  ==============
 Corner          Supply change     Start-up         Phase margin
 ==============  ================  ===============  ==============
-tt              0.0004 %          455 ns           69 deg
-ss_cold         0.016 %           739 ns           57 deg
-ff_hot          0.17 %            119 ns           80 deg
+tt              0.12 %            455 ns           69 deg
+ss_cold         0.23 %            739 ns           57 deg
+ff_hot          0.22 %            119 ns           80 deg
 ==============  ================  ===============  ==============
 
 The figures come from bias_supply, bias_startup and bias_loop on the
-schematic. At tt the block draws 1.21 uA with ibias at 236 nA, and with en
+schematic, with the comparator's two-diode stack on ibias. Into a single diode
+the supply figure was 0.0004% at tt, 0.016% at ss_cold and 0.17% at ff_hot. At
+tt the block draws 1.21 uA with ibias at 236 nA, and with en
 low it draws 23 nA at ff_hot. Two mismatch samples at tt move the start-up
 between 443 and 480 ns and the phase margin between 69.6 and 70.6 deg.
 
