@@ -10,8 +10,8 @@ rref vref_source vref 20
 ben en 0 v = v(vdd)
 
 * One frame as the logic drives it, as in the offset bench, with the logic's outputs on vdd:
-* two cycles of sampling, the MSB trial with one latch clock, then the code held. In the first
-* run code3 rises at 8.5 us to measure the top plate's step for 8 LSB.
+* two cycles of sampling, the MSB trial with one latch clock, then the code held. code3 rises
+* at 8.5 us, and the first run reads the top plate's step for 8 LSB from it.
 vsample sample_pattern 0 pwl(0 0 0.5u 0 0.502u 1 2.5u 1 2.502u 0)
 vtop_rst top_rst_pattern 0 pwl(0 0 0.5u 0 0.502u 1 2.5u 1 2.502u 0)
 vlatch latch_pattern 0 pwl(0 0 3u 0 3.002u 1 3.5u 1 3.502u 0)
