@@ -22,7 +22,8 @@ vtopsrc topsrc 0 pwl(0 0.451 3u 0.451 3.1u 0.449)
 rtop topsrc vtop 10k
 ctop vtop 0 1.6p
 vcmhsrc cmhsrc 0 0.45
-rcmh cmhsrc vcmh 40k
+* 10k on vcmh gives it the time constant of vtop with the comparator's 1.14 pF inside.
+rcmh cmhsrc vcmh 10k
 ccmh vcmh 0 0.4p
 
 * DEVICE AND LOAD

@@ -20,7 +20,8 @@ vtopsrc topsrc 0 dc 0.45 ac 1
 rtop topsrc vtop 10k noisy=0
 ctop vtop 0 1.6p
 vcmhsrc cmhsrc 0 0.45
-rcmh cmhsrc vcmh 40k noisy=0
+* 10k on vcmh gives it the time constant of vtop with the comparator's 1.14 pF inside.
+rcmh cmhsrc vcmh 10k noisy=0
 ccmh vcmh 0 0.4p
 
 * DEVICE AND LOAD

@@ -11,7 +11,10 @@ xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
-vclk clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* clk comes through a kit buffer and the latch line's wire, as in the converter.
+vclk clk_in 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+xbufclk clk clk_in vlogic 0 sg13g2_buf_2
+xclkwire clk 0 cparasitic c=15f
 
 * INPUTS
 * vtop ramps from 4 mV below vcmh to 4 mV above and back, 0.1 mV per decision.
@@ -19,7 +22,8 @@ vtopsrc topsrc 0 pwl(0 0.446 1u 0.446 81u 0.454 161u 0.446)
 rtop topsrc vtop 10k
 ctop vtop 0 1.6p
 vcmhsrc cmhsrc 0 0.45
-rcmh cmhsrc vcmh 40k
+* 10k on vcmh gives it the time constant of vtop with the comparator's 1.14 pF inside.
+rcmh cmhsrc vcmh 10k
 ccmh vcmh 0 0.4p
 
 * DEVICE AND LOAD
@@ -29,7 +33,8 @@ xloadn qn dn vlogic 0 sg13g2_inv_1
 
 * Runs with a largest step of 2 ns stalled with a too-small timestep at fixed clk edges in some
 * mismatch samples. The 0.5 ns step of the timing deck and a 1 Gohm shunt on every node let them
-* finish, and the shunt moves the gain and ibias by about 0.1%.
+* finish, and the shunt moves the gain and ibias by about 0.1%. With the generator as the feed,
+* sample 2 at tt still stalled at a clk edge (naming vtop) until clk came through the buffer.
 .option rshunt=1e9
 
 .control

@@ -21,7 +21,7 @@ xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.
 vtopsrc topsrc 0 0.45
 rtop topsrc vtop 10k
 vcmhsrc cmhsrc 0 0.45
-rcmh cmhsrc vcmh 40k
+rcmh cmhsrc vcmh 10k
 
 * DEVICE AND LOAD
 xdut vddcomp 0 vtop vcmh ibias_comp clk dp dn comparator
