@@ -109,7 +109,10 @@ Comparator
   generator's VGS falls there. The loads were raised to 805 kohm.
 - Some mismatch samples stopped on "timestep too small" at clk edges, naming ibias, while a
   resistor from 3 V fed ibias, and the nominal ff_hot run of comparator_offset stalled too. The
-  benches are now fed from the bias_vgsr cell, and every corner finishes.
+  benches are now fed from the bias_vgsr cell, and every corner finishes. One mismatch sample
+  at tt still stopped at a clk edge, naming vtop. With clk through a kit buffer, as the converter
+  drives it, two samples stop at the generator's enb instead, a node held at 0 V by an on NMOS.
+  The cause is not found, and the offset sigma row stays open.
 - The tail current moved 8.7% over 1.08 to 1.32 V at tt, because the NMOS copy into the tail's
   PMOS diode had its drain at vdd - VSG and its diode's at VGS. A sinking output of the generator
   copied from n4 moved 2.6% by itself, since the lv NMOS has an intrinsic gain near 50. The copy

@@ -68,7 +68,8 @@ copy into the tail's diode added a tail current that followed vdd.
 
 With the cascoded tail mirror and the 890 kohm loads in place, we tried four ways out on the
 schematic. The droop figure is droop_hold at tt, ss_cold and ff_hot. The gain is comparator_dc
-at ff_hot, and the kickback is kickback_small_vcmh_mv of comparator_timing at ss_cold.
+at ff_hot, and the kickback is kickback_small_vcmh_mv of comparator_timing at ss_cold, run
+while vcmh was fed through 40 kohm in that bench.
 
 ===========================  ==================  ======  =============
 Pair's well, vcmh            droop_hold (LSB)    Gain    Kickback (mV)
@@ -98,7 +99,8 @@ Results
 -------
 
 All figures are from the schematic, one bench run at each corner with the bias_vgsr cell as
-the feed.
+the feed. The benches feed vtop through 10 kohm with 1.6 pF and vcmh through 10 kohm with
+0.4 pF, so that both inputs share a time constant of about 16 ns with the balance capacitor.
 
 =========================  =====  =======  =======  =================
 Figure                     tt     ss_cold  ff_hot   Bench
@@ -109,15 +111,15 @@ tail_headroom_mv           325    158      505      comparator_dc
 output_level_v             0.63   0.79     0.46     comparator_dc
 tail_change_pct            1.19   1.79     1.20     comparator_tail
 tail_ua                    1.41   1.29     1.60     comparator_tail
-decision_ns                0.56   1.31     0.75     comparator_timing
+decision_ns                0.54   1.22     0.76     comparator_timing
 wrong_decisions            0      0        0        comparator_timing
 memory_errors              0      0        0        comparator_timing
 kickback_small_vtop_mv     0.18   0.26     0.15     comparator_timing
-kickback_small_vcmh_mv     0.18   0.28     0.18     comparator_timing
-kickback_mv (any input)    0.89   0.64     1.08     comparator_timing
-noise_uv_rms               98     79       138      comparator_noise
-offset_mv (nominal)        0.00   0.00     -0.01    comparator_offset
-hysteresis_mv              0.095  0.095    0.096    comparator_offset
+kickback_small_vcmh_mv     0.18   0.25     0.17     comparator_timing
+kickback_mv (any input)    0.87   0.64     1.04     comparator_timing
+noise_uv_rms               99     79       139      comparator_noise
+offset_mv (nominal)        0.00   0.00     0.00     comparator_offset
+hysteresis_mv              0.004  0.004    0.004    comparator_offset
 hold_shift_lsb             0.09   0.04     0.11     droop_hold
 code_error_lsb             0      0        0        droop
 =========================  =====  =======  =======  =================
@@ -147,9 +149,10 @@ resistor must show 4kTR within 10%, and the ratio is printed as resistor_noise_r
 every corner).
 
 The offset is the mean of the thresholds found on a rising and a falling ramp of vtop
-(0.1 mV a decision, 4 mV either side of vcmh), and the hysteresis is their difference. A
-hysteresis of 0.095 mV is one step of the ramp. A sample whose offset lies outside the ramp
-makes the run fail.
+(0.1 mV a decision, 4 mV either side of vcmh), and the hysteresis is their difference. Some
+mismatch samples read 0.095 mV, one step of the ramp. A sample whose offset lies outside the
+ramp makes the run fail. The ramp bench drives clk through sg13g2_buf_2 and 15 fF, as the
+converter drives the latch line.
 
 Design notes
 ------------
@@ -185,8 +188,17 @@ Design notes
 - Runs of comparator_offset stopped with "timestep too small" at clk edges, naming ibias, in
   some mismatch samples and in the nominal ff_hot run, while ibias came from 3 V through a
   resistor. The deck keeps the 0.5 ns largest step and the 1 Gohm shunt of that search. With
-  the generator as the feed, the ff_hot run finishes, so offset and hysteresis run at every
-  corner. The device whose model kinked was not found.
+  the generator as the feed, the nominal runs finish at every corner, but mismatch sample 2 at
+  tt stopped at 130.5 us, naming vtop. With clk through sg13g2_buf_2 and 15 fF, as the latch
+  line of the converter, samples 7 and 8 stop instead at falling clk edges, naming the
+  generator's enb, a node that an on NMOS holds at 0 V. Limiting gear to second order
+  (maxord=2) did not help. Driving en through sg13g2_buf_1 too made three samples and the
+  nominal tt run stop at the buffer's inner node, which also sits at 0 V, so en stays an ideal
+  source. The device whose model kinks was not found, and the sigma row stays open.
+- The offsets of samples 1 and 2 at tt moved from -0.35 and 0.25 mV to -1.05 and -2.10 mV when
+  the clk buffer was added, while the nominal offset stayed under 0.01 mV. A new instance with
+  kit transistors most likely changes the order of the mismatch draws, so each bench change
+  gives a different set of eight samples.
 
 Open points
 -----------
@@ -195,6 +207,10 @@ Open points
   of equal size would remove the 0.2 LSB of sampled offset that the mismatch in injection adds.
 - The balance capacitor is sized against the schematic's top plate. An extracted array will add
   wire capacitance to vtop, and droop_hold must be rerun on it.
+- comparator_offset_sigma is not measured: samples 7 and 8 at tt stop on "timestep too small".
+  The six samples that finish give a sigma of 1.46 mV (from -2.10 to 1.60 mV), against 2 mV.
+- comparator_dc, comparator_timing and comparator_noise still drive clk from an ideal source
+  with 2 ns edges. The timing figures with the buffered clk are not measured.
 - Latch noise is not simulated. Its share, divided by the preamplifier gain, is expected to be
   small next to 100 uV, but no run shows it.
 - The memory trial passes at ss_cold, but its margin was not measured. A trial smaller than
