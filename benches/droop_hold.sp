@@ -45,7 +45,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 
 .control
 set num_threads=1
-save v(vdd) v(dp) v(dn) v(xadc.vtop) v(xadc.vcmh) v(xadc.xsampler.vcm)
+save v(vdd) v(dp) v(dn) v(xadc.vtop) v(xadc.vcmh) v(xadc.vcm)
 let vcm_level = 0.45*vref_value
 let failed = 0
 let steady_shift = 0
@@ -67,7 +67,7 @@ while run lt 2
   let dp_read = -1
   let dn_read = -1
   let supply_end = -1
-  meas tran vcm_start find v(xadc.xsampler.vcm) at=0.49u
+  meas tran vcm_start find v(xadc.vcm) at=0.49u
   meas tran dp_read find v(dp) at=3.9u
   meas tran dn_read find v(dn) at=3.9u
   meas tran supply_end find v(vdd) at=8u

@@ -62,6 +62,7 @@ xloadp qp dp vdd 0 sg13g2_inv_1
 xloadn qn dn vdd 0 sg13g2_inv_1
 xwire_ibias ibias 0 cparasitic c=20f
 .nodeset v(xbias.z)=0.6 v(xbias.x)=0.3
+.option rshunt=1e12
 
 * VCM BUFFER, SAMPLER AND ARRAY
 * sample stays high, so the array's switches stay off.

@@ -72,7 +72,7 @@ XCC a vcm cap_cmim w=26u l=26u    $ 1 pF
 XCQ gn vcm cap_cmim w=8u l=8u
 XMREF gn gref vbs vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSOFF vbs en_b vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-XCDEC vcm vss cap_cmim w=36.5u l=36.5u    $ 2 pF, keeps gn above the point where XMREF conducts
+XCDEC vcm vss cap_cmim w=16u l=16u    $ 0.38 pF; vcmh adds about 1.6 pF through its switch while sampling
 
 * WAKE-UP
 * The first stage alone needs over 20 us to bring the Miller capacitor from vdd to its working

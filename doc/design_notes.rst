@@ -129,6 +129,22 @@ Sampler and Vcm buffer
   switches, vcm_error_mv is 3.8, 5.6 and 5.2 mV at tt, ss_cold and ff_hot, and the tracking spread
   at ss_cold is 1.60 ns against 1.33 ns (signoff sim on the schematic).
 
+- Once the comparator's balance capacitor was on vcmh, the quarter-size vcmh switch injected a
+  quarter of the vtop switch's charge into about the same capacitance, and the sampled offset
+  read 0.18, 0.12 and 0.24 LSB at tt, ss_cold and ff_hot (offset bench, schematic). The vcmh
+  pair now equals the vtop pair, and the offset reads 0.018, 0.021 and 0.002 LSB.
+- With the Vcm buffer's benches fed from the generator and vtop and vcmh loaded by the
+  comparator, vcm_step read 15.5 mV at ss_cold against its 10 mV row. The balance capacitor hangs
+  on vcm through the vcmh switch while sampling and added 1.6 pF of decoupling, so a full-scale
+  step threw vcm less, the sink's gate was kicked less and the class-AB boost fell. The ideal
+  250 nA feed had also hidden that the generator gives 218 nA there. The decoupling capacitor
+  went from 2 pF to 0.38 pF, which keeps the total near its earlier value, and vcm_step reads
+  4.5, 8.4 and 5.8 mV at tt, ss_cold and ff_hot (schematic blocks, extracted cdac).
+- On the extracted cdac, sampler_track read 4.8 ns at ss_cold, on bp8. The drawn array puts
+  49 fF of wiring on bp8 (22 fF of it to bp7) and 28, 45 and 81 fF on bp0, bp1 and bp2, against
+  6 to 25 fF of units, while the gates were sized for the units. The four small lines got gates of
+  3, 1.8, 1.3 and 5 times their share, and the spread is 1.73 ns at ss_cold.
+
 DAC
 ---
 

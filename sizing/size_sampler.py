@@ -16,9 +16,11 @@ SPREAD_TARGET_NS = 1.5       # half the row, for mismatch and the table's 10 mV 
 VCM = 0.45
 SAMPLE_NS = 2000.0
 ARRAY_PF = 256 * UNIT_FF / 1000
-VCMH_PF = 64 * UNIT_FF / 1000
+VCMH_PF = 64 * UNIT_FF / 1000 + 1.14  # with the comparator's balance capacitor
 BIAS_NA = 250.0
-SMALL_LINE_BOOST = {0: 1.5, 1: 1.25, 8: 1.5}   # junctions and wiring that do not shrink
+# The drawn array puts 28, 45, 81 and 49 fF of wiring on bp0, bp1, bp2 and bp8 (extracted), against
+# 6 to 25 fF of units, so the small lines get gates well above their share of the MSB gate.
+SMALL_LINE_BOOST = {0: 3.0, 1: 1.8, 2: 1.3, 8: 5.0}
 
 
 def per_um(corner, kind):
@@ -74,7 +76,7 @@ def size_top_switch():
         settle = SAMPLE_NS / tau_ns
         print(f"top switch W={width_um} um at Vcm {VCM} V, {corner:8s}: {resistance / 1e3:5.1f} kohm, "
               f"tau {tau_ns:5.1f} ns on {ARRAY_PF:.2f} pF, {settle:5.0f} tau in the sample phase")
-    print(f"vcmh switch W={width_um / 4} um on {VCMH_PF:.2f} pF: the same tau and injection per farad")
+    print(f"vcmh switch W={width_um} um on {VCMH_PF:.2f} pF: about the same tau and injection per farad")
     print("each NMOS has a PMOS of 5/8 its width beside it for the top plate thrown above vdd")
 
 
@@ -82,7 +84,7 @@ def size_top_switch():
 TAIL_COPIES = 8              # diode copies in series
 SINK_FINGERS = 5
 MILLER_PF = 1.0
-DECAP_PF = 2.0
+DECAP_PF = 0.38
 EXCURSION_NS = 300.0         # vcm far from its level after a full-scale step
 
 

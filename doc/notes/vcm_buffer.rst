@@ -35,7 +35,9 @@ The buffer is a two-stage amplifier in unity gain:
 - The output sink (NMOS, five fingers) is biased from a one-finger copy fed by
   two copies of the load. Its gate is tied to that bias while top_rst is low
   and floats on a 0.1 pF capacitor to vcm while it is high.
-- A 2 pF cap_cmim decouples vcm.
+- A 0.38 pF cap_cmim decouples vcm. While top_rst is high, vcmh with the
+  comparator's 1.14 pF balance capacitor hangs on vcm through its switch and
+  adds about 1.6 pF.
 
 The output stage is class AB through its capacitors. A fast move of vcm
 carries a and the sink's gate with it, so one output device turns on far
