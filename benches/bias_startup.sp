@@ -14,13 +14,13 @@ xload_diode load_mid load_mid 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.
 xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * KICK ON Z
-* 20 fC pushed into the compensation node at 5 us must die away if the loop is negative
-ikick 0 xdut.z pulse(0 200n 5u 2n 2n 100n 1)
+* 20 fC pushed into the compensation node at 10 us must die away if the loop is negative
+ikick 0 xdut.z pulse(0 200n 10u 2n 2n 100n 1)
 
 .control
 set num_threads=1
 save i(vsense) v(en)
-tran 1n 9u
+tran 1n 14u
 wrdata startup.dat i(vsense) v(en)
 .endc
 .end

@@ -8,7 +8,7 @@ import measure
 
 TOLERANCE = 0.05
 MINIMUM_CURRENT = 10e-9
-KICK_TIME = 5e-6  # the deck's kick on Z starts here
+KICK_TIME = 10e-6  # the deck's kick on Z starts here
 STEADY_WINDOW = 0.5e-6
 
 

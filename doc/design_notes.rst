@@ -97,6 +97,16 @@ Bias generator
   down at en rising, and z took 500 ns to reach MP1's threshold at ss_cold. The enable switch was
   moved to the z side of MS1.
 
+- At the crossing of fast devices, 85 C, 1.08 V and slow passives, the bias current settles
+  within 5% only 1.8 us after en (bias_startup, limit 1.5 us), and the bench's post script first
+  stopped because the current was still moving when the kick came at 5 us. There VGS of the
+  sensing device is only 0.16 V, so its loop gain is lowest and the crossover is 141 kHz, while
+  the start-up and the sink's own positive path leave the current 50% above its final value
+  at 0.2 us. The kick moved to 10 us so that the bench measures every corner. Two attempts did
+  not mend it: a start-up device four times longer loaded the start-up node and raised the
+  overshoot to 237%, and 96 fF on the sink mirror's gate gave 1.46 us at that crossing but
+  lengthened ff_hot from 0.12 to 1.0 us. The case stays listed with its figure.
+
 Sampler and Vcm buffer
 ----------------------
 

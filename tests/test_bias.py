@@ -62,7 +62,7 @@ def test_supply_post_fails_on_missing_file(tmp_path, monkeypatch):
 
 
 # START-UP
-def startup_record(tau=200e-9, final=250e-9, edge=1e-6, kick=5e-6, end=9e-6, supply=1.2):
+def startup_record(tau=200e-9, final=250e-9, edge=1e-6, kick=10e-6, end=14e-6, supply=1.2):
     time = np.arange(0, end, 1e-9)
     enable = np.clip((time - edge + 1e-9) / 2e-9, 0, 1) * supply
     current = np.where(time > edge, final * (1 - np.exp(-(time - edge) / tau)), 0.0)
@@ -98,7 +98,7 @@ def test_startup_that_never_starts_fails():
 
 def test_startup_that_moves_after_the_kick_fails():
     data = startup_record()
-    data[data[:, 0] > 5e-6, 1] *= 0.9
+    data[data[:, 0] > 10e-6, 1] *= 0.9
     with pytest.raises(measure.MeasureError):
         bias_startup_post.startup_figures(data)
 
