@@ -109,3 +109,84 @@ design carries and the bench or run that covers it. A case that no run covers ye
      - Threatens every conversion row
      - A loop bench of the buffer with top_rst high and low, at every corner, held to 45 degrees.
      - vcm_loop
+
+Review of the first landing
+---------------------------
+
+The first landing was read again as a designer would read it, and each case below was shown by
+a short run of one bench at one corner on the schematic. The fixes are those that the design now
+carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - A supply droop of 1.32 to 1.08 V in 2 us during the trials. The preamplifier pair's well on
+       vdd couples equal charge into vtop and vcmh, whose capacitances differ 3:1, so vtop - vcmh
+       moves by 13 to 17 mV (about 5 LSB) and the droop bench read 215 for 220.
+     - Blocks use on a drooping supply
+     - A 1.14 pF cap_cmim from vcmh to vss in the comparator brings vcmh to about
+       the capacitance of vtop, so charge that reaches both inputs alike moves them alike, and the
+       vcmh switch now equals the vtop switch. The pair's well stays on vdd. Well on the tail or
+       on vref also removed the error but raised kickback on vcmh to 1.84 and 1.13 mV at ss_cold.
+     - droop (droop_code_error at every corner); droop_hold (droop_hold_shift); planted fault
+       balance_cap_on_vdd
+   * - V2
+     - The preamplifier tail was a second mirror copy with its drains at unequal voltages, so the
+       tail current moved 8.7% over the supply range while the generator's output moved 0.0004%.
+       The comparator benches were fed from a resistor on 3 V, not from the generator.
+     - Degrades margin, and the technique stops one mirror short of the comparator
+     - ibias feeds a stack of two NMOS diodes, and the copy into the tail's PMOS diode
+       is cascoded, so its drain sits where its diode's drain sits. The tail is six 8/8 um units.
+       Every comparator bench is fed by bias_vgsr.
+     - comparator_tail (comparator_tail_supply) at every corner; comparator_dc (preamp_gain)
+   * - V3
+     - dac_settling is a row on the extracted DAC, yet it was counted on the schematic, and its
+       bench loaded the array with an ideal Vcm and stand-in switches and comparator pair.
+     - Blocks a locked row
+     - The cdac is drawn and extracted, every bench of the models configuration simulates the
+       extracted netlist, and dac_settle drives the whole top level with every block as
+       transistors.
+     - dac_settle on the extracted cdac; cdac configuration (DRC, LVS, weight rows)
+   * - V4
+     - The power-down figure left the logic out, because the logic draws nothing in d_cosim, and
+       the clock kept running. A transistor copy of the routed cell mix leaks about 330 nA at 85 C.
+     - Misreported figure (stretch row)
+     - The README and the list of open items say that the figure is the analog part only. The
+       logic on transistors in that bench is not built yet.
+     - powerdown; listed as powerdown_logic
+   * - V5
+     - vcm_wake read the change of Vcm between two instants, so a buffer that never woke passed.
+     - Bench cannot fail
+     - vcm_wake runs with a full-scale input, where the first sample takes most charge, and
+       the vcm_level row holds the settled Vcm within 10 mV of 0.45 x vref. The wake-up flag acts
+       only while top_rst is low, so a first sample cannot release it early.
+     - vcm_wake (vcm_wake and vcm_level rows) at every corner
+   * - V6
+     - Near full scale at ff_hot, vtop sits near 26 mV in the MSB trial and leaks up through the
+       top-plate NMOS, about 0.4 LSB by the LSB trial.
+     - Margin note
+     - Watched at the crossings, slow and hot in particular.
+     - crossings (powerup at full scale)
+   * - V7
+     - The levels deck took 417 to 464 s of analysis time on a loaded machine against its 300 s
+       budget, while the README printed 194 s.
+     - Threatens CI time
+     - CI prints the levels deck's time, its own wall time and the machine's load, and the README
+       names the load beside the figure.
+     - levels cpu_s in CI
+   * - V8
+     - Decks like the levels deck stopped at ss_cold on "timestep too small" during the supply ramp
+       whenever the input sat at 64 mV while vdd came up.
+     - Threatens every co-simulated row
+     - The trapezoidal rule grew its step to about 50 ns on the ramp while every device was
+       off, and the next step did not converge. It was not junction current: with the PMOS
+       junction areas at zero the decks still stopped. The decks cut their ramps into 20 ns pieces
+       and hold the step to 100 ns, for 1.5% more CPU at tt.
+     - powerup at four input levels from 64 mV to 1.0 V, at every corner
