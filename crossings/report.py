@@ -73,7 +73,7 @@ def table(rows, corners, values):
         for corner in corners:
             figures = values.get((name, corner))
             if not figures:
-                lines.append("     - not run")
+                lines.append("     - no value")
                 missed.append((name, corner, None))
                 continue
             value = worst(spec, figures)
@@ -108,7 +108,7 @@ def main():
     except ReportError as error:
         sys.exit(f"crossings report: {error}")
     for name, corner, value in missed:
-        print(f"missed: {name} at {corner}: {'not run' if value is None else value}")
+        print(f"missed: {name} at {corner}: {'no value' if value is None else value}")
     print(f"wrote {arguments.document}")
 
 

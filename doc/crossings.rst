@@ -145,10 +145,10 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
      - 0
    * - MSB threshold error with the sampler and the array attached, no mismatch
      - at most 0.5 LSB
-     - not run
-     - not run
-     - not run
-     - not run
+     - no value
+     - no value
+     - no value
+     - no value
    * - Code error of the first word after power-up with the input present
      - at most 3 LSB
      - 0
@@ -157,3 +157,31 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
      - 0
 
 .. crossings table ends
+
+The run above was made by ``make crossings`` on the schematic blocks with the extracted cdac,
+after the vcmh balance capacitor, the matched vcmh switch and the widened small-line gates were
+in place. It took 11 minutes on 8 cores shared with other runs.
+
+Findings
+--------
+
+Every crossing converts. The first word after power-up is exact at mid-scale and at the centre of
+code 254 at all four crossings, and every comparator decision and latch-memory case is right.
+These rows miss, and each stands in the list of open items:
+
+- Preamplifier gain, at three crossings (crossing_preamp_gain). The preamplifier's output level is
+  its share of the generator's VGS/R current times an rhigh load. Slow and cold with fast
+  passives the current is 406 nA, against 217 nA at ss_cold, and the output sits at 0.879 V with
+  the tail at 0.941 V, so the pair leaves saturation and the gain falls to 5.6. Slow and hot the
+  output sits 80 mV under the tail (gain 4.9). Fast and hot at 1.08 V with slow passives the
+  current is 111 nA and the output sits at 0.33 V (gain 8.2). The locked corners give 16.6, 20.8
+  and 10.7, and ss_cold already leaves the pair only 0.13 V. A gain of 10 at every crossing needs
+  an output level that follows n UT rather than VGS, which this load cannot give.
+- The Vcm buffer at fast, hot and 1.08 V with slow passives (crossing_vcm_buffer). The buffer's
+  bias is a copy of the generator's current, 111 nA there against 236 nA at tt, and its class-AB
+  boost and the wake-up stage scale with it. vcm_step reads 28 mV and vcm_wake 17.1 mV against
+  10 mV, and the offset bench stopped because Vcm sat 62 mV high before its sample, so the
+  sampled offset has no value at any crossing in the table. Its run logs give 0.018 LSB at the
+  other three crossings. Fast and cold at 1.32 V, vcm_wake reads 11.5 mV.
+- Bias start-up at fast, hot and 1.08 V with slow passives (crossing_bias_startup). The current
+  settles within 5% 1.81 us after en, against 1.5 us. The attempts are in the design notes.

@@ -46,7 +46,7 @@ def test_worst_picks_by_direction_in_both_orders():
     assert report.worst({"min": 1}, [3.0, 5.0]) == report.worst({"min": 1}, [5.0, 3.0]) == 3.0
 
 
-def test_corner_with_no_value_is_listed_as_not_run():
+def test_corner_with_no_value_is_listed():
     rows, corners = report.read_rows(CONFIG)
     _, missed = report.table(rows, corners, report.read_values("row,where,value\ngain,slow,12\n"))
     assert ("gain", "fast", None) in missed and ("delay", "slow", None) in missed
