@@ -82,6 +82,13 @@ Top level and logic
   plate's capacitance. droop_hold reads at most 0.11 LSB, and the droop bench reads every code
   exactly at every corner. The droop row is now a binding row of the project's own.
 
+- After the Vcm decoupling capacitor went to 0.38 pF, the power deck stopped at tt on "timestep
+  too small" at vref, 9 ns into the MSB trial of the first conversion, with the trapezoidal rule.
+  The same deck ran at ss_cold and ff_hot, and at tt with almost any small change of a cell, so
+  the rule and not a current in the circuit is behind it (the wake-up latch had released 2 us
+  earlier). The power deck is short and now runs with gear, as the droop deck does; it reads
+  7.47 uW at tt.
+
 Bias generator
 --------------
 
