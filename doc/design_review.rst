@@ -190,3 +190,46 @@ carries.
        junction areas at zero the decks still stopped. The decks cut their ramps into 20 ns pieces
        and hold the step to 100 ns, for 1.5% more CPU at tt.
      - powerup at four input levels from 64 mV to 1.0 V, at every corner
+
+Review of the balanced comparator inputs and the drawn cdac
+-----------------------------------------------------------
+
+The changes that closed V1 to V8 alter the plan: vcmh now carries about the capacitance of vtop
+with a switch of the same size, the tail mirror is cascoded, the Vcm buffer is a cell of its own
+and the cdac is drawn and extracted. A reviewer who had no part in them read the specification and
+the change and ran single benches at one corner (schematic blocks, extracted cdac). Cases checked
+and cleared include the conversion at tt and ss_cold, test mode, the first word at four input
+levels, the tail's start-up and headroom at ss_cold, the power and error budgets, charge injection
+and kickback with equal switches, the balance under capacitor corners and the Vcm buffer's load in
+both phases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The power deck stopped at tt on "timestep too small" at vref, 9 ns into the first MSB
+       trial, with the trapezoidal rule. It ran at ss_cold and ff_hot, and at tt after almost any
+       small change of a cell. Every co-simulated deck shares the rule.
+     - Blocks power_total
+     - The power deck runs with gear, as the droop deck does (7.47 uW at tt). The levels,
+       testmode and powerup decks keep the trapezoidal rule for their CPU time, and each runs at
+       every corner in CI.
+     - power at tt; levels, testmode and powerup in CI
+   * - W2
+     - The levels deck took 351 s of CPU at tt and 353 s at ss_cold with the machine at a load of
+       8 to 17 on 8 cores, against its 300 s budget (220 s near a load of 3).
+     - Threatens the CI aim on a shared machine
+     - CI prints the levels deck's time with its own wall time and the machine's load, and the
+       README names the load beside the figure.
+     - levels cpu_s and the load line in CI
+   * - W3
+     - The README said that no layout was extracted and printed the power of the first landing.
+     - Misreported figure
+     - The results table is taken from the last whole run, with the extracted cdac.
+     - README against the last .ci/run
