@@ -3,8 +3,9 @@
 
 * ngspice cuts trtol to 1 once XSPICE devices are present, which more than doubles the time
 * points of a conversion, so the truncation tolerance is set back to the ngspice default. The
-* trapezoidal rule gave the same codes as gear in 45% less time, and holds the CPU budget.
-.option trtol=7 xtrtol=7 method=trap
+* trapezoidal rule is about 45% faster, but it stopped on "timestep too small" at vref near the
+* first sample in three of eight mismatch samples and in the power deck at tt, so gear is used.
+.option trtol=7 xtrtol=7 method=gear
 abridge_in [clk en test scan_in dp dn] [clk_d en_d test_d scan_in_d dp_d dn_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 

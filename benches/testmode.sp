@@ -16,8 +16,8 @@ vclk clk 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
 * TESTER
 * The tester runs with the logic in one co-simulation and bisects the input in steps of 1/256 LSB.
 * ngspice cuts trtol to 1 once XSPICE devices are present; it is set back to its default, and
-* the trapezoidal rule is used as in the levels deck.
-.option trtol=7 xtrtol=7 method=trap
+* gear is used as in the levels deck.
+.option trtol=7 xtrtol=7 method=gear
 abridge_in [clk en dp dn] [clk_d en_d dp_d dn_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 acontrol [clk_d en_d dp_d dn_d]

@@ -88,6 +88,10 @@ Top level and logic
   the rule and not a current in the circuit is behind it (the wake-up latch had released 2 us
   earlier). The power deck is short and now runs with gear, as the droop deck does; it reads
   7.47 uW at tt.
+- The whole CI run that followed stopped in the same way in three of the eight mismatch samples
+  of the levels deck at tt, at vref between 3.08 and 3.27 us, near the first sample. Every deck
+  with the logic now runs with gear, which costs about 1.9 times the CPU time of the trapezoidal
+  rule, so the levels deck no longer holds its 300 s budget at tt.
 
 Bias generator
 --------------
