@@ -3,6 +3,7 @@
 * ENABLE INVERTER
 XMINVN enb en vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long to cut leakage with en low
 XMINVP enb en vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XCWENB enb vss cparasitic c=2f  ; wire to the two clamps
 
 * FEEDER AND RESISTOR
 XMP1A x zg vdd vdd sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; PMOS unit, 120 nA at gm/ID near 7

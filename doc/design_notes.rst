@@ -90,8 +90,10 @@ Top level and logic
   7.47 uW at tt.
 - The whole CI run that followed stopped in the same way in three of the eight mismatch samples
   of the levels deck at tt, at vref between 3.08 and 3.27 us, near the first sample. Every deck
-  with the logic now runs with gear, which costs about 1.9 times the CPU time of the trapezoidal
-  rule, so the levels deck no longer holds its 300 s budget at tt.
+  with the logic now runs with gear. The eight samples then converted with at most 1 LSB of
+  error, but each levels run took 530 to 585 s of CPU at tt on a machine at a load near 9,
+  against about 425 s with the trapezoidal rule under the same load, so the levels deck no
+  longer holds its 300 s budget.
 
 Bias generator
 --------------
@@ -241,3 +243,7 @@ Logic flow
 - read_vcd with a scope that matches nothing annotates no pin without an error. The flow script
   fails unless pins were annotated.
 - With sg13g2_buf_4 in the clock tree the logic took 3.33 uW. sg13g2_buf_1 gives 2.98 uW.
+- Two of eight mismatch samples of the ramp bench stopped on "timestep too small" at falling clk
+  edges, naming the bias generator's enable node enb, which an on NMOS of 0.15/0.5 um holds at
+  vss with no other capacitance than two gates. Its wire to the two clamps (2 fF) is now in the
+  schematic, and one of the eight still stopped, naming ibias.
