@@ -231,6 +231,11 @@ Comparator
   cap_cmim on vcmh inside the comparator balances the two inputs and leaves 0.11 LSB, with the
   well on vdd.
 
+- Two of eight mismatch samples of the ramp bench stopped on "timestep too small" at falling clk
+  edges, naming the bias generator's enable node enb, which an on NMOS of 0.15/0.5 um holds at
+  vss with no other capacitance than two gates. Its wire to the two clamps (2 fF) is now in the
+  schematic, and one of the eight still stopped, naming ibias.
+
 Logic flow
 ----------
 
@@ -243,7 +248,3 @@ Logic flow
 - read_vcd with a scope that matches nothing annotates no pin without an error. The flow script
   fails unless pins were annotated.
 - With sg13g2_buf_4 in the clock tree the logic took 3.33 uW. sg13g2_buf_1 gives 2.98 uW.
-- Two of eight mismatch samples of the ramp bench stopped on "timestep too small" at falling clk
-  edges, naming the bias generator's enable node enb, which an on NMOS of 0.15/0.5 um holds at
-  vss with no other capacitance than two gates. Its wire to the two clamps (2 fF) is now in the
-  schematic, and one of the eight still stopped, naming ibias.
