@@ -32,10 +32,9 @@ xloadp qp dp vlogic 0 sg13g2_inv_1
 xloadn qn dn vlogic 0 sg13g2_inv_1
 
 * Runs with a largest step of 2 ns stalled with a too-small timestep at fixed clk edges in some
-* mismatch samples. The 0.5 ns step of the timing deck and a 1 Gohm shunt on every node let them
-* finish, and the shunt moves the gain and ibias by about 0.1%. With the generator as the feed,
-* sample 2 at tt still stalled at a clk edge (naming vtop) until clk came through the buffer.
-.option rshunt=1e9
+* mismatch samples. The 0.5 ns step of the timing deck and a shunt on every node let them finish.
+* A 1 Gohm shunt still left one of eight samples stopped at ibias; 1 Tohm ran all eight.
+.option rshunt=1e12
 
 .control
 set num_threads=1

@@ -234,7 +234,8 @@ Comparator
 - Two of eight mismatch samples of the ramp bench stopped on "timestep too small" at falling clk
   edges, naming the bias generator's enable node enb, which an on NMOS of 0.15/0.5 um holds at
   vss with no other capacitance than two gates. Its wire to the two clamps (2 fF) is now in the
-  schematic, and one of the eight still stopped, naming ibias.
+  schematic, and one of the eight still stopped, naming ibias. The bench's shunt on every node
+  went from 1 Gohm to 1 Tohm, and all eight samples ran (sigma 1.34 mV at tt).
 
 Logic flow
 ----------
