@@ -11,8 +11,9 @@ xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.
 * SUPPLY AND CLOCK
 vdd vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
-* clk comes through a kit buffer and the latch line's wire, as in the converter.
-vclk clk_in 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+* clk comes through a kit buffer and the latch line's wire, as in the converter. The source's
+* 5 ns edges are sharpened by the buffer; with 2 ns edges the ff_hot run stopped inside it.
+vclk clk_in 0 pulse(0 {vdd} 0.5u 5n 5n 495n 1u)
 xbufclk clk clk_in vlogic 0 sg13g2_buf_2
 xclkwire clk 0 cparasitic c=15f
 

@@ -6,6 +6,9 @@
 * trapezoidal rule is about 45% faster, but it stopped on "timestep too small" at vref near the
 * first sample in three of eight mismatch samples and in the power deck at tt, so gear is used.
 .option trtol=7 xtrtol=7 method=gear
+* One sample of eight still stopped with gear, at vref late in the run. A 1 Tohm shunt on every
+* node, as in the offset deck, moves no node by more than microvolts over a conversion.
+.option rshunt=1e12
 abridge_in [clk en test scan_in dp dn] [clk_d en_d test_d scan_in_d dp_d dn_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 

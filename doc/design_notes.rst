@@ -91,9 +91,9 @@ Top level and logic
 - The whole CI run that followed stopped in the same way in three of the eight mismatch samples
   of the levels deck at tt, at vref between 3.08 and 3.27 us, near the first sample. Every deck
   with the logic now runs with gear. The eight samples then converted with at most 1 LSB of
-  error, but each levels run took 530 to 585 s of CPU at tt on a machine at a load near 9,
-  against about 425 s with the trapezoidal rule under the same load, so the levels deck no
-  longer holds its 300 s budget.
+  error. Each levels run took 530 to 585 s of CPU at tt beside other runs at a load near 9,
+  and 290 to 330 s in a whole CI run, against its 300 s budget. In the next whole run one sample of eight still stopped with
+  gear, at vref at 155 us, and the decks with the logic also got a 1 Tohm shunt on every node.
 
 Bias generator
 --------------
@@ -236,6 +236,9 @@ Comparator
   vss with no other capacitance than two gates. Its wire to the two clamps (2 fF) is now in the
   schematic, and one of the eight still stopped, naming ibias. The bench's shunt on every node
   went from 1 Gohm to 1 Tohm, and all eight samples ran (sigma 1.34 mV at tt).
+- The ramp bench's ff_hot run then stopped inside the kit buffer that drives clk, at a rising
+  edge. A 0.1 Tohm shunt moved the stop to ibias, while 5 ns edges at the clock source (the
+  buffer still sharpens them) let it finish.
 
 Logic flow
 ----------

@@ -217,9 +217,10 @@ both phases.
        trial, with the trapezoidal rule. It ran at ss_cold and ff_hot, and at tt after almost any
        small change of a cell. Every co-simulated deck shares the rule.
      - Blocks power_total
-     - The power deck runs with gear, as the droop deck does (7.47 uW at tt). The levels,
-       testmode and powerup decks keep the trapezoidal rule for their CPU time, and each runs at
-       every corner in CI.
+     - The power deck runs with gear (7.47 uW at tt). The whole CI run that followed also
+       stopped in three of eight levels mismatch samples, so every deck with the logic now runs
+       with gear and a 1 Tohm shunt on every node. With gear, each levels run took 290 to 330 s
+       of CPU in a whole CI run.
      - power at tt; levels, testmode and powerup in CI
    * - W2
      - The levels deck took 351 s of CPU at tt and 353 s at ss_cold with the machine at a load of

@@ -31,46 +31,79 @@ bisects a major carry's threshold in about 30 clocks without a histogram.
 
 ## Results
 
-The figures below come from `signoff run signoff/bandtag_sar.toml` as `.ci/run` runs it, with every block as transistors on the schematic (no layout is extracted yet) and the logic acting through d_cosim. Worst is the worst corner or mismatch seed, and Where names it. Rows not measured are on the list of open items in `signoff/pending`. In that run the levels deck took 194 s of CPU at tt.
+The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote in the last whole
+`.ci/run` on a clean clone (1604 s of wall time on 8 cores at a load near 9). The cdac is
+simulated from its extracted layout in every bench, and every other block is a schematic of
+transistors, so signoff calls the status "on the schematic". Worst is the worst corner or
+mismatch sample, and Where names it. The logic acts through d_cosim.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| Worst code error at 16 DC levels, typical | at most 1.5 | 0 | LSB | tt | met on the schematic |
-| Worst code error at 16 DC levels, every corner | at most 3 | 0 | LSB | tt | met on the schematic |
-| Worst code error at 16 DC levels, mismatch seeds | at most 3 | 1 | LSB | tt sample 8 | met on the schematic |
-| Code-128 threshold, test mode against conversions | at most 0.5 | 0 | LSB | tt sample 1 | met on the schematic |
-| MSB settling to a quarter LSB, extracted DAC | at most 200 | 26.383 | ns | ss_cold temp=-20 | met on the schematic |
-| Bias current change over 1.08 to 1.32 V | at most 3 | 0.16622 | % | ff_hot | met on the schematic |
-| Bias current within 5% of final after enable | at most 1500 | 738.9 | ns | ss_cold | met on the schematic |
-| Phase margin of the bias generator loop | at least 45 | 56.728 | deg | ss_cold | met on the schematic |
-| Analog power on transistors plus logic power from the flow, 100 kS/s | at most 10 | 7.3238 | uW | tt | met on the schematic |
-| Power-down supply current at 85 C | at most 100 | 81.224 | nA | tt temp=85 | met on the schematic (stretch) |
-| SNDR near Nyquist on the model | at least 46 | - | dB | - | not measured |
-| SNDR near Nyquist on the model | at least 48 | - | dB | - | not measured (stretch) |
-| Model codes against transistor codes at 16 levels | at most 1 | - | LSB | - | not measured |
-| Self-checking logic bench failures | at most 0 | 0 |  | tt | met |
-| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | met |
-| Worst setup slack, slow and fast, 5% derate | at least 0 | 99.581 | ns | tt | met |
-| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1379 | ns | tt | met |
-| Routing violations after detailed route | at most 0 | 0 |  | tt | met |
-| Preamplifier gain | at least 10 | 12.828 |  | ff_hot | met on the schematic |
-| Comparator static current with the latch in reset | at most 2 | 1.8092 | uA | tt | met on the schematic |
-| Drain-source voltage left on the preamplifier tail | at least 100 | 165.79 | mV | ss_cold | met on the schematic |
-| Decision time for 1 mV of input, both signs | at most 50 | 1.6325 | ns | ss_cold | met on the schematic |
-| Wrong decisions for 1 mV of input, both signs | at most 0 | 0 |  | tt | met on the schematic |
-| Wrong decisions for 0.5 mV after a large opposite input | at most 0 | 0 |  | tt | met on the schematic |
-| Kickback on vcmh near the threshold | at most 1 | 0.7079 | mV | ff_hot | met on the schematic |
-| Input-referred preamplifier noise, an estimate from .noise | at most 400 | 125.63 | uV | ff_hot | met on the schematic |
-| Comparator input offset, sigma over mismatch seeds | at most 2 | 1.1593 | mV | tt, sigma of 8 samples | met on the schematic |
-| Threshold difference between rising and falling input ramps | at most 0.8 | 0.0047002 | mV | tt | met on the schematic |
-| MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.041016 | LSB | ff_hot | met on the schematic |
-| Tracking delay change of the bottom-plate lines over 0 to 1 V | at most 3 | 1.3331 | ns | ss_cold | met on the schematic |
-| Vcm error 1 us after a full-scale step on the array | at most 10 | 5.4085 | mV | ss_cold | met on the schematic |
-| Vcm error at the end of the first sampling phase after en rises | at most 10 | 2.5633 | mV | ss_cold | met on the schematic |
-| Quiescent current of the Vcm buffer | at most 0.5 | 0.23586 | uA | tt | met on the schematic |
-| Phase margin of the Vcm buffer with the array attached | at least 45 | 83.486 | deg | ss_cold | met on the schematic |
-| Phase margin of the Vcm buffer with the array released | at least 45 | 100.28 | deg | ss_cold | met on the schematic |
-| Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 | 5 | LSB | tt | missed on the schematic (stretch) |
+Three rows gave no value in that run, because ngspice stopped on "timestep too small": the power
+deck at tt, three of eight mismatch samples of the levels deck and two of eight samples of the
+comparator's ramp bench. Every deck with the logic now runs with gear and a 1 Tohm shunt on every
+node, and the ramp bench with a 1 Tohm shunt and 5 ns edges at its clock source. Run alone after
+those changes, the power deck read 7.47 uW at tt (limit 10), the eight levels samples at most
+1 LSB (limit 3) and the ramp bench a sigma of 1.34 mV (limit 2); these figures are from single
+`signoff sim` runs, not from a whole run. With gear each levels run took 290 to 330 s of CPU in
+a whole CI run at a load near 8, and about 500 s beside other runs, against its budget of 300 s.
+
+The power-down figure holds the analog blocks and the interface buffers only. The logic runs in
+d_cosim and draws nothing there, so the stretch row is not met by the macro (see
+`signoff/pending`).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Worst code error at 16 DC levels, typical | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Worst code error at 16 DC levels, every corner | at most 3 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Worst code error at 16 DC levels, mismatch seeds | at most 3 |  | LSB |  |  |  | not measured |
+| Code-128 threshold, test mode against conversions | at most 0.5 | 0.0039062 | LSB | tt sample 2 | 0 | 0.0039062 | met on the schematic |
+| MSB settling to a quarter LSB, extracted DAC | at most 200 | 150.44 | ns | ss_cold temp=-20 | 99.859 | 150.44 | met on the schematic |
+| Bias current change over 1.08 to 1.32 V | at most 3 | 0.22804 | % | ss_cold | 0.11732 | 0.22804 | met on the schematic |
+| Bias current within 5% of final after enable | at most 1500 | 738.9 | ns | ss_cold | 118.75 | 738.9 | met on the schematic |
+| Phase margin of the bias generator loop | at least 45 | 56.734 | deg | ss_cold | 56.734 | 79.906 | met on the schematic |
+| Analog power on transistors plus logic power from the flow, 100 kS/s | at most 10 |  | uW |  |  |  | not measured |
+| Power-down supply current at 85 C | at most 100 | 72.349 | nA | tt temp=85 | 72.349 | 72.349 | met on the schematic (stretch) |
+| SNDR near Nyquist on the model | at least 46 |  | dB |  |  |  | not measured |
+| SNDR near Nyquist on the model | at least 48 |  | dB |  |  |  | not measured (stretch) |
+| Model codes against transistor codes at 16 levels | at most 1 |  | LSB |  |  |  | not measured |
+| Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast, 5% derate | at least 0 | 99.581 | ns | tt | 99.581 | 99.581 | met |
+| Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1379 | ns | tt | 0.1379 | 0.1379 | met |
+| Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Preamplifier gain | at least 10 | 10.701 |  | ff_hot | 10.701 | 20.759 | met on the schematic |
+| Comparator static current with the latch in reset | at most 2 | 1.6495 | uA | tt | 1.6495 | 1.6495 | met on the schematic |
+| Drain-source voltage left on the preamplifier tail | at least 100 | 158.27 | mV | ss_cold | 158.27 | 504.51 | met on the schematic |
+| Decision time for 1 mV of input, both signs | at most 50 | 1.224 | ns | ss_cold | 0.54128 | 1.224 | met on the schematic |
+| Wrong decisions for 1 mV of input, both signs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Wrong decisions for 0.5 mV after a large opposite input | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Kickback on vcmh near the threshold | at most 1 | 0.24808 | mV | ss_cold | 0.16943 | 0.24808 | met on the schematic |
+| Preamplifier tail current change over 1.08 to 1.32 V | at most 3 | 1.788 | % | ss_cold | 1.186 | 1.788 | met on the schematic |
+| Input-referred preamplifier noise, an estimate from .noise | at most 400 | 139.12 | uV | ff_hot | 79.359 | 139.12 | met on the schematic |
+| Comparator input offset, sigma over mismatch seeds | at most 2 |  | mV |  |  |  | not measured |
+| Threshold difference between rising and falling input ramps | at most 0.8 | 0.0039728 | mV | ss_cold | 0.0038355 | 0.0039728 | met on the schematic |
+| MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.021484 | LSB | tt | 0.0097656 | 0.021484 | met on the schematic |
+| Tracking delay change of the bottom-plate lines over 0 to 1 V | at most 3 | 1.7271 | ns | ss_cold | 0.18255 | 1.7271 | met on the schematic |
+| Vcm error 1 us after a full-scale step on the array | at most 10 | 8.3771 | mV | ss_cold | 4.4473 | 8.3771 | met on the schematic |
+| Vcm error at the end of the first sampling phase after en rises | at most 10 | 9.4497 | mV | tt | 5.4455 | 9.4497 | met on the schematic |
+| Settled Vcm against 0.45 x vref after en rises | at most 10 | 5.3539 | mV | ff_hot | 0.77689 | 5.3539 | met on the schematic |
+| Quiescent current of the Vcm buffer | at most 0.5 | 0.25184 | uA | tt | 0.25184 | 0.25184 | met on the schematic |
+| Phase margin of the Vcm buffer with the array attached | at least 45 | 83.341 | deg | ss_cold | 83.341 | 84.218 | met on the schematic |
+| Phase margin of the Vcm buffer with the array released | at least 45 | 108.59 | deg | ss_cold | 108.59 | 109.83 | met on the schematic |
+| Code error of the first word after power-up with the input present, typical | at most 1.5 | 0 | LSB | tt vin_level=0.064453 | 0 | 0 | met on the schematic |
+| Code error of the first word after power-up with the input present, every corner | at most 3 | 1 | LSB | ff_hot vin_level=0.994141 | 0 | 1 | met on the schematic |
+| Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Shift of vtop against vcmh for a 1.32 to 1.08 V supply step after sampling | at most 1 | 0.25729 | LSB | ff_hot | 0.14957 | 0.25729 | met on the schematic |
+
+The drawn cdac alone (`signoff run signoff/cdac.toml`, DRC 0, LVS match, extracted):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Worst bit weight error against its binary share, extracted | at most 0.25 | 0.054083 | LSB | ff_hot | 0.046157 | 0.054083 | met |
+| Sum of the bit weight errors, a bound on any code's error from the weights, extracted | at most 0.5 | 0.17159 | LSB | ff_hot | 0.14589 | 0.17159 | met |
+| Capacitance from vtop to vss and the supplies as a share of the array, extracted | at most 10 | 1.9989 | % | ff_hot | 1.6766 | 1.9989 | met |
+
+Rows that are open, with their reasons and best figures, are listed in `signoff/pending`. The
+crossings of the specification's ranges are recorded in doc/crossings.rst.
 
 ## Running it
 
