@@ -238,7 +238,8 @@ Comparator
   went from 1 Gohm to 1 Tohm, and all eight samples ran (sigma 1.34 mV at tt).
 - The ramp bench's ff_hot run then stopped inside the kit buffer that drives clk, at a rising
   edge. A 0.1 Tohm shunt moved the stop to ibias, while 5 ns edges at the clock source (the
-  buffer still sharpens them) let it finish.
+  buffer still sharpens them) let it finish. With them the eight samples at tt give a sigma of
+  1.35 mV, and ss_cold and ff_hot run.
 
 Logic flow
 ----------
