@@ -27,8 +27,6 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * LOGIC
 .include benches/logic.inc
 
-* The trapezoidal rule stops on "timestep too small" while the supply ramps, so gear is kept here.
-.option method=gear
 
 .control
 set num_threads=1

@@ -26,11 +26,6 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * LOGIC
 .include benches/logic.inc
 
-* The trapezoidal rule stopped on "timestep too small" at vref in the MSB trial of the first
-* conversion at tt, and the same deck ran with a change of a few femtofarads anywhere. This deck
-* is short, so it keeps gear, as the droop deck does.
-.option method=gear
-
 .control
 set num_threads=1
 save i(vdd) i(vref_source) v(vdd) v(vref_source)

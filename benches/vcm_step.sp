@@ -17,17 +17,7 @@ rin vin_source vin 1k
 vcode code 0 pwl(0 0 11.9u 0 11.902u {vdd} 19.9u {vdd} 19.902u 0)
 
 * BIAS GENERATOR AND COMPARATOR
-* ibias_vcm comes from the VGS/R generator, and vtop and vcmh carry the comparator's inputs, with
-* its latch held in reset. The zero-current state of the generator is also a DC solution, so
-* the operating point is seeded.
-xbias vdd 0 en ibias ibias_vcm bias_vgsr
-xcomparator vdd 0 vtop vcmh ibias latch dp dn comparator
-vlatch latch 0 0
-xloadp qp dp vdd 0 sg13g2_inv_1
-xloadn qn dn vdd 0 sg13g2_inv_1
-xwire_ibias ibias 0 cparasitic c=20f
-.nodeset v(xbias.z)=0.6 v(xbias.x)=0.3
-.option rshunt=1e12
+.include benches/vcm_neighbours.inc
 
 * VCM BUFFER, SAMPLER AND ARRAY
 xdut vdd_buffer 0 vref en ibias_vcm top_rst vcm vcm_buffer
