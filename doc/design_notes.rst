@@ -93,7 +93,7 @@ Top level and logic
   with the logic now runs with gear. The eight samples then converted with at most 1 LSB of
   error. Each levels run took 530 to 585 s of CPU at tt beside other runs at a load near 9,
   and 290 to 330 s in a whole CI run, against its 300 s budget. In the next whole run one sample of eight still stopped with
-  gear, at vref at 155 us, and the decks with the logic also got a 1 Tohm shunt on every node.
+  gear, at vref at 155 us, and the decks that include logic.inc (all but testmode) also got a 1 Tohm shunt on every node.
 
 Bias generator
 --------------

@@ -219,7 +219,7 @@ both phases.
      - Blocks power_total
      - The power deck runs with gear (7.47 uW at tt). The whole CI run that followed also
        stopped in three of eight levels mismatch samples, so every deck with the logic now runs
-       with gear and a 1 Tohm shunt on every node. With gear, each levels run took 290 to 330 s
+       with gear, and every one but testmode also with a 1 Tohm shunt on every node. With gear, each levels run took 290 to 330 s
        of CPU in a whole CI run.
      - power at tt; levels, testmode and powerup in CI
    * - W2

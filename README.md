@@ -39,8 +39,8 @@ mismatch sample, and Where names it. The logic acts through d_cosim.
 
 Three rows gave no value in that run, because ngspice stopped on "timestep too small": the power
 deck at tt, three of eight mismatch samples of the levels deck and two of eight samples of the
-comparator's ramp bench. Every deck with the logic now runs with gear and a 1 Tohm shunt on every
-node, and the ramp bench with a 1 Tohm shunt and 5 ns edges at its clock source. Run alone after
+comparator's ramp bench. Every deck with the logic now runs with gear, those that include
+benches/logic.inc (all but testmode) also with a 1 Tohm shunt on every node, and the ramp bench with a 1 Tohm shunt and 5 ns edges at its clock source. Run alone after
 those changes, the power deck read 7.47 uW at tt (limit 10), the eight levels samples at most
 1 LSB (limit 3) and the ramp bench a sigma of 1.35 mV (limit 2); these figures are from single
 `signoff sim` runs, not from a whole run. With gear each levels run took 290 to 330 s of CPU in
