@@ -94,6 +94,13 @@ Top level and logic
   error. Each levels run took 530 to 585 s of CPU at tt beside other runs at a load near 9,
   and 290 to 330 s in a whole CI run, against its 300 s budget. In the next whole run one sample of eight still stopped with
   gear, at vref at 155 us, and the decks that include logic.inc (all but testmode) also got a 1 Tohm shunt on every node.
+- The submission's CI run stopped the droop_hold bench at ss_cold with Vcm at 0.422 V before the
+  first sample, 28 mV below its level. The bench started from an operating point with en high, and
+  that operating point did not converge at ss_cold (gmin and source stepping failed) once the bias
+  generator's enable node had its 2 fF wire load, so the transient began from a state that is not
+  the circuit's own. The bench now ramps the supply from zero and raises en at 1 us, as the
+  power-up bench does, and samples at 5 us. It reads 0.154 LSB at ss_cold (a single run of that
+  bench at that corner).
 
 Bias generator
 --------------
