@@ -31,7 +31,7 @@ XMNS z n4 vss vss sg13_lv_nmos w=0.15u l=4u as=0.051p ad=0.051p ps=0.98u pd=0.98
 * COMPENSATION
 * loop-break point for the stability testbench, 0 V in operation
 VLOOP zg z 0
-XCZ z vdd cap_cmim w=21u l=21u  ; 0.66 pF, crossover 0.3 to 0.8 MHz
+XCZ z vdd cap_cmim w=18u l=18u  ; 0.49 pF, 49 deg at ss_cold and 5% start-up within 1.4 us at every crossing
 
 * OUTPUTS
 XMO1A ibias zg vdd vdd sg13_lv_pmos w=0.3u l=8u as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -167,7 +167,8 @@ Findings
 
 Every crossing converts. The first word after power-up is exact at mid-scale and at the centre of
 code 254 at all four crossings, and every comparator decision and latch-memory case is right.
-These rows miss, and each stands in the list of open items:
+These rows missed in that run. The last one has since been met, and the other two stand in the
+list of open items:
 
 - Preamplifier gain, at three crossings (crossing_preamp_gain). The preamplifier's output level is
   its share of the generator's VGS/R current times an rhigh load. Slow and cold with fast
@@ -183,5 +184,8 @@ These rows miss, and each stands in the list of open items:
   10 mV, and the offset bench stopped because Vcm sat 62 mV high before its sample, so the
   sampled offset has no value at any crossing in the table. Its run logs give 0.018 LSB at the
   other three crossings. Fast and cold at 1.32 V, vcm_wake reads 11.5 mV.
-- Bias start-up at fast, hot and 1.08 V with slow passives (crossing_bias_startup). The current
-  settles within 5% 1.81 us after en, against 1.5 us. The attempts are in the design notes.
+- Bias start-up at fast, hot and 1.08 V with slow passives. The current settled within 5% 1.81 us
+  after en, against 1.5 us, in the run of the table. The generator's compensation capacitor was
+  then cut from 0.66 to 0.49 pF (the third attempt in the design notes), and a single run of
+  bias_startup at that crossing reads 1381 ns. The table's bias rows are from the run before
+  that change, and the crossings have not been run whole since.
