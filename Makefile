@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all python flow logic layout picture tables test unit logic-bench logic-report levels bench signoff crossings clean
+.PHONY: all python flow logic layout picture tables test unit logic-bench logic-report levels bench signoff crossings datasheet results-table plots-bias plots-power plots-model clean
 
 all: python logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow layout
 
@@ -91,6 +91,32 @@ signoff: python logic layout
 crossings: python logic layout
 	status=0; signoff run crossings/crossings.toml || status=$$?; \
 	$(PYTHON) crossings/report.py && exit $$status
+
+# DATASHEET
+# Every plot and the results table are redrawn from the run folders below, and a missing input
+# fails. RUN_NAME and CDAC_RUN_NAME are printed above the table as the runs' names.
+RUN ?= build/signoff/bandtag_sar
+CDAC_RUN ?= build/signoff/cdac
+BIAS_RUN ?= $(RUN)
+POWER_RUN ?= $(RUN)
+MODEL_RUN ?= $(RUN)
+RUN_NAME ?= the whole sign-off run in $(RUN)
+CDAC_RUN_NAME ?= the whole sign-off run of the drawn cdac in $(CDAC_RUN)
+TABLE_RUNS ?= --run "$(RUN_NAME)" $(RUN) --run "$(CDAC_RUN_NAME)" $(CDAC_RUN)
+
+datasheet: results-table plots-bias plots-power plots-model picture
+
+results-table: python
+	$(PYTHON) doc/results_table.py --config $(CONFIG) --config signoff/cdac.toml $(TABLE_RUNS)
+
+plots-bias: python
+	$(PYTHON) doc/plots.py bias $(BIAS_RUN) doc/plots/bias_supply.png
+
+plots-power: python
+	$(PYTHON) doc/plots.py power $(POWER_RUN) doc/plots/power.png
+
+plots-model: python
+	$(PYTHON) doc/plots.py model $(MODEL_RUN) doc/plots/model_spectrum.png doc/plots/model_linearity.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,597 @@
+bandtag-sar datasheet
+=====================
+
+bandtag-sar is an 8-bit successive-approximation ADC macro for IHP SG13G2 that converts one
+single-ended input at 100 kS/s from a 1 MHz clock. It is meant for the sensor word of a
+batteryless UHF transponder, which wakes from a storage capacitor, converts once, sends its word
+and sleeps. On the schematic the macro spends 7.5 uW at 1.2 V and 27 C when it converts back to
+back, and it keeps its accuracy while the harvested supply droops from 1.32 to 1.08 V during a
+conversion.
+
+The input is sampled on the bottom plates of a binary array of 256 cap_cmim units (1.62 pF)
+through CMOS transmission gates. The comparator is a resistively loaded preamplifier followed by a
+StrongARM latch, and its bias comes from a self-biased VGS/R generator whose current moves by less
+than 0.3% over the supply range. A class-AB buffer holds the common level Vcm at 0.45 x vref. The
+control logic is synthesised from SystemVerilog onto the kit's standard cells, and has a
+production-test mode that finds the input at which any one code trips without a histogram.
+
+Offsets are not trimmed.
+
+Block diagram
+-------------
+
+::
+
+               vref ──┬──────────────────────────────────────┐
+                      │                                      │
+    vin ──► sampler ──┤ bp0..bp8 ─► cdac (256 + 64 units) ── vtop ─┐
+             ▲ vcm    │               ▲ reference switches          ▼
+    vcm_buffer ────── vcmh ──────────────────────────────► comparator ─► dp, dn
+             ▲ ibias_vcm              │                    ▲ ibias
+     en ──► bias_vgsr ────────────────┼────────────────────┘
+    clk ──► sar_ctrl ◄── dp, dn       │
+              ├─► sample, top_rst, code[7:0], latch clock
+              └─► data[7:0], valid, decision   ◄── test, scan_in
+
+Operating conditions
+--------------------
+
+==========================  ================  ============================================
+Quantity                    Value             Note
+==========================  ================  ============================================
+Supply vdd                  1.08 to 1.32 V    may droop across this range mid-conversion
+Temperature                 -20 to 85 C
+Reference vref              1.0 V             from a source of about 20 ohm
+Clock clk                   1 MHz             ten cycles a conversion
+Input vin                   0 to 1.0 V        single-ended, from a source of about 1 kohm
+Conversion rate             100 kS/s
+Resolution                  8 bits            1 LSB = vref / 256 = 3.906 mV
+==========================  ================  ============================================
+
+Code k covers inputs from k to k + 1 LSB, so the ideal threshold of code 128 is 0.5 V. The source
+impedances in the table are the ones that every testbench uses. The input charges the array of
+1.62 pF within the two sampling cycles, and the reference supplies the switched array during the
+eight decision cycles.
+
+vin must not be driven above vdd while the supply is down. The input then forward-biases the
+sampler's PMOS junctions into their n-well on vdd, and a schematic run at ff_hot delivered up to
+335 uA through 1 kohm with vin at 1.0 V and vdd at 30 mV.
+
+Pins
+----
+
+=========  =========  ==========================================================================
+Pin        Direction  Function
+=========  =========  ==========================================================================
+vdd, vss   supply     1.08 to 1.32 V
+vref       input      1.0 V reference
+vin        input      0 to 1.0 V
+clk        input      1 MHz
+en         input      high: bias on and conversions back to back; low: power-down and reset
+test       input      production-test mode
+scan_in    input      forced code in test mode, MSB first
+data[7:0]  output     result, held until the next word
+valid      output     one-cycle strobe of a new word, or of a new test-mode decision
+decision   output     comparator decision, registered at every rising clock edge
+=========  =========  ==========================================================================
+
+Every input except vin and vref is a CMOS logic level on vdd.
+
+Timing
+------
+
+A conversion takes ten clock cycles. Cycles 0 and 1 sample vin, and cycles 2 to 9 decide one bit
+each, from the MSB down. The comparator evaluates at the falling edge in each decision cycle and
+the logic takes its decision at the next rising edge. The word appears on data at the rising edge
+that starts the next conversion, and valid is high for that one cycle. vin may change as soon as
+valid is seen, because the following conversion samples for two whole cycles.
+
+en is synchronised by two flip-flops. It resets the logic at once when it falls and is released on
+the clock, so the first conversion starts sampling at the second rising edge after en rises. A
+conversion that is running when en falls is abandoned. en must be low for at least one rising
+clock edge after the supply comes up, because the logic has no reset of its own.
+
+With en low the bias generator, the Vcm buffer and the comparator are off. The first word after en
+rises is already within the limits of the results table, and the power-up rows hold it at four
+input levels from 64 mV to 1.0 V.
+
+Test mode
+---------
+
+Test mode lets a tester find the input at which any one code trips, by bisection on the
+comparator's decision. It needs no histogram and no converted words.
+
+1. The tester raises test ahead of a rising clock edge N. test is synchronised like en, and a
+   conversion in progress is abandoned.
+2. The logic takes scan_in at the eight rising edges N + 2 to N + 9, MSB first, and holds that
+   code on the array. scan_in must be stable around each of these edges.
+3. From edge N + 10 the logic repeats a frame of three cycles. Cycles 0 and 1 sample vin, and in
+   cycle 2 the comparator compares it with the forced code. The frame's decision is registered
+   at the rising edge that ends cycle 2, which also starts the next frame. valid is high for the
+   cycle after it, and only decisions marked by valid follow a real comparison.
+4. decision is high when vin lies at or above the forced code's threshold. The tester may move vin
+   as soon as it sees valid.
+5. To load another code, the tester holds test low for at least two rising edges and raises it
+   again. With test low the logic returns to normal conversions, starting with a sampling phase.
+
+Frame k's decision is registered at edge N + 10 + 3k. A bisection of one threshold to 1/256 LSB
+takes twelve frames, so each threshold costs 46 cycles from N, and the eight major carries of the
+converter take under 400 cycles at 1 MHz.
+
+Worked example
+~~~~~~~~~~~~~~
+
+We find the threshold of code 128, the converter's major carry. The tester shifts in 1000 0000
+(scan_in high at edge N + 2 and low at edges N + 3 to N + 9) and starts with the interval 120 to
+136 LSB. Each frame applies the middle of the interval and keeps the half that holds the
+threshold. In this example the threshold lies at 127.656 LSB, close to what the testmode bench
+found at tt.
+
+=====  ===========  ========  ========  =====================
+Frame  vin (LSB)    vin (mV)  decision  interval after (LSB)
+=====  ===========  ========  ========  =====================
+1      128          500.000   1         120 to 128
+2      124          484.375   0         124 to 128
+3      126          492.188   0         126 to 128
+4      127          496.094   0         127 to 128
+5      127.5        498.047   0         127.5 to 128
+6      127.75       499.023   1         127.5 to 127.75
+7      127.625      498.535   0         127.625 to 127.75
+8      127.6875     498.779   1         127.625 to 127.6875
+9      127.65625    498.657   1         127.625 to 127.65625
+10     127.640625   498.596   0         127.641 to 127.656
+11     127.6484375  498.627   0         127.648 to 127.656
+12     127.6523438  498.642   0         127.652 to 127.656
+=====  ===========  ========  ========  =====================
+
+The tester reports the middle of the last interval, 127.654 LSB (498.65 mV), which is 0.35 LSB
+below the ideal 128. The testmode bench runs this search and the same search by ordinary
+conversions on transistors, and the two thresholds must agree within 0.5 LSB. The steps of the
+last three frames (1/64 to 1/256 LSB, 61 to 15 uV) lie below the comparator's input noise, which
+the noise bench estimates at 79 to 139 uV rms, so a tester can stop earlier at little cost.
+
+Results
+-------
+
+Every row of the specification and of the project is listed below with its limit and the worst
+figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -20 C with the slow
+passives, ff_hot at 1.32 V and 85 C with the fast passives) and over the mismatch samples where
+the row has them. The From column says where each figure comes from:
+
+- schematic: every block is a schematic of transistors with junction areas and estimated wire
+  loads;
+- schematic, extracted cdac: the same, with the cdac simulated from its extracted layout;
+- extracted: the drawn cdac alone, from its extracted layout;
+- model: the Python model of the converter, with its parameters from block runs at the same
+  corner;
+- logic: the logic's own bench, its reset test in Icarus, or its routed flow.
+
+The logic acts through d_cosim in every transistor-level bench and draws no current there. Its
+power comes from the routed flow and is added to the analog power in the power row.
+
+.. results table begins
+
+The figures in the table come from these runs:
+
+1. the whole CI run of 22 December 2026 at commit 808603f
+2. the whole CI run of 22 December 2026 at commit 808603f, configuration of the drawn cdac
+3. one signoff sim of the power bench at tt on 22 December 2026 at commit fd9340e
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 10 6 16 16 6 12
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - From
+     - Run
+     - Status
+   * - Worst code error at 16 DC levels, typical
+     - at most 1.5
+     - 0
+     - LSB
+     - tt
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Worst code error at 16 DC levels, every corner
+     - at most 3
+     - 0
+     - LSB
+     - tt
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Worst code error at 16 DC levels, mismatch seeds
+     - at most 3
+     -
+     - LSB
+     -
+     -
+     -
+     - not measured
+   * - Code-128 threshold, test mode against conversions
+     - at most 0.5
+     - 0.0039062
+     - LSB
+     - tt sample 2
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - MSB settling to a quarter LSB, extracted DAC
+     - at most 200
+     - 150.44
+     - ns
+     - ss_cold temp=-20
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Bias current change over 1.08 to 1.32 V
+     - at most 3
+     - 0.22804
+     - %
+     - ss_cold
+     - schematic
+     - 1
+     - met
+   * - Bias current within 5% of final after enable
+     - at most 1500
+     - 738.9
+     - ns
+     - ss_cold
+     - schematic
+     - 1
+     - met
+   * - Phase margin of the bias generator loop
+     - at least 45
+     - 56.734
+     - deg
+     - ss_cold
+     - schematic
+     - 1
+     - met
+   * - Analog power on transistors plus logic power from the flow, 100 kS/s
+     - at most 10
+     - 7.4683
+     - uW
+     - tt
+     - schematic, extracted cdac
+     - 3
+     - met
+   * - Power-down supply current at 85 C
+     - at most 100
+     - 72.349
+     - nA
+     - tt temp=85
+     - schematic, extracted cdac
+     - 1
+     - met (stretch)
+   * - SNDR near Nyquist on the model
+     - at least 46
+     -
+     - dB
+     -
+     -
+     -
+     - not measured
+   * - SNDR near Nyquist on the model
+     - at least 48
+     -
+     - dB
+     -
+     -
+     -
+     - not measured (stretch)
+   * - Model codes against transistor codes at 16 levels
+     - at most 1
+     -
+     - LSB
+     -
+     -
+     -
+     - not measured
+   * - Self-checking logic bench failures
+     - at most 0
+     - 0
+     -
+     - tt
+     - logic
+     - 1
+     - met
+   * - Outputs unknown after reset in Icarus
+     - at most 0
+     - 0
+     -
+     - tt
+     - logic
+     - 1
+     - met
+   * - Worst setup slack, slow and fast, 5% derate
+     - at least 0
+     - 99.581
+     - ns
+     - tt
+     - logic
+     - 1
+     - met
+   * - Worst hold slack, slow and fast, 5% derate
+     - at least 0
+     - 0.1379
+     - ns
+     - tt
+     - logic
+     - 1
+     - met
+   * - Routing violations after detailed route
+     - at most 0
+     - 0
+     -
+     - tt
+     - logic
+     - 1
+     - met
+   * - Preamplifier gain
+     - at least 10
+     - 10.701
+     -
+     - ff_hot
+     - schematic
+     - 1
+     - met
+   * - Comparator static current with the latch in reset
+     - at most 2
+     - 1.6495
+     - uA
+     - tt
+     - schematic
+     - 1
+     - met
+   * - Drain-source voltage left on the preamplifier tail
+     - at least 100
+     - 158.27
+     - mV
+     - ss_cold
+     - schematic
+     - 1
+     - met
+   * - Decision time for 1 mV of input, both signs
+     - at most 50
+     - 1.224
+     - ns
+     - ss_cold
+     - schematic
+     - 1
+     - met
+   * - Wrong decisions for 1 mV of input, both signs
+     - at most 0
+     - 0
+     -
+     - tt
+     - schematic
+     - 1
+     - met
+   * - Wrong decisions for 0.5 mV after a large opposite input
+     - at most 0
+     - 0
+     -
+     - tt
+     - schematic
+     - 1
+     - met
+   * - Kickback on vcmh near the threshold
+     - at most 1
+     - 0.24808
+     - mV
+     - ss_cold
+     - schematic
+     - 1
+     - met
+   * - Preamplifier tail current change over 1.08 to 1.32 V
+     - at most 3
+     - 1.788
+     - %
+     - ss_cold
+     - schematic
+     - 1
+     - met
+   * - Input-referred preamplifier noise, an estimate from .noise
+     - at most 400
+     - 139.12
+     - uV
+     - ff_hot
+     - schematic
+     - 1
+     - met
+   * - Comparator input offset, sigma over mismatch seeds
+     - at most 2
+     -
+     - mV
+     -
+     -
+     -
+     - not measured
+   * - Threshold difference between rising and falling input ramps
+     - at most 0.8
+     - 0.0039728
+     - mV
+     - ss_cold
+     - schematic
+     - 1
+     - met
+   * - MSB threshold error with the sampler and the array attached, no mismatch
+     - at most 0.5
+     - 0.021484
+     - LSB
+     - tt
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Tracking delay change of the bottom-plate lines over 0 to 1 V
+     - at most 3
+     - 1.7271
+     - ns
+     - ss_cold
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Vcm error 1 us after a full-scale step on the array
+     - at most 10
+     - 8.3771
+     - mV
+     - ss_cold
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Vcm error at the end of the first sampling phase after en rises
+     - at most 10
+     - 9.4497
+     - mV
+     - tt
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Settled Vcm against 0.45 x vref after en rises
+     - at most 10
+     - 5.3539
+     - mV
+     - ff_hot
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Quiescent current of the Vcm buffer
+     - at most 0.5
+     - 0.25184
+     - uA
+     - tt
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Phase margin of the Vcm buffer with the array attached
+     - at least 45
+     - 83.341
+     - deg
+     - ss_cold
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Phase margin of the Vcm buffer with the array released
+     - at least 45
+     - 108.59
+     - deg
+     - ss_cold
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Code error of the first word after power-up with the input present, typical
+     - at most 1.5
+     - 0
+     - LSB
+     - tt vin_level=0.064453
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Code error of the first word after power-up with the input present, every corner
+     - at most 3
+     - 1
+     - LSB
+     - ff_hot vin_level=0.994141
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns
+     - at most 1.5
+     - 0
+     - LSB
+     - tt
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Shift of vtop against vcmh for a 1.32 to 1.08 V supply step after sampling
+     - at most 1
+     - 0.25729
+     - LSB
+     - ff_hot
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Worst bit weight error against its binary share, extracted
+     - at most 0.25
+     - 0.054083
+     - LSB
+     - ff_hot
+     - extracted
+     - 2
+     - met
+   * - Sum of the bit weight errors, a bound on any code's error from the weights, extracted
+     - at most 0.5
+     - 0.17159
+     - LSB
+     - ff_hot
+     - extracted
+     - 2
+     - met
+   * - Capacitance from vtop to vss and the supplies as a share of the array, extracted
+     - at most 10
+     - 1.9989
+     - %
+     - ff_hot
+     - extracted
+     - 2
+     - met
+
+.. results table ends
+
+Rows that are not measured in those runs:
+
+- The levels deck's eight mismatch samples and the comparator's ramp bench stopped on "timestep
+  too small" in some samples of run 1. Both decks have since been changed, and single runs read at
+  most 1 LSB of code error over the eight samples and an offset sigma of 1.35 mV, but no whole run
+  has measured them yet.
+- The power deck stopped in the same way at tt in run 1. Run 3 is the power deck after that fix.
+- The converter's Python model is not built yet, so its SNDR and its agreement with the
+  transistor codes are open.
+- The power-down row holds the analog blocks and the interface buffers only. The logic runs in
+  d_cosim and draws nothing there, so the macro does not meet this stretch row yet.
+
+Curves
+------
+
+Bias current against supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: plots/bias_supply.png
+   :width: 600
+
+The bias generator's output current over the supply range at each corner, from the schematic in
+run 1. The legend gives the bias_supply bench's own figure, the spread of the current over the
+range as a share of its mean.
+
+Power by supply
+~~~~~~~~~~~~~~~
+
+.. image:: plots/power.png
+   :width: 600
+
+The power at tt over two conversions at 100 kS/s, from the schematic with the extracted cdac in
+run 3. The analog blocks share vdd in the power deck, so their part is given as one bar. The
+reference part is the charge that the cdac draws from vref, and the logic's part is the routed
+flow's estimate at 1 MHz.
+
+Drawn cdac
+~~~~~~~~~~
+
+.. image:: cdac_layout.png
+   :width: 400
+
+The unit array of the cdac in its ring of dummies, with the reference switches and their drivers
+below it, drawn from the GDS that the layout script writes.
+
+Spectrum and linearity
+~~~~~~~~~~~~~~~~~~~~~~
+
+The spectrum near Nyquist and the INL and DNL over every code come from the model at its worst
+corner. They are drawn by ``make plots-model`` once the model bench has run, and are not yet in
+this datasheet.

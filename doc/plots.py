@@ -1,0 +1,299 @@
+#!/usr/bin/env python3
+"""Draw the datasheet's plots from the folders of sign-off runs."""
+
+import argparse
+import json
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "doc"))
+import measure  # noqa: E402
+import results_table  # noqa: E402
+
+CONFIG = ROOT / "signoff" / "bandtag_sar.toml"
+RECORD = "model_record.json"
+SIZE = (6.0, 3.4)  # inches, at 100 dpi
+CORNER_COLOURS = {"tt": "#202020", "ss_cold": "#2060c0", "ff_hot": "#c03020"}
+
+
+class PlotError(RuntimeError):
+    pass
+
+
+# INPUTS
+def corners(config=CONFIG):
+    """Corner names of the configuration and the files that it includes."""
+    names = []
+    paths = [Path(config)]
+    while paths:
+        path = paths.pop(0)
+        if not path.exists():
+            raise PlotError(f"missing {path}")
+        data = tomllib.loads(path.read_text())
+        names += [corner["name"] for corner in data.get("corner", [])]
+        include = data.get("include", [])
+        paths += [ROOT / name for name in ([include] if isinstance(include, str) else include)]
+    if not names:
+        raise PlotError(f"{config} names no corner")
+    return names
+
+
+def limit(name, config=CONFIG):
+    rows = results_table.read_config(config)
+    if name not in rows:
+        raise PlotError(f"{config} has no row {name}")
+    return rows[name]
+
+
+def bench_folder(run, bench, corner):
+    folder = Path(run) / "spec" / bench / corner
+    if not folder.is_dir():
+        raise PlotError(f"missing {folder}")
+    return folder
+
+
+def read_text(path):
+    path = Path(path)
+    if not path.exists():
+        raise PlotError(f"missing {path}")
+    return path.read_text()
+
+
+def save(figure, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100, metadata={"Software": None})
+    plt.close(figure)
+
+
+# BIAS CURRENT AGAINST SUPPLY
+def bias_curves(run, names):
+    """Supply, current in nA and the bench's own change figure, for each corner."""
+    curves = {}
+    for corner in names:
+        folder = bench_folder(run, "bias_supply", corner)
+        sweep = measure.read_wrdata(folder / "sweep.dat", columns=1)
+        change = measure.figure_in_text(read_text(folder / "post.log"), "current_change_pct", "post.log")
+        order = np.argsort(sweep[:, 0])
+        curves[corner] = (sweep[order, 0], sweep[order, 1] * 1e9, change)
+    return curves
+
+
+def plot_bias(curves, output):
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner, (supply, current, change) in curves.items():
+        axes.plot(supply, current, marker="o", markersize=3, color=CORNER_COLOURS.get(corner),
+                  label=f"{corner}, {change:.2f}% over the range")
+    axes.set_xlabel("vdd (V)")
+    axes.set_ylabel("bias current (nA)")
+    low = min(current.min() for _, current, _ in curves.values())
+    high = max(current.max() for _, current, _ in curves.values())
+    axes.set_ylim(0.8 * low, 1.15 * high)
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8, loc="lower right")
+    figure.tight_layout()
+    save(figure, output)
+
+
+# POWER
+def meas_value(text, name, source):
+    """The value of an ngspice .meas line, 'name = value from= ... to= ...'."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s+from=", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise PlotError(f"expected one {name} in {source}, found {len(found)}")
+    return float(found[0])
+
+
+def power_parts(log_text, post_text):
+    """Power in uW of the analog supply, the reference and the logic, checked against the totals."""
+    try:
+        analog = measure.figure_in_text(log_text, "analog_uw", "run.log")
+        supply_ua = measure.figure_in_text(log_text, "supply_ua", "run.log")
+        reference_ua = measure.figure_in_text(log_text, "reference_ua", "run.log")
+        logic = measure.figure_in_text(post_text, "logic_uw", "post.log")
+        total = measure.figure_in_text(post_text, "total_uw", "post.log")
+    except measure.MeasureError as error:
+        raise PlotError(str(error)) from error
+    parts = {
+        "analog blocks (vdd)": supply_ua * meas_value(log_text, "supply_voltage", "run.log"),
+        "reference (vref)": reference_ua * meas_value(log_text, "reference_voltage", "run.log"),
+        "logic, from the flow": logic,
+    }
+    if any(value <= 0 for value in parts.values()):
+        raise PlotError(f"a part of the power is not positive: {parts}")
+    if not math.isclose(parts["analog blocks (vdd)"] + parts["reference (vref)"], analog, rel_tol=1e-3):
+        raise PlotError(f"supply and reference parts do not add up to analog_uw = {analog}")
+    if not math.isclose(analog + logic, total, rel_tol=1e-3):
+        raise PlotError(f"analog_uw and logic_uw do not add up to total_uw = {total}")
+    return parts
+
+
+def plot_power(parts, maximum, output):
+    figure, axes = plt.subplots(figsize=(SIZE[0], 1.9))
+    start = 0.0
+    colours = ["#2060c0", "#60a0e0", "#c08000"]
+    for (name, value), colour in zip(parts.items(), colours):
+        axes.barh([0], [value], left=start, height=0.6, color=colour, label=f"{name}, {value:.2f} uW")
+        start += value
+    axes.axvline(maximum, color="#c03020", linestyle="--", label=f"limit, {maximum:g} uW")
+    axes.set_xlim(0, 1.05 * max(maximum, start))
+    axes.set_ylim(-0.5, 0.5)
+    axes.set_yticks([])
+    axes.set_xlabel(f"power at tt and 100 kS/s (uW), total {start:.2f} uW")
+    axes.legend(fontsize=8, loc="upper center", bbox_to_anchor=(0.5, -0.55), ncol=2, frameon=False)
+    figure.subplots_adjust(left=0.03, right=0.97, top=0.95, bottom=0.55)
+    save(figure, output)
+
+
+# MODEL RECORD
+def read_record(path):
+    """A model record: JSON with vref, bits, sample_rate_hz, codes and transitions_v."""
+    try:
+        record = json.loads(read_text(path))
+    except json.JSONDecodeError as error:
+        raise PlotError(f"{path}: {error}") from error
+    for key in ("vref", "bits", "sample_rate_hz", "codes", "transitions_v"):
+        if key not in record:
+            raise PlotError(f"{path}: no {key}")
+    bits = record["bits"]
+    codes = np.asarray(record["codes"], dtype=float)
+    transitions = np.asarray(record["transitions_v"], dtype=float)
+    if codes.size < 256 or codes.size & (codes.size - 1):
+        raise PlotError(f"{path}: {codes.size} codes, not a power of two of at least 256")
+    if np.any(codes != np.round(codes)) or codes.min() < 0 or codes.max() >= 2 ** bits:
+        raise PlotError(f"{path}: codes outside 0 to {2 ** bits - 1}")
+    if transitions.size != 2 ** bits - 1 or not np.all(np.isfinite(transitions)):
+        raise PlotError(f"{path}: {transitions.size} transitions, expected {2 ** bits - 1}")
+    if np.any(np.diff(transitions) <= 0):
+        raise PlotError(f"{path}: transitions do not rise, the model has a missing code")
+    return record
+
+
+def worst_record(run, config=CONFIG):
+    """The record of the corner where the model's SNDR is lowest."""
+    values_path = Path(run) / "spec" / "values.csv"
+    values = results_table.read_values(read_text(values_path), str(values_path))
+    spec = limit("model_sndr", config)
+    if "model_sndr" not in values:
+        raise PlotError(f"{values_path} holds no model_sndr value")
+    where = results_table.worst(spec, values["model_sndr"])[0]
+    return bench_folder(run, "model", where.split()[0]) / RECORD, where
+
+
+def spectrum(codes, bits):
+    """Windowed spectrum in dBFS, and the SNDR of the record in dB."""
+    codes = np.asarray(codes, dtype=float)
+    size = codes.size
+    # four-term Blackman-Harris, so that a record that is not coherent still reads right
+    phase = 2 * np.pi * np.arange(size) / size
+    window = 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+    power = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
+    full_scale = (2 ** bits / 2 * window.sum() / 2) ** 2
+    spread = 4  # bins of the window's main lobe on each side
+    power[: spread + 1] = 0.0
+    peak = int(np.argmax(power))
+    signal_bins = slice(max(peak - spread, 0), peak + spread + 1)
+    signal = power[signal_bins].sum()
+    rest = power.sum() - signal
+    if signal <= 0 or rest <= 0:
+        raise PlotError("the record has no signal or no noise")
+    level = 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
+    return level, peak, 10 * math.log10(signal / rest)
+
+
+def linearity(transitions):
+    """DNL of codes 1 to 2^bits - 2 and INL of every transition, in LSB of the end-point line."""
+    transitions = np.asarray(transitions, dtype=float)
+    step = (transitions[-1] - transitions[0]) / (transitions.size - 1)
+    dnl = np.diff(transitions) / step - 1.0
+    inl = (transitions - (transitions[0] + step * np.arange(transitions.size))) / step
+    return dnl, inl
+
+
+def plot_spectrum(record, where, output):
+    level, peak, sndr = spectrum(record["codes"], record["bits"])
+    size = len(record["codes"])
+    frequency = np.arange(level.size) * record["sample_rate_hz"] / size / 1e3
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(frequency[1:], level[1:], color="#2060c0", linewidth=0.6)
+    axes.set_xlabel("frequency (kHz)")
+    axes.set_ylabel("dBFS")
+    axes.set_ylim(-120, 5)
+    axes.set_xlim(0, frequency[-1])
+    axes.set_title(f"model at {where}, {size} samples, input {frequency[peak]:.2f} kHz, SNDR {sndr:.1f} dB",
+                   fontsize=9)
+    axes.grid(True, alpha=0.3)
+    figure.tight_layout()
+    save(figure, output)
+    return sndr
+
+
+def plot_linearity(record, where, output):
+    dnl, inl = linearity(record["transitions_v"])
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(SIZE[0], 4.0))
+    top.plot(np.arange(1, dnl.size + 1), dnl, color="#2060c0", linewidth=0.8)
+    top.set_ylabel("DNL (LSB)")
+    bottom.plot(np.arange(1, inl.size + 1), inl, color="#c03020", linewidth=0.8)
+    bottom.set_ylabel("INL (LSB)")
+    bottom.set_xlabel("code")
+    for axes, values in ((top, dnl), (bottom, inl)):
+        bound = max(0.5, 1.2 * float(np.abs(values).max()))
+        axes.set_ylim(-bound, bound)
+        axes.grid(True, alpha=0.3)
+    top.set_title(f"model at {where}, DNL {np.abs(dnl).max():.2f} LSB, INL {np.abs(inl).max():.2f} LSB",
+                  fontsize=9)
+    bottom.set_xlim(0, inl.size + 1)
+    figure.tight_layout()
+    save(figure, output)
+
+
+# COMMANDS
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--config", type=Path, default=CONFIG)
+    commands = parser.add_subparsers(dest="command", required=True)
+    bias = commands.add_parser("bias", help="bias current against supply at every corner")
+    bias.add_argument("run", type=Path)
+    bias.add_argument("output", type=Path)
+    power = commands.add_parser("power", help="power by supply at tt")
+    power.add_argument("run", type=Path)
+    power.add_argument("output", type=Path)
+    model = commands.add_parser("model", help="spectrum and linearity of the model at its worst corner")
+    model.add_argument("run", type=Path, help="a run folder with the model bench, or a record file")
+    model.add_argument("spectrum", type=Path)
+    model.add_argument("linearity", type=Path)
+    arguments = parser.parse_args()
+
+    try:
+        if arguments.command == "bias":
+            plot_bias(bias_curves(arguments.run, corners(arguments.config)), arguments.output)
+        elif arguments.command == "power":
+            folder = bench_folder(arguments.run, "power", "tt")
+            parts = power_parts(read_text(folder / "run.log"), read_text(folder / "post.log"))
+            plot_power(parts, limit("power_total", arguments.config)["max"], arguments.output)
+        else:
+            if arguments.run.is_file():
+                path, where = arguments.run, "the record's corner"
+            else:
+                path, where = worst_record(arguments.run, arguments.config)
+            record = read_record(path)
+            where = record.get("corner", where)
+            plot_spectrum(record, where, arguments.spectrum)
+            plot_linearity(record, where, arguments.linearity)
+    except (PlotError, measure.MeasureError, results_table.TableError) as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()
