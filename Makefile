@@ -110,13 +110,13 @@ results-table: python
 	$(PYTHON) doc/results_table.py --config $(CONFIG) --config signoff/cdac.toml $(TABLE_RUNS)
 
 plots-bias: python
-	$(PYTHON) doc/plots.py bias $(BIAS_RUN) doc/plots/bias_supply.png
+	$(PYTHON) doc/plots.py --config $(CONFIG) bias $(BIAS_RUN) doc/plots/bias_supply.png
 
 plots-power: python
-	$(PYTHON) doc/plots.py power $(POWER_RUN) doc/plots/power.png
+	$(PYTHON) doc/plots.py --config $(CONFIG) power $(POWER_RUN) doc/plots/power.png
 
 plots-model: python
-	$(PYTHON) doc/plots.py model $(MODEL_RUN) doc/plots/model_spectrum.png doc/plots/model_linearity.png
+	$(PYTHON) doc/plots.py --config $(CONFIG) model $(MODEL_RUN) doc/plots/model_spectrum.png doc/plots/model_linearity.png
 
 clean:
 	rm -rf build

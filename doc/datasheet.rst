@@ -39,7 +39,7 @@ Operating conditions
 ==========================  ================  ============================================
 Quantity                    Value             Note
 ==========================  ================  ============================================
-Supply vdd                  1.08 to 1.32 V    may droop across this range mid-conversion
+Supply vdd                  1.08 to 1.32 V    may droop across it in 2 us mid-conversion
 Temperature                 -20 to 85 C
 Reference vref              1.0 V             from a source of about 20 ohm
 Clock clk                   1 MHz             ten cycles a conversion
@@ -154,9 +154,9 @@ Results
 -------
 
 Every row of the specification and of the project is listed below with its limit and the worst
-figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -20 C with the slow
-passives, ff_hot at 1.32 V and 85 C with the fast passives) and over the mismatch samples where
-the row has them. The From column says where each figure comes from:
+figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -20 C with the wcs
+passives, ff_hot at 1.32 V and 85 C with the bcs passives) and over the mismatch samples where
+the row has them. Where names the corner, sample or condition of the worst figure. The From column says where each figure comes from:
 
 - schematic: every block is a schematic of transistors with junction areas and estimated wire
   loads;

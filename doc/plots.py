@@ -158,7 +158,13 @@ def plot_power(parts, maximum, output):
 
 # MODEL RECORD
 def read_record(path):
-    """A model record: JSON with vref, bits, sample_rate_hz, codes and transitions_v."""
+    """A model record, one JSON object that the model bench writes into each corner's folder.
+
+    vref (V), bits and sample_rate_hz (Hz) describe the converter. codes holds one record of the
+    output words for a sine near Nyquist, a power of two long, and transitions_v holds the
+    2^bits - 1 inputs (V) at which the output steps from code k - 1 to code k, k = 1 upward.
+    corner, if given, names the corner in the plots' titles.
+    """
     try:
         record = json.loads(read_text(path))
     except json.JSONDecodeError as error:
@@ -251,7 +257,8 @@ def plot_linearity(record, where, output):
         bound = max(0.5, 1.2 * float(np.abs(values).max()))
         axes.set_ylim(-bound, bound)
         axes.grid(True, alpha=0.3)
-    top.set_title(f"model at {where}, DNL {np.abs(dnl).max():.2f} LSB, INL {np.abs(inl).max():.2f} LSB",
+    top.set_title(f"model at {where}, largest DNL {np.abs(dnl).max():.2f} LSB, "
+                  f"largest INL {np.abs(inl).max():.2f} LSB",
                   fontsize=9)
     bottom.set_xlim(0, inl.size + 1)
     figure.tight_layout()

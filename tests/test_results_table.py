@@ -88,6 +88,12 @@ def test_table_from_two_runs(tmp_path):
     assert "1. main" in text and "2. drawn" in text and "     - 9.5" in text
 
 
+def test_statistic_row_keeps_its_quoted_where(tmp_path):
+    configs = project(tmp_path)
+    main = run(tmp_path / "main", 'delay,"tt, sigma of 8 samples",1.35,ns,schematic\n')
+    assert results_table.table_rows(configs, [main])[2][2:5] == ["1.35", "ns", "tt, sigma of 8 samples"]
+
+
 def test_earlier_run_gives_the_row(tmp_path):
     configs = project(tmp_path)
     whole = run(tmp_path / "whole", "delay,tt,0.5,ns,schematic\n")
