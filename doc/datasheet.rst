@@ -10,8 +10,8 @@ conversion.
 
 The input is sampled on the bottom plates of a binary array of 256 cap_cmim units (1.62 pF)
 through CMOS transmission gates. The comparator is a resistively loaded preamplifier followed by a
-StrongARM latch, and its bias comes from a self-biased VGS/R generator whose current moves by less
-than 0.3% over the supply range. A class-AB buffer holds the common level Vcm at 0.45 x vref. The
+StrongARM latch, and its bias comes from a self-biased VGS/R generator whose current moves by
+0.23% at most over the supply range on the schematic. A class-AB buffer holds the common level Vcm at 0.45 x vref. The
 control logic is synthesised from SystemVerilog onto the kit's standard cells, and has a
 production-test mode that finds the input at which any one code trips without a histogram.
 
@@ -156,7 +156,8 @@ Results
 Every row of the specification and of the project is listed below with its limit and the worst
 figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -20 C with the wcs
 passives, ff_hot at 1.32 V and 85 C with the bcs passives) and over the mismatch samples where
-the row has them. Where names the corner, sample or condition of the worst figure. The From column says where each figure comes from:
+the row has them. Where names the corner, sample or condition of the worst figure, and From
+says what was simulated:
 
 - schematic: every block is a schematic of transistors with junction areas and estimated wire
   loads;
@@ -544,15 +545,16 @@ The figures in the table come from these runs:
 
 .. results table ends
 
-Rows that are not measured in those runs:
+Notes on the table:
 
 - The levels deck's eight mismatch samples and the comparator's ramp bench stopped on "timestep
-  too small" in some samples of run 1. Both decks have since been changed, and single runs read at
-  most 1 LSB of code error over the eight samples and an offset sigma of 1.35 mV, but no whole run
-  has measured them yet.
-- The power deck stopped in the same way at tt in run 1. Run 3 is the power deck after that fix.
+  too small" in some samples of run 1, so those two rows are not measured. Both decks have since
+  been changed, and single runs read at most 1 LSB of code error over the eight samples and an
+  offset sigma of 1.35 mV, but no whole run has measured them yet.
+- The power deck stopped in the same way at tt in run 1. Run 3 is that deck at a later commit,
+  at which every deck with the logic runs on gear.
 - The converter's Python model is not built yet, so its SNDR and its agreement with the
-  transistor codes are open.
+  transistor codes are not measured.
 - The power-down row holds the analog blocks and the interface buffers only. The logic runs in
   d_cosim and draws nothing there, so the macro does not meet this stretch row yet.
 
@@ -567,7 +569,8 @@ Bias current against supply
 
 The bias generator's output current over the supply range at each corner, from the schematic in
 run 1. The legend gives the bias_supply bench's own figure, the spread of the current over the
-range as a share of its mean.
+range as a share of its mean. A signoff sim of the bench at the three corners at commit fd9340e,
+after the generator's enable node got its wire load, draws the same plot.
 
 Power by supply
 ~~~~~~~~~~~~~~~
