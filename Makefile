@@ -94,7 +94,8 @@ crossings: python logic layout
 
 # DATASHEET
 # Every plot and the results table are redrawn from the run folders below, and a missing input
-# fails. RUN_NAME and CDAC_RUN_NAME are printed above the table as the runs' names.
+# fails. RUN_NAME and CDAC_RUN_NAME are printed above the table as the runs' names. TABLE_RUNS may
+# list single-bench runs after the whole runs, and those give only the rows that the whole runs lack.
 RUN ?= build/signoff/bandtag_sar
 CDAC_RUN ?= build/signoff/cdac
 BIAS_RUN ?= $(RUN)
