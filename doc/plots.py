@@ -40,7 +40,10 @@ def corners(config=CONFIG):
         path = paths.pop(0)
         if not path.exists():
             raise PlotError(f"missing {path}")
-        data = tomllib.loads(path.read_text())
+        try:
+            data = tomllib.loads(path.read_text())
+        except tomllib.TOMLDecodeError as error:
+            raise PlotError(f"{path}: {error}") from error
         names += [corner["name"] for corner in data.get("corner", [])]
         include = data.get("include", [])
         paths += [ROOT / name for name in ([include] if isinstance(include, str) else include)]

@@ -137,6 +137,15 @@ def test_bias_curves_are_sorted_and_in_na(tmp_path):
     assert change == pytest.approx(0.2)
 
 
+def test_corners_of_the_project_and_a_garbled_configuration(tmp_path):
+    assert plots.corners() == ["tt", "ss_cold", "ff_hot"]
+    tmp_path.joinpath("bad.toml").write_text("[[corner]\nname = ")
+    with pytest.raises(plots.PlotError):
+        plots.corners(tmp_path / "bad.toml")
+    with pytest.raises(plots.PlotError):
+        plots.corners(tmp_path / "none.toml")
+
+
 def test_bias_missing_corner_or_garbled_sweep_fails(tmp_path):
     with pytest.raises(plots.PlotError):
         plots.bias_curves(bias_run(tmp_path / "a", ("tt", "ss_cold")), ["tt", "ss_cold", "ff_hot"])
