@@ -100,6 +100,7 @@ RUN ?= build/signoff/bandtag_sar
 CDAC_RUN ?= build/signoff/cdac
 BIAS_RUN ?= $(RUN)
 POWER_RUN ?= $(RUN)
+POWER_DECK_RUN ?= $(POWER_RUN)
 MODEL_RUN ?= $(RUN)
 RUN_NAME ?= the whole sign-off run in $(RUN)
 CDAC_RUN_NAME ?= the whole sign-off run of the drawn cdac in $(CDAC_RUN)
@@ -113,8 +114,9 @@ results-table: python
 plots-bias: python
 	$(PYTHON) doc/plots.py --config $(CONFIG) bias $(BIAS_RUN) doc/plots/bias_supply.png
 
+# The block benches come from POWER_RUN and the power deck from POWER_DECK_RUN.
 plots-power: python
-	$(PYTHON) doc/plots.py --config $(CONFIG) power $(POWER_RUN) doc/plots/power.png
+	$(PYTHON) doc/plots.py --config $(CONFIG) power $(POWER_RUN) doc/plots/power.png --deck-run $(POWER_DECK_RUN)
 
 plots-model: python
 	$(PYTHON) doc/plots.py --config $(CONFIG) model $(MODEL_RUN) doc/plots/model_spectrum.png doc/plots/model_linearity.png

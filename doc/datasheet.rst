@@ -572,16 +572,28 @@ run 1. The legend gives the bias_supply bench's own figure, the spread of the cu
 range as a share of its mean. A signoff sim of the bench at the three corners at commit fd9340e,
 after the generator's enable node got its wire load, draws the same plot.
 
-Power by supply
-~~~~~~~~~~~~~~~
+Power by block
+~~~~~~~~~~~~~~
 
 .. image:: plots/power.png
    :width: 600
 
-The power at tt over two conversions at 100 kS/s, from the schematic with the extracted cdac in
-run 3. The analog blocks share vdd in the power deck, so their part is given as one bar. The
-reference part is the charge that the cdac draws from vref, and the logic's part is the routed
-flow's estimate at 1 MHz.
+The power at tt (1.2 V, 27 C) while the converter runs at 100 kS/s, from the schematic with the
+extracted cdac. The three upper bars are static currents from block benches in run 1, each taken
+at 1.2 V. They are the comparator's current with the latch in reset (comparator_dc), the Vcm
+buffer's quiescent current (vcm_step) and the bias generator's ibias output to the comparator
+(the mean over the bias_supply sweep, which moves by 0.12% at tt). No bench prints the
+generator's whole supply current, so that output stands in for it, and the generator's other
+branches, its output to the Vcm buffer among them, are counted in the rest of vdd.
+
+The other bars come from one signoff sim of the power deck at tt at commit d6ed128, averaged over
+two conversions, which reads 7.47 uW in all as run 3 does. The rest of vdd is the deck's vdd power
+less the three static powers. It holds the switching of the reference drivers, the latch and the
+sampler, the interface buffers and the generator's other branches. The vref part is the charge
+that the cdac draws from vref together with the Vcm buffer's divider, and the logic's part is the
+routed flow's estimate at 1 MHz. Between run 1 and that commit the circuits changed only in the
+generator's compensation capacitor and the wire load of its enable node, and neither carries a
+static current.
 
 Drawn cdac
 ~~~~~~~~~~

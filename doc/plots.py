@@ -110,52 +110,93 @@ def plot_bias(curves, output):
 
 
 # POWER
+# Static currents at tt from the block benches, with the factor from the printed unit to uA. No
+# bench prints the bias generator's supply current, so its ibias output to the comparator stands
+# in and the generator's other branches fall into the rest of vdd.
+BLOCKS = (
+    ("bias generator, ibias output", "bias_supply", "post.log", "ibias_na", 1e-3),
+    ("comparator, latch in reset", "comparator_dc", "run.log", "supply_ua", 1.0),
+    ("Vcm buffer, quiescent", "vcm_step", "run.log", "buffer_ua", 1.0),
+)
+REST = "rest of vdd (switching,\nbuffers, bias branches)"
+REFERENCE = "vref (cdac switching,\nVcm divider)"
+LOGIC = "logic, from the flow"
+REST_TOLERANCE = 0.01  # share of the vdd power
+
+
 def meas_value(text, name, source):
     """The value of an ngspice .meas line, 'name = value from= ... to= ...'."""
     found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s+from=", text, flags=re.MULTILINE)
     if len(found) != 1:
         raise PlotError(f"expected one {name} in {source}, found {len(found)}")
-    return float(found[0])
-
-
-def power_parts(log_text, post_text):
-    """Power in uW of the analog supply, the reference and the logic, checked against the totals."""
     try:
-        analog = measure.figure_in_text(log_text, "analog_uw", "run.log")
-        supply_ua = measure.figure_in_text(log_text, "supply_ua", "run.log")
-        reference_ua = measure.figure_in_text(log_text, "reference_ua", "run.log")
-        logic = measure.figure_in_text(post_text, "logic_uw", "post.log")
-        total = measure.figure_in_text(post_text, "total_uw", "post.log")
+        return float(found[0])
+    except ValueError as error:
+        raise PlotError(f"{name} in {source} is not a number: {found[0]!r}") from error
+
+
+def positive_figure(text, name, source):
+    try:
+        value = measure.figure_in_text(text, name, source)
     except measure.MeasureError as error:
         raise PlotError(str(error)) from error
-    parts = {
-        "analog blocks (vdd)": supply_ua * meas_value(log_text, "supply_voltage", "run.log"),
-        "reference (vref)": reference_ua * meas_value(log_text, "reference_voltage", "run.log"),
-        "logic, from the flow": logic,
-    }
-    if any(value <= 0 for value in parts.values()):
-        raise PlotError(f"a part of the power is not positive: {parts}")
-    if not math.isclose(parts["analog blocks (vdd)"] + parts["reference (vref)"], analog, rel_tol=1e-3):
-        raise PlotError(f"supply and reference parts do not add up to analog_uw = {analog}")
+    if not value > 0:
+        raise PlotError(f"{name} in {source} is {value}, not positive")
+    return value
+
+
+def block_currents(run):
+    """Static current in uA of each block at tt, as its own bench printed it."""
+    currents = {}
+    for label, bench, log, name, scale in BLOCKS:
+        text = read_text(bench_folder(run, bench, "tt") / log)
+        currents[label] = positive_figure(text, name, f"{bench} {log}") * scale
+    return currents
+
+
+def power_parts(currents, log_text, post_text):
+    """Power in uW at tt by block, with the rest of vdd from the power deck, then vref and logic."""
+    analog = positive_figure(log_text, "analog_uw", "power run.log")
+    supply_ua = positive_figure(log_text, "supply_ua", "power run.log")
+    reference_ua = positive_figure(log_text, "reference_ua", "power run.log")
+    logic = positive_figure(post_text, "logic_uw", "power post.log")
+    total = positive_figure(post_text, "total_uw", "power post.log")
+    supply_voltage = meas_value(log_text, "supply_voltage", "power run.log")
+    reference_voltage = meas_value(log_text, "reference_voltage", "power run.log")
+
+    supply_power = supply_ua * supply_voltage
+    reference_power = reference_ua * reference_voltage
+    if not math.isclose(supply_power + reference_power, analog, rel_tol=1e-3):
+        raise PlotError(f"vdd and vref parts do not add up to analog_uw = {analog}")
     if not math.isclose(analog + logic, total, rel_tol=1e-3):
         raise PlotError(f"analog_uw and logic_uw do not add up to total_uw = {total}")
+
+    parts = {label: current * supply_voltage for label, current in currents.items()}
+    rest = supply_power - sum(parts.values())
+    if rest < -REST_TOLERANCE * supply_power:
+        raise PlotError(f"the block currents exceed the power deck's vdd power by {-rest:.3g} uW")
+    parts[REST] = max(rest, 0.0)
+    parts[REFERENCE] = reference_power
+    parts[LOGIC] = logic
     return parts
 
 
 def plot_power(parts, maximum, output):
-    figure, axes = plt.subplots(figsize=(SIZE[0], 1.9))
-    start = 0.0
-    colours = ["#2060c0", "#60a0e0", "#c08000"]
-    for (name, value), colour in zip(parts.items(), colours):
-        axes.barh([0], [value], left=start, height=0.6, color=colour, label=f"{name}, {value:.2f} uW")
-        start += value
-    axes.axvline(maximum, color="#c03020", linestyle="--", label=f"limit, {maximum:g} uW")
-    axes.set_xlim(0, 1.05 * max(maximum, start))
-    axes.set_ylim(-0.5, 0.5)
-    axes.set_yticks([])
-    axes.set_xlabel(f"power at tt and 100 kS/s (uW), total {start:.2f} uW")
-    axes.legend(fontsize=8, loc="upper center", bbox_to_anchor=(0.5, -0.55), ncol=2, frameon=False)
-    figure.subplots_adjust(left=0.03, right=0.97, top=0.95, bottom=0.55)
+    figure, axes = plt.subplots(figsize=(SIZE[0], 3.0))
+    names = list(parts)
+    values = [parts[name] for name in names]
+    colours = ["#2060c0"] * len(BLOCKS) + ["#90b8e8", "#60a0e0", "#c08000"]
+    rows = np.arange(len(names))[::-1]
+    axes.barh(rows, values, height=0.6, color=colours[: len(names)])
+    for row, value in zip(rows, values):
+        axes.text(value + 0.01 * max(values), row, f"{value:.2f}", va="center", fontsize=8)
+    axes.set_yticks(rows, names, fontsize=8)
+    axes.set_xlim(0, 1.2 * max(values))
+    axes.set_xlabel("power (uW)")
+    axes.set_title(f"tt, 1.2 V, 27 C, 100 kS/s, total {sum(values):.2f} uW against a limit of {maximum:g} uW",
+                   fontsize=9)
+    axes.grid(True, axis="x", alpha=0.3)
+    figure.tight_layout()
     save(figure, output)
 
 
@@ -276,9 +317,10 @@ def main():
     bias = commands.add_parser("bias", help="bias current against supply at every corner")
     bias.add_argument("run", type=Path)
     bias.add_argument("output", type=Path)
-    power = commands.add_parser("power", help="power by supply at tt")
-    power.add_argument("run", type=Path)
+    power = commands.add_parser("power", help="power by block at tt")
+    power.add_argument("run", type=Path, help="a whole run with the block benches")
     power.add_argument("output", type=Path)
+    power.add_argument("--deck-run", type=Path, help="a run with the power deck, if not the whole run")
     model = commands.add_parser("model", help="spectrum and linearity of the model at its worst corner")
     model.add_argument("run", type=Path, help="a run folder with the model bench, or a record file")
     model.add_argument("spectrum", type=Path)
@@ -289,8 +331,9 @@ def main():
         if arguments.command == "bias":
             plot_bias(bias_curves(arguments.run, corners(arguments.config)), arguments.output)
         elif arguments.command == "power":
-            folder = bench_folder(arguments.run, "power", "tt")
-            parts = power_parts(read_text(folder / "run.log"), read_text(folder / "post.log"))
+            currents = block_currents(arguments.run)
+            folder = bench_folder(arguments.deck_run or arguments.run, "power", "tt")
+            parts = power_parts(currents, read_text(folder / "run.log"), read_text(folder / "post.log"))
             plot_power(parts, limit("power_total", arguments.config)["max"], arguments.output)
         else:
             if arguments.run.is_file():

@@ -1,4 +1,5 @@
 import json
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -160,38 +161,102 @@ def test_bias_missing_corner_or_garbled_sweep_fails(tmp_path):
 
 
 # POWER
-RUN_LOG = """supply_current      =  -3.000000e-06 from=  1.350000e-05 to=  3.350020e-05
-reference_current   =  -5.000000e-07 from=  1.350000e-05 to=  3.350020e-05
-supply_voltage      =  1.200000e+00 from=  1.350000e-05 to=  3.350020e-05
-reference_voltage   =  1.000000e+00 from=  1.350000e-05 to=  3.350020e-05
-analog_uw = 4.1
-supply_ua = 3
-reference_ua = 0.5
-"""
-POST_LOG = "logic_uw = 2.5\ntotal_uw = 6.6\n"
+POWER_RUN = CASES / "power_run"
+# 0.25, 1.5 and 0.25 uA at 1.2 V from 3 uA on vdd, 0.5 uA at 1 V on vref and 2.5 uW of logic
+POWER_PARTS = [0.3, 1.8, 0.3, 1.2, 0.5, 2.5]
 
 
-def test_power_parts_take_each_supply_at_its_voltage():
-    parts = plots.power_parts(RUN_LOG, POST_LOG)
-    assert list(parts.values()) == pytest.approx([3.6, 0.5, 2.5])
+def copy_run(folder):
+    shutil.copytree(POWER_RUN, folder)
+    return folder
 
 
-def test_power_parts_that_do_not_add_up_fail():
-    with pytest.raises(plots.PlotError):
-        plots.power_parts(RUN_LOG.replace("analog_uw = 4.1", "analog_uw = 8.2"), POST_LOG)
-    with pytest.raises(plots.PlotError):
-        plots.power_parts(RUN_LOG, "logic_uw = 2.5\ntotal_uw = 7.6\n")
-    with pytest.raises(plots.PlotError):
-        plots.power_parts(RUN_LOG.replace("supply_ua = 3", "supply_ua = -3"), POST_LOG)
+def deck_logs(run=POWER_RUN):
+    folder = run / "spec" / "power" / "tt"
+    return (folder / "run.log").read_text(), (folder / "post.log").read_text()
 
 
-def test_power_missing_figure_fails():
+def edit(path, old, new):
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+
+
+def test_known_currents_give_the_known_parts():
+    parts = plots.power_parts(plots.block_currents(POWER_RUN), *deck_logs())
+    assert list(parts) == [block[0] for block in plots.BLOCKS] + [plots.REST, plots.REFERENCE, plots.LOGIC]
+    assert list(parts.values()) == pytest.approx(POWER_PARTS, rel=1e-6)
+
+
+def test_halved_comparator_current_moves_its_bar_and_the_rest(tmp_path):
+    run = copy_run(tmp_path / "run")
+    edit(run / "spec" / "comparator_dc" / "tt" / "run.log", "supply_ua = 1.5", "supply_ua = 0.75")
+    parts = list(plots.power_parts(plots.block_currents(run), *deck_logs(run)).values())
+    assert parts == pytest.approx([0.3, 0.9, 0.3, 2.1, 0.5, 2.5], rel=1e-6)
+
+
+def test_negative_rest_fails(tmp_path):
+    run = copy_run(tmp_path / "run")
+    edit(run / "spec" / "comparator_dc" / "tt" / "run.log", "supply_ua = 1.5", "supply_ua = 3")
+    with pytest.raises(plots.PlotError, match="exceed"):
+        plots.power_parts(plots.block_currents(run), *deck_logs(run))
+
+
+def test_rest_within_the_tolerance_is_zero(tmp_path):
+    run = copy_run(tmp_path / "run")
+    edit(run / "spec" / "comparator_dc" / "tt" / "run.log", "supply_ua = 1.5", "supply_ua = 2.51")
+    parts = plots.power_parts(plots.block_currents(run), *deck_logs(run))
+    assert parts[plots.REST] == 0.0
+
+
+@pytest.mark.parametrize("bench, log, line", [
+    ("bias_supply", "post.log", "ibias_na = 250\n"),
+    ("comparator_dc", "run.log", "supply_ua = 1.5\n"),
+    ("vcm_step", "run.log", "buffer_ua = 0.25\n"),
+])
+def test_missing_or_garbled_block_figure_fails(tmp_path, bench, log, line):
+    run = copy_run(tmp_path / "missing")
+    edit(run / "spec" / bench / "tt" / log, line, "")
     with pytest.raises(plots.PlotError):
-        plots.power_parts(RUN_LOG.replace("reference_ua = 0.5\n", ""), POST_LOG)
+        plots.block_currents(run)
+    run = copy_run(tmp_path / "garbled")
+    edit(run / "spec" / bench / "tt" / log, line, line.split("=")[0] + "= 1.5.2\n")
     with pytest.raises(plots.PlotError):
-        plots.power_parts(RUN_LOG.replace("supply_voltage ", "supply_volts "), POST_LOG)
+        plots.block_currents(run)
+    run = copy_run(tmp_path / "removed")
+    shutil.rmtree(run / "spec" / bench / "tt")
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.block_currents(run)
+
+
+def test_missing_or_garbled_deck_figure_fails():
+    currents = plots.block_currents(POWER_RUN)
+    log, post = deck_logs()
+    for name in ("analog_uw = 4.1\n", "reference_ua = 0.5\n"):
+        with pytest.raises(plots.PlotError):
+            plots.power_parts(currents, log.replace(name, ""), post)
     with pytest.raises(plots.PlotError):
-        plots.power_parts(RUN_LOG, "logic_uw = 2.5\n")
+        plots.power_parts(currents, log.replace("supply_voltage ", "supply_volts "), post)
+    with pytest.raises(plots.PlotError):
+        plots.power_parts(currents, log.replace("1.200000e+00 from", "1.2.0e+00 from"), post)
+    with pytest.raises(plots.PlotError):
+        plots.power_parts(currents, log, "logic_uw = 2.5\n")
+
+
+def test_aborted_deck_fails():
+    log, post = deck_logs()
+    aborted = log.replace("analog_uw = 4.1", "analog_uw = -0").replace("supply_ua = 3", "supply_ua = -0")
+    with pytest.raises(plots.PlotError, match="not positive"):
+        plots.power_parts(plots.block_currents(POWER_RUN), aborted, post)
+
+
+def test_deck_parts_that_do_not_add_up_fail():
+    currents = plots.block_currents(POWER_RUN)
+    log, post = deck_logs()
+    with pytest.raises(plots.PlotError):
+        plots.power_parts(currents, log.replace("analog_uw = 4.1", "analog_uw = 8.2"), post)
+    with pytest.raises(plots.PlotError):
+        plots.power_parts(currents, log, "logic_uw = 2.5\ntotal_uw = 7.6\n")
 
 
 # DRAWING
@@ -204,6 +269,34 @@ def test_model_plots_are_drawn_and_repeat(tmp_path):
         first = (tmp_path / "first" / name).read_bytes()
         assert first == (tmp_path / "second" / name).read_bytes()
         assert 1000 < len(first) < 100_000
+
+
+def test_power_plot_is_drawn_and_repeats_from_a_separate_deck_run(tmp_path):
+    blocks = copy_run(tmp_path / "blocks")
+    deck = tmp_path / "deck" / "spec"
+    deck.mkdir(parents=True)
+    shutil.move(blocks / "spec" / "power", deck / "power")
+    plot = [sys.executable, str(ROOT / "doc" / "plots.py"), "power"]
+    subprocess.run(plot + [str(POWER_RUN), str(tmp_path / "whole.png")], check=True, cwd=ROOT)
+    subprocess.run(plot + [str(blocks), str(tmp_path / "split.png"), "--deck-run", str(deck.parent)],
+                   check=True, cwd=ROOT)
+    whole = (tmp_path / "whole.png").read_bytes()
+    assert whole == (tmp_path / "split.png").read_bytes()
+    assert 1000 < len(whole) < 100_000
+
+
+def test_power_without_a_deck_run_fails(tmp_path):
+    run = copy_run(tmp_path / "run")
+    shutil.rmtree(run / "spec" / "power")
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "power", str(run),
+                             str(tmp_path / "power.png")], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0 and "missing" in result.stderr
+    assert not (tmp_path / "power.png").exists()
+    result = subprocess.run([sys.executable, str(ROOT / "doc" / "plots.py"), "power", str(tmp_path / "none"),
+                             str(tmp_path / "power.png"), "--deck-run", str(POWER_RUN)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0 and "missing" in result.stderr
+    assert not (tmp_path / "power.png").exists()
 
 
 def test_missing_run_folder_fails(tmp_path):
