@@ -16,9 +16,15 @@ xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.
 
 .control
 set num_threads=1
-save i(vsense)
+save i(vsense) i(vdd)
 dc vdd 1.08 1.32 0.02
 wrdata sweep.dat i(vsense)
+
+* generator's own supply current with both outputs loaded, for the datasheet's power by block
+alter vdd dc = 1.2
+op
+let supply_na = -i(vdd)*1e9
+echo "supply_na = $&supply_na"
 
 * transients at the ends confirm the operating point of the sweep
 alter vdd dc = 1.08

@@ -579,21 +579,14 @@ Power by block
    :width: 600
 
 The power at tt (1.2 V, 27 C) while the converter runs at 100 kS/s, from the schematic with the
-extracted cdac. The three upper bars are static currents from block benches in run 1, each taken
-at 1.2 V. They are the comparator's current with the latch in reset (comparator_dc), the Vcm
-buffer's quiescent current (vcm_step) and the bias generator's ibias output to the comparator
-(the mean over the bias_supply sweep, which moves by 0.12% at tt). No bench prints the
-generator's whole supply current, so that output stands in for it, and the generator's other
-branches, its output to the Vcm buffer among them, are counted in the rest of vdd.
-
-The other bars come from one signoff sim of the power deck at tt at commit d6ed128, averaged over
-two conversions, which reads 7.47 uW in all as run 3 does. The rest of vdd is the deck's vdd power
-less the three static powers. It holds the switching of the reference drivers, the latch and the
-sampler, the interface buffers and the generator's other branches. The vref part is the charge
-that the cdac draws from vref together with the Vcm buffer's divider, and the logic's part is the
-routed flow's estimate at 1 MHz. Between run 1 and that commit the circuits changed only in the
-generator's compensation capacitor and the wire load of its enable node, and neither carries a
-static current.
+extracted cdac, all from run 1. The three upper bars are static currents from block benches at
+1.2 V, each block on a supply of its own: the bias generator with both outputs loaded
+(bias_supply), the comparator with the latch in reset (comparator_dc) and the Vcm buffer at rest
+(vcm_step). The other bars come from the power deck, averaged over two conversions. The rest of
+vdd is the deck's vdd power less the three static powers, and holds the switching of the
+reference drivers, the latch and the sampler and the interface buffers. The vref part is the
+charge that the cdac draws from vref together with the Vcm buffer's divider, and the logic's part
+is the routed flow's estimate at 1 MHz.
 
 Drawn cdac
 ~~~~~~~~~~

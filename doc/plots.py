@@ -114,11 +114,11 @@ def plot_bias(curves, output):
 # bench prints the bias generator's supply current, so its ibias output to the comparator stands
 # in and the generator's other branches fall into the rest of vdd.
 BLOCKS = (
-    ("bias generator, ibias output", "bias_supply", "post.log", "ibias_na", 1e-3),
+    ("bias generator, both outputs", "bias_supply", "run.log", "supply_na", 1e-3),
     ("comparator, latch in reset", "comparator_dc", "run.log", "supply_ua", 1.0),
     ("Vcm buffer, quiescent", "vcm_step", "run.log", "buffer_ua", 1.0),
 )
-REST = "rest of vdd (switching,\nbuffers, bias branches)"
+REST = "rest of vdd (switching,\nbuffers)"
 REFERENCE = "vref (cdac switching,\nVcm divider)"
 LOGIC = "logic, from the flow"
 REST_TOLERANCE = 0.01  # share of the vdd power

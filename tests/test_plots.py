@@ -210,7 +210,7 @@ def test_rest_within_the_tolerance_is_zero(tmp_path):
 
 
 @pytest.mark.parametrize("bench, log, line", [
-    ("bias_supply", "post.log", "ibias_na = 250\n"),
+    ("bias_supply", "run.log", "supply_na = 250\n"),
     ("comparator_dc", "run.log", "supply_ua = 1.5\n"),
     ("vcm_step", "run.log", "buffer_ua = 0.25\n"),
 ])
