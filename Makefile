@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all python flow logic layout picture tables test unit logic-bench logic-report levels bench signoff crossings clean
+.PHONY: all python flow logic layout picture tables test unit logic-bench logic-report levels model bench signoff crossings clean
 
 all: python logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow layout
 
@@ -78,6 +78,9 @@ logic-report: build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp
 # MAIN JOB AND BENCHES
 levels: python logic layout
 	signoff sim $(CONFIG) levels --corner $(CORNER) --samples 0
+
+model: python logic layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
 
 bench: python logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
