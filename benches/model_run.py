@@ -119,7 +119,7 @@ def block_parameters():
     track = measure.read_wrdata(folder / "track.dat", columns=1 + sar_model.LINES)
     levels, delays = fit.tracking_table(sampler_track_post.delays(track), vref)
 
-    folder, settle = run_deck("dac_settle", "benches/dac_settle.sp", "benches/dac_settle_post.py")
+    folder, settle = run_deck("model_settle", "benches/model_settle.sp", "benches/dac_settle_post.py")
     data = measure.read_wrdata(folder / "settle.dat", columns=2)
     edge = dac_settle_post.falling_edge(data[:, 0], data[:, 2])
     step = data[-1, 1] - measure.value_at(data[:, 0], data[:, 1], edge)
@@ -180,7 +180,7 @@ def main():
     spread = np.ptp(np.asarray(parameters.track_delays_s), axis=1).max()
     for name, value in [
             ("attenuation", parameters.attenuation),
-            ("offset_lsb", parameters.offset_v / parameters.attenuation / lsb),
+            ("comparator_offset_lsb", parameters.offset_v / parameters.attenuation / lsb),
             ("comparator_noise_lsb", parameters.comparator_noise_v / parameters.attenuation / lsb),
             ("ktc_noise_lsb", parameters.top_plate_noise_v() / parameters.attenuation / lsb),
             ("top_capacitance_pf", parameters.top_capacitance_f * 1e12),
