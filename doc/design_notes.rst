@@ -253,3 +253,16 @@ Logic flow
 - read_vcd with a scope that matches nothing annotates no pin without an error. The flow script
   fails unless pins were annotated.
 - With sg13g2_buf_4 in the clock tree the logic took 3.33 uW. sg13g2_buf_1 gives 2.98 uW.
+
+Model
+-----
+
+- The first model bench took 850 s of CPU at tt on a loaded machine, over its budget of about
+  12 minutes. The dac_settle deck took 187 s of it, because it holds every step to 0.1 ns for
+  its quarter-LSB row. The bench now runs model_settle, the same deck with steps of up to 1 ns,
+  which gave a time constant of 4.38 ns against 4.46 ns in 32 s.
+- The array run alone puts 0.98 of the top plate on the bottom plates, but the converter moves
+  vtop - vcmh by 0.79 of vref/256 for each LSB of code, because the comparator's input and the
+  wires load vtop and couple it to vcmh. Shares scaled from the array alone would have referred
+  the comparator noise and kT/C to the input about 20% low. The model takes the ratios of the
+  shares from the array run and their scale from the converter's step in the hold run.

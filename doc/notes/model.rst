@@ -1,0 +1,140 @@
+Converter model
+===============
+
+The model (model/sar_model.py) converts long input records that a transistor run could never
+reach in CI: the coherent sine near Nyquist for SNDR and a slow ramp over every code for INL and
+DNL. It follows the charge on the top plate bit by bit, and every term in it comes from a block
+run at the same corner, made by the model bench on the extracted cdac and the schematic of every
+other block.
+
+Equations
+---------
+
+Each bottom-plate line i (bp0 to bp7, and the terminating unit on bp8) holds a share s_i of the
+whole top-plate capacitance, the comparator's input and the wiring included. The shares add up
+to the attenuation a of the top plate, and what is left is parasitic.
+
+- Sampling. Line i tracks the input with its own delay t_i(vin), so it holds
+  vin - t_i(vin) dvin/dt when the gates open. The input is the source voltage behind the
+  1 kohm of the benches.
+- Top plate. vtop and vcmh are released from vcm with kT/C noise of the array's capacitance on
+  each of them. During trial k the bit lines of the trial code D go to vref or vss, the
+  terminating unit to vss, and::
+
+    vtop - vcmh = sum_i s_i (D_i vref - v_i) - s_8 v_8 + n_kTC + c (vdd_trial - vdd_sample)
+
+- Reference settling. Each trial leaves a residue of its own step of vtop times
+  exp(-T/tau), where tau is the DAC time constant and T the time from the code change to the
+  latch clock.
+- Decision. The trial bit is kept when vcmh - vtop exceeds the comparator offset o, with a
+  fresh draw of the comparator noise at every decision.
+
+The code thresholds therefore depend only on the ratios of the shares, while the offset and
+the noise are divided by a when they are referred to the input.
+
+Parameters
+----------
+
+The model bench writes them for its corner into model_parameters.json in its run folder.
+
+=====================  =======================================  ==================================
+Parameter              Block run                                Fit
+=====================  =======================================  ==================================
+shares s_0 .. s_8      cdac_weights (array alone, extracted)    the steps of vtop give the ratios;
+                       droop_hold (whole converter)             its step for 8 LSB the scale
+o                      offset (sampler and array attached)      MSB threshold less the array's own
+                                                                MSB weight
+comparator noise       comparator_noise (.noise)                input-referred rms, 10 Hz to 1 GHz
+kT/C                   the extracted cdac netlist               cap_cmim and extracted C on vtop
+                                                                and on vcmh, at the cap corner
+t_i(vin)               sampler_track                            Elmore delay of each line at 40
+                                                                steps of 25 mV
+tau, T                 model_settle                             time to a quarter LSB less the
+                                                                hold-off, over ln(step / LSB/4)
+c                      droop_hold                               shift of vtop - vcmh for the
+                                                                1.32 to 1.08 V step
+=====================  =======================================  ==================================
+
+Some notes on these fits:
+
+- The array run alone gives a top-plate share of about 0.98, but the converter moves vtop - vcmh
+  by only 0.79 of vref/256 for each LSB of code, because the comparator's input pair and the
+  wires load vtop and couple it to vcmh. The ratios come from the array and the scale from the
+  converter, so the noise and the offset are referred to the input with the real attenuation.
+- The offset run bisects the MSB threshold, which also moves with the MSB weight. The model
+  already holds that weight, so it is taken out of the offset.
+- The comparator noise is an estimate. ngspice has no periodic noise analysis, so it is the
+  preamplifier's .noise referred to its input, and the bench prints a note that says so.
+- kT/C uses the array's capacitance only, without the comparator's gates, which errs toward
+  more noise.
+- The terminating unit is taken as one mean unit of the bits, as in the weights bench.
+- model_settle is the dac_settle deck with steps of up to 1 ns instead of 0.1 ns. At tt it gave
+  a time constant of 4.38 ns against 4.46 ns from dac_settle, in 32 s of CPU against 187 s.
+
+The tracking delay and the supply step enter only through the input record. The sine carries
+its slope, the ramp and the 16 levels have none, and every record here holds the supply
+constant, so c is carried in the parameter file but moves no code in these figures.
+
+Bench
+-----
+
+The model bench (benches/model_run.py) is a command bench with the five blocks in its cell
+list. It writes each block deck into its own folder under the run folder, with the corner's
+header and netlist and the project's includes in place, and runs them one at a time on one
+thread in this order: cdac_weights, droop_hold, offset, comparator_noise, sampler_track,
+model_settle and levels. It stops with an error when ngspice exits non-zero or its log shows an
+error, a stopped step or an aborted run, and when a figure that a fit needs is missing.
+
+The 16 levels are run on transistors in the bench itself, with the logic in d_cosim, because
+benches share no results. The model converts the same code centres without noise, since the
+transistors make none in a transient, and agreement_lsb is the worst difference between the
+two codes.
+
+SNDR comes from 2048 samples at 100 kS/s of a sine of 1019 cycles (49.756 kHz), centred at
+vref/2 with an amplitude of vref/2 less half an LSB, by an FFT with a rectangular window. The
+comparator noise and kT/C are seeded random numbers. The seed is the corner's mismatch seed when
+signoff gives one and 1 otherwise, and it is printed. INL and DNL are from a noise-free ramp of
+64 points an LSB, against the line through the first and last transitions.
+
+===========================  ====  ==================================================
+Figure                       Unit  Meaning
+===========================  ====  ==================================================
+sndr_db                      dB    SNDR of the sine near Nyquist
+enob                         bit   (sndr_db - 1.76) / 6.02
+inl_lsb, dnl_lsb             LSB   worst INL and DNL over every code
+agreement_lsb                LSB   worst model code less transistor code, 16 levels
+noise_seed                         seed of the model's noise
+attenuation                        sum of the shares
+comparator_offset_lsb        LSB   o referred to the input
+comparator_noise_lsb         LSB   comparator noise referred to the input
+ktc_noise_lsb                LSB   kT/C of vtop and vcmh referred to the input
+top_capacitance_pf           pF    array capacitance on vtop
+vcmh_capacitance_pf          pF    array capacitance on vcmh
+tracking_spread_ns           ns    worst spread of a line's delay over the input range
+settle_tau_ns                ns    DAC time constant
+supply_coupling_mv_per_v     mV/V  c
+cpu_s                        s     CPU time of the block runs
+===========================  ====  ==================================================
+
+Results
+-------
+
+RESULTS_TABLE
+
+Planted fault
+-------------
+
+tests/faults/array_pairs_from_one.patch numbers the array's pairs from one when layout/cdac.py
+deals them to the bits. Bit 7 then gets 126 units and bit 0 gets 3, and the extracted weights
+show it. In one model run at tt on a patched copy, the model read 40.9 dB of SNDR, a DNL of
+2.1 LSB and an INL of 2.6 LSB, while its codes still agreed with the transistors' at the 16
+levels, so model_sndr fails because the model sees the changed array.
+
+What the model leaves out
+-------------------------
+
+- Mismatch. The parameters are nominal at the corner. The capacitor mismatch of the drawn array
+  and the comparator's random offset are not drawn.
+- The sampler's charge injection and the top-plate injection are in the offset at mid-scale
+  only, and any change of them with the input is not modelled.
+- Latch memory, kickback and Vcm disturbance between conversions.

@@ -1,0 +1,64 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import model_run  # noqa: E402
+
+
+def project(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "cells" / "top.spice").write_text(".subckt top a b\nx1 a b sg13g2_inv_1\n.ends top\n")
+    (tmp_path / "benches" / "one.sp").write_text(
+        "title of one\n.include cells/top.spice\n.include /abs/models.lib\n"
+        "x2 a b sg13g2_buf_1\nsim_args=[\"$ROOT/build/logic.vvp\"]\n.end\n")
+    kit = tmp_path / "kit" / Path(model_run.STDCELLS).parent
+    kit.mkdir(parents=True)
+    (kit / Path(model_run.STDCELLS).name).write_text(
+        ".subckt sg13g2_buf_1 X A VDD VSS\nXN0 X A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+        ".subckt sg13g2_inv_1 Y A VDD VSS\nXN0 Y A VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    return tmp_path
+
+
+def test_compose_inlines_includes_and_adds_missing_kit_cells(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(root / "kit"))
+    netlist = root / "cells.spice"
+    netlist.write_text(".subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    deck = model_run.compose("benches/one.sp", "* header\n.temp 27", netlist, root)
+    lines = deck.splitlines()
+    assert lines[0] == "title of one"
+    assert lines[1] == "* header"
+    assert f".include {netlist}" in lines
+    assert ".subckt top a b" in lines and ".include /abs/models.lib" in lines
+    assert deck.count(".subckt sg13g2_buf_1") == 1 and ".subckt sg13g2_inv_1" not in deck
+    assert f'sim_args=["{root}/build/logic.vvp"]' in lines
+    assert lines.index(".subckt sg13g2_buf_1 X A VDD VSS") < lines.index("x2 a b sg13g2_buf_1")
+
+
+def test_missing_include_fails(tmp_path):
+    root = project(tmp_path)
+    (root / "cells" / "top.spice").unlink()
+    with pytest.raises(model_run.BenchError, match="missing include"):
+        model_run.inline((root / "benches" / "one.sp").read_text().splitlines(), root)
+
+
+def test_missing_kit_cell_fails(tmp_path, monkeypatch):
+    root = project(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(root / "kit"))
+    with pytest.raises(model_run.BenchError, match="no kit cell sg13g2_nand9_1"):
+        model_run.kit_cells("x1 a b c sg13g2_nand9_1", "")
+
+
+@pytest.mark.parametrize("line, failed", [
+    ("Error on line 268 or its substitute:", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.1e-07", True),
+    ("tran simulation(s) aborted", True),
+    ("Error: no clean decision at 2 LSB", True),
+    ("offset_lsb = -0.02", False),
+    ("Note: errors in measure are reported", False),
+])
+def test_failed_run_pattern(line, failed):
+    assert bool(model_run.FAILED_RUN.search("first line\n" + line + "\n")) == failed
