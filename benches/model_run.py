@@ -85,10 +85,10 @@ def run_deck(name, deck, post=None):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     cpu = children_cpu() - started
     text = (folder / "run.log").read_text()
-    if result.returncode != 0 or FAILED_RUN.search(text):
-        failure = FAILED_RUN.search(text)
-        raise BenchError(f"{name}: ngspice failed (exit {result.returncode}"
-                         f"{', ' + failure.group(0) if failure else ''}); see {folder / 'run.log'}")
+    failure = next((line.strip() for line in text.splitlines() if FAILED_RUN.search(line)), None)
+    if result.returncode != 0 or failure:
+        raise BenchError(f"{name}: ngspice exited with {result.returncode}"
+                         f"{': ' + failure if failure else ''}; see {folder / 'run.log'}")
     figures = fit.figures_in(text)
     if post:
         environment = dict(os.environ, SIGNOFF_DIR=str(folder))

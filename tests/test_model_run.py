@@ -62,3 +62,37 @@ def test_missing_kit_cell_fails(tmp_path, monkeypatch):
 ])
 def test_failed_run_pattern(line, failed):
     assert bool(model_run.FAILED_RUN.search("first line\n" + line + "\n")) == failed
+
+
+def fake_ngspice(tmp_path, monkeypatch, output, status):
+    tool = tmp_path / "tool"
+    tool.mkdir()
+    script = tool / "ngspice"
+    script.write_text(f"#!/bin/sh\nprintf '{output}'\nexit {status}\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool}:/usr/bin:/bin")
+    root = project(tmp_path)
+    monkeypatch.setattr(model_run, "ROOT", root)
+    monkeypatch.setenv("PDK_ROOT", str(root / "kit"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+
+
+def test_run_deck_reads_the_figures_of_a_clean_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "offset_lsb = -0.25\\n", 0)
+    folder, figures = model_run.run_deck("one", "benches/one.sp")
+    assert figures == {"offset_lsb": -0.25}
+    assert (folder / "run.sp").read_text().startswith("title of one\n")
+
+
+@pytest.mark.parametrize("output, status", [
+    ("Error: Vcm at 0.42227 V before sampling\\noffset_lsb = 1\\n", 0),
+    ("offset_lsb = 1\\n", 1),
+])
+def test_run_deck_fails_on_an_error_line_or_exit_status(tmp_path, monkeypatch, output, status):
+    fake_ngspice(tmp_path, monkeypatch, output, status)
+    with pytest.raises(model_run.BenchError, match=f"exited with {status}"):
+        model_run.run_deck("one", "benches/one.sp")
