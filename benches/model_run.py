@@ -106,7 +106,7 @@ def run_deck(name, deck, post=None):
 def block_parameters():
     vref = float(os.environ["SIGNOFF_VREF"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    cap_corner = os.environ.get("SIGNOFF_CAP", "typ")
+    cap_corner = os.environ["SIGNOFF_CAP"]
 
     _, weights = run_deck("cdac_weights", "benches/cdac_weights.sp")
     _, hold = run_deck("droop_hold", "benches/droop_hold.sp")
@@ -153,7 +153,7 @@ def transistor_codes():
 # FIGURES
 def main():
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VREF",
-                 "SIGNOFF_VDD", "SIGNOFF_TEMP", "PDK_ROOT"):
+                 "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CAP", "PDK_ROOT"):
         if not os.environ.get(name):
             raise BenchError(f"{name} is not set")
     seed_text = os.environ.get("SIGNOFF_SEED", "")

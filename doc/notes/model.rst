@@ -85,6 +85,8 @@ thread in this order: cdac_weights, droop_hold, offset, comparator_noise, sample
 model_settle and levels. It stops with an error when ngspice exits non-zero or its log shows an
 error, a stopped step or an aborted run, and when a figure that a fit needs is missing.
 
+``make model CORNER=ss_cold`` runs the bench at one corner.
+
 The 16 levels are run on transistors in the bench itself, with the logic in d_cosim, because
 benches share no results. The model converts the same code centres without noise, since the
 transistors make none in a transient, and agreement_lsb is the worst difference between the
