@@ -40,8 +40,8 @@ The model bench writes them for its corner into model_parameters.json in its run
 =====================  =======================================  ==================================
 Parameter              Block run                                Fit
 =====================  =======================================  ==================================
-shares s_0 .. s_8      cdac_weights (array alone, extracted)    the steps of vtop give the ratios;
-                       droop_hold (whole converter)             its step for 8 LSB the scale
+shares s_0 .. s_8      cdac_weights (array alone, extracted)    the steps of vtop give the ratios,
+                       droop_hold (whole converter)             and its step for 8 LSB the scale
 o                      offset (sampler and array attached)      MSB threshold less the array's own
                                                                 MSB weight
 comparator noise       comparator_noise (.noise)                input-referred rms, 10 Hz to 1 GHz
