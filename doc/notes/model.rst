@@ -168,9 +168,11 @@ Planted fault
 
 tests/faults/array_pairs_from_one.patch numbers the array's pairs from one when layout/cdac.py
 deals them to the bits. Bit 7 then gets 126 units and bit 0 gets 3, and the extracted weights
-show it. In one model run at tt on a patched copy, the model read 40.9 dB of SNDR, a DNL of
-2.1 LSB and an INL of 2.6 LSB, while its codes still agreed with the transistors' at the 16
-levels, so model_sndr fails because the model sees the changed array.
+show it. In one run of the model bench at tt on a patched copy of the project, the model read
+40.89 dB of SNDR, a DNL of 2.12 LSB and an INL of 2.64 LSB. The transistors' codes at the 16
+levels moved by up to 2 (220 became 222, 170 became 172), and the model's codes followed them
+exactly, so model_sndr fails because the model sees the changed array and not because the
+bench breaks.
 
 What the model leaves out
 -------------------------
