@@ -1,4 +1,4 @@
-bandtag-sar powerdown: supply and reference current with en low
+bandtag-sar powerdown: supply and reference current with en low, the logic on transistors
 
 * SUPPLIES AND BENCH SOURCES
 * The supplies ramp up from zero and the run skips the operating point, which does not converge
@@ -23,7 +23,22 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
 
 * LOGIC
-.include benches/logic.inc
+* The routed logic on the kit's cell netlists, on the macro's supply. The clock keeps running
+* while en is low, as the interface allows, and data, valid and decision load 10 fF each.
+.include cells/sar_ctrl_routed.spice
+xlogic clk code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
++ data0 data1 data2 data3 data4 data5 data6 data7 decision dn dp en latch_in sample_in scan_in
++ test top_rst_in valid vdd 0 sar_ctrl
+xwire_data0 data0 0 cparasitic c=10f
+xwire_data1 data1 0 cparasitic c=10f
+xwire_data2 data2 0 cparasitic c=10f
+xwire_data3 data3 0 cparasitic c=10f
+xwire_data4 data4 0 cparasitic c=10f
+xwire_data5 data5 0 cparasitic c=10f
+xwire_data6 data6 0 cparasitic c=10f
+xwire_data7 data7 0 cparasitic c=10f
+xwire_valid valid 0 cparasitic c=10f
+xwire_decision decision 0 cparasitic c=10f
 
 .control
 set num_threads=1
