@@ -13,7 +13,9 @@ rref vref_source vref 20
 ven en 0 0
 vtest test 0 0
 vscan scan_in 0 0
-vclk clk 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
+vclk clk_source 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
+rclk clk_source clk 1k
+xwire_clk clk 0 cparasitic c=10f
 vlevel vin_source 0 {0.5*vref}
 rin vin_source vin 1k
 
@@ -23,12 +25,14 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
 
 * LOGIC
-* The routed logic on the kit's cell netlists, on the macro's supply. The clock keeps running
-* while en is low, as the interface allows, and data, valid and decision load 10 fF each.
+* The routed logic on the kit's cell netlists, fed through the logic supply switch. The clock
+* keeps running while en is low, as the interface allows, and data, valid and decision load
+* 10 fF each.
+xswitch vdd 0 en clk vdd_logic en_logic clk_logic logic_switch
 .include cells/sar_ctrl_routed.spice
-xlogic clk code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
-+ data0 data1 data2 data3 data4 data5 data6 data7 decision dn dp en latch_in sample_in scan_in
-+ test top_rst_in valid vdd 0 sar_ctrl
+xlogic clk_logic code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
++ data0 data1 data2 data3 data4 data5 data6 data7 decision dn dp en_logic latch_in sample_in scan_in
++ test top_rst_in valid vdd_logic 0 sar_ctrl
 xwire_data0 data0 0 cparasitic c=10f
 xwire_data1 data1 0 cparasitic c=10f
 xwire_data2 data2 0 cparasitic c=10f

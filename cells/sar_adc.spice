@@ -1,21 +1,22 @@
 * TOP LEVEL
-* Digital controls arrive from the logic and are redriven by kit buffers at the macro's edge.
+* Digital controls arrive from the logic and are redriven at the macro's edge by kit AND gates
+* that hold them low while en is low, when the logic's supply is switched off.
 .subckt sar_adc vdd vss vref vin en sample_in top_rst_in latch_in
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn
 
-* INTERFACE DRIVERS
+* INTERFACE DRIVERS AND OUTPUT HOLD
 xbuf_en en_buf en vdd vss sg13g2_buf_1
-xbuf_sample sample sample_in vdd vss sg13g2_buf_2
-xbuf_top_rst top_rst top_rst_in vdd vss sg13g2_buf_2
-xbuf_latch latch latch_in vdd vss sg13g2_buf_2
-xbuf_code0 code0 code0_in vdd vss sg13g2_buf_1
-xbuf_code1 code1 code1_in vdd vss sg13g2_buf_1
-xbuf_code2 code2 code2_in vdd vss sg13g2_buf_1
-xbuf_code3 code3 code3_in vdd vss sg13g2_buf_1
-xbuf_code4 code4 code4_in vdd vss sg13g2_buf_1
-xbuf_code5 code5 code5_in vdd vss sg13g2_buf_1
-xbuf_code6 code6 code6_in vdd vss sg13g2_buf_1
-xbuf_code7 code7 code7_in vdd vss sg13g2_buf_1
+xhold_sample sample sample_in en_buf vdd vss sg13g2_and2_2
+xhold_top_rst top_rst top_rst_in en_buf vdd vss sg13g2_and2_2
+xhold_latch latch latch_in en_buf vdd vss sg13g2_and2_2
+xhold_code0 code0 code0_in en_buf vdd vss sg13g2_and2_1
+xhold_code1 code1 code1_in en_buf vdd vss sg13g2_and2_1
+xhold_code2 code2 code2_in en_buf vdd vss sg13g2_and2_1
+xhold_code3 code3 code3_in en_buf vdd vss sg13g2_and2_1
+xhold_code4 code4 code4_in en_buf vdd vss sg13g2_and2_1
+xhold_code5 code5 code5_in en_buf vdd vss sg13g2_and2_1
+xhold_code6 code6 code6_in en_buf vdd vss sg13g2_and2_1
+xhold_code7 code7 code7_in en_buf vdd vss sg13g2_and2_1
 xbuf_dp dp dp_core vdd vss sg13g2_buf_1
 xbuf_dn dn dn_core vdd vss sg13g2_buf_1
 
@@ -48,4 +49,34 @@ xwire_code6 code6 vss cparasitic c=10f
 xwire_code7 code7 vss cparasitic c=10f
 xwire_dp dp_core vss cparasitic c=5f
 xwire_dn dn_core vss cparasitic c=5f
+xwire_en_buf en_buf vss cparasitic c=20f
 .ends sar_adc
+
+* LOGIC SUPPLY SWITCH
+* The logic's supply is switched off while en is low. A header switch feeds vdd_logic from vdd,
+* and the clock into the logic is gated by en at the macro's edge.
+.subckt logic_switch vdd vss en clk vdd_logic en_logic clk_logic
+
+* HEADER
+xinv_en en_n en vdd vss sg13g2_inv_1
+XMHEAD vdd_logic en_n vdd vdd sg13_lv_pmos w=40u l=0.5u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+
+* DECOUPLING
+* Gate capacitors hold the switched supply up over the clock edges, and leak nothing while it is off.
+XMDEC1 vss vdd_logic vss vss sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMDEC2 vss vdd_logic vss vss sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMDEC3 vss vdd_logic vss vss sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMDEC4 vss vdd_logic vss vss sg13_lv_nmos w=5u l=5u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* RESET AND CLOCK
+* The logic's reset follows en, but is released only once vdd_logic has risen past the gate's
+* threshold, because its flip-flops come up in any state.
+xready en_logic en vdd_logic vdd vss sg13g2_and2_1
+xclock clk_logic clk en vdd vss sg13g2_and2_1
+
+* ESTIMATED WIRE LOADS
+xwire_en_n en_n vss cparasitic c=5f
+xwire_en_logic en_logic vss cparasitic c=10f
+xwire_clk_logic clk_logic vss cparasitic c=10f
+xwire_vdd_logic vdd_logic vss cparasitic c=20f
+.ends logic_switch

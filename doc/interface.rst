@@ -38,6 +38,19 @@ reset, sample, top_rst, valid and the comparator clock are low, and no word is g
 in mid-conversion abandons that word. en must be low for at least one rising clock edge after the
 supply comes up, because the logic has no reset of its own.
 
+Power-down
+----------
+
+While en is low the logic's supply is switched off by a header switch, and the clock into the
+logic is stopped at the macro's edge. The clock may keep running at the clk pin. AND gates at the
+analog edge hold sample, top_rst, the comparator clock and the code lines low, which is what the
+logic drives in reset. data, valid and decision come straight from the logic and are not driven
+while en is low, so the word must be read before en falls.
+
+When en rises, the header charges the logic's supply, and the logic's reset is released only
+once that supply has passed the threshold of the gate that releases it. en must therefore rise at
+least 100 ns before a rising clock edge for that edge to count as the first edge after en rises.
+
 Test mode
 ---------
 
