@@ -95,6 +95,22 @@ Top level and logic
   and 290 to 330 s in a whole CI run, against its 300 s budget. In the next whole run one sample of eight still stopped with
   gear, at vref at 155 us, and the decks that include logic.inc (all but testmode) also got a 1 Tohm shunt on every node.
 
+Logic
+-----
+
+- With the routed logic on transistors on the macro's supply and the clock running into it, the
+  powerdown deck read 1339 nA at tt, 85 C, against the stretch row's 100 nA and the 72.7 nA of
+  the analog blocks alone. The clock tree and the flip-flops' clock inverters switch at every
+  edge even in reset. The clock into the logic is now gated by en at the macro's edge (attempt 1).
+- With the clock gated, the deck read 366 nA. The remaining 293 nA is the leakage of the 273
+  cells at 85 C. The logic's supply is now switched off by a header PMOS while en is low, and AND
+  gates on the buffered en hold the logic's lines into the analog blocks low (attempt 2).
+- With the header of 40/0.5 um, the held lines and the gated clock, the deck reads 76.0 nA at
+  tt, 85 C, and the stretch row is met. vdd_logic sits near 2 mV in power-down, so the logic's
+  own leakage falls to the header's off current.
+- The flip-flops come up in any state when the switched supply rises, and en alone would release
+  their reset at the same moment. The logic's reset is therefore en AND vdd_logic, made on vdd,
+  which holds the reset until the supply has passed the gate's threshold.
 Bias generator
 --------------
 

@@ -1,0 +1,88 @@
+Logic on transistors and its switched supply (sar_ctrl, logic_switch)
+=====================================================================
+
+The logic acts through d_cosim in every deck but one. The powerdown deck simulates the routed
+block on the kit's cell netlists instead, because only transistors show what the logic draws
+while the converter sleeps.
+
+Routed netlist
+--------------
+
+flow/run.sh ends by writing the routed block as a netlist. OpenROAD's ``write_cdl`` reads
+6_final.odb and takes each cell's pin order from the kit's sg13g2_stdcell SPICE, which is the
+netlist that the decks simulate. The result, build/flow/sar_ctrl_routed.spice, is committed as
+cells/sar_ctrl_routed.spice, and signoff's ``rebuilt`` check holds the committed copy equal to
+the one just built. Two runs of the flow gave the same netlist and the same logic power, byte for
+byte.
+
+The netlist holds 273 cells: the 39 flip-flops, the clock tree, the input and output buffers, the
+hold-repair delay cells and the logic. Fillers are left out, since they hold no transistors. The
+flow places no tap or decap cells, because decap cells break rule M1.b of the kit's DRC.
+``write_cdl`` writes connectivity only, so the routed wires' capacitance is not in the netlist.
+
+Switched supply
+---------------
+
+While en is low, the logic's supply is switched off, its clock is stopped at the macro's edge and
+its lines into the analog blocks are held low. The subcircuit logic_switch in cells/sar_adc.spice
+holds the switch.
+
+==========  =========  ========================================================================
+Port        Direction  Function
+==========  =========  ========================================================================
+vdd, vss    supply     the macro's supply
+en          input      the macro's en
+clk         input      the macro's clock
+vdd_logic   output     the logic's supply, through the header
+en_logic    output     the logic's en: en, released once vdd_logic has passed a gate threshold
+clk_logic   output     clk gated by en
+==========  =========  ========================================================================
+
+The header is an sg13_lv PMOS of 40/0.5 um in eight fingers. Its gate is en inverted, so it is off
+while en is low. Four NMOS gate capacitors of 5/5 um on vdd_logic carry the clock edges. They are
+on the switched side, so they leak nothing in power-down. A long channel was chosen over a wider
+one because it cut the header's off current about threefold (3.4 nA against 11.7 nA for
+20/0.13 um with the gates of the switch, tt, 85 C).
+
+The logic's flip-flops come up in any state when vdd_logic rises, so the logic's reset is not en
+itself. en_logic is en AND vdd_logic, made on vdd. It falls with en at once, and it rises only
+once vdd_logic has risen past the gate's threshold, so the flip-flops are held in reset while
+their supply comes up.
+
+Inside sar_adc, the kit buffers that redrove sample, top_rst, the comparator clock and the eight
+code lines are now AND gates with the buffered en. While en is high they pass the logic's lines.
+While en is low they hold them low, which is what the logic drives in reset, so the analog blocks
+see the same levels as before.
+
+data, valid and decision leave the logic directly and are not driven while en is low.
+
+Power-down figure
+-----------------
+
+The powerdown deck holds the whole macro at tt, 85 C, with en low and the 1 MHz clock running at
+the clk pin through 1 kOhm with 2 ns edges. supply_na is the average of the vdd and vref currents
+from 10 to 20 us. It includes every analog block, the interface gates, the logic switch and the
+routed logic on vdd_logic, with the logic's leakage through the open header and the clock's
+switching up to the gate that stops it. It does not include the clock source's own current into
+the clk pin, or the loads of data, valid and decision, which are outside the macro.
+
+Power-down current at tt, 85 C, from the schematic with the routed logic on transistors:
+
+==================================================  ===========  ============================
+Case                                                supply_na    Run
+==================================================  ===========  ============================
+analog blocks only, logic in d_cosim                72.7 nA      powerdown before this change
+logic on vdd, clock running into the logic          1339 nA      powerdown, attempt 0
+logic on vdd, clock gated by en at the edge         366 nA       powerdown, attempt 1
+header, held lines, clock gated (the design)        76.0 nA      powerdown, attempt 2
+==================================================  ===========  ============================
+
+How the d_cosim decks stand for it
+----------------------------------
+
+The d_cosim decks feed the logic en and clk directly and do not instance logic_switch. While en
+is high and vdd_logic is up, the switch is a gate delay on the clock and on en, and the held lines
+pass unchanged, so the logic sees the same sequence. The differences are at en rising, where
+en_logic lags en by the time that vdd_logic takes to come up, and in the supply dip at each clock
+edge. Both were measured at ss_cold (see below), and neither moves an edge of the logic's
+sequence.
