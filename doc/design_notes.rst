@@ -111,6 +111,10 @@ Logic
 - The flip-flops come up in any state when the switched supply rises, and en alone would release
   their reset at the same moment. The logic's reset is therefore en AND vdd_logic, made on vdd,
   which holds the reset until the supply has passed the gate's threshold.
+- With a wire estimate of 20 fF on en_buf, which now runs to the eleven hold gates, the levels
+  deck stopped on "timestep too small" at 3.2 us at tt. Without it the deck gives all 16 codes
+  right in 356 s of CPU, against 354 s before the hold gates. en_buf carries no wire estimate, as
+  before the change, and this stands open in the list of open items.
 Bias generator
 --------------
 

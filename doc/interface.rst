@@ -48,8 +48,9 @@ logic drives in reset. data, valid and decision come straight from the logic and
 while en is low, so the word must be read before en falls.
 
 When en rises, the header charges the logic's supply, and the logic's reset is released only
-once that supply has passed the threshold of the gate that releases it. en must therefore rise at
-least 100 ns before a rising clock edge for that edge to count as the first edge after en rises.
+once that supply has passed the threshold of the gate that releases it. That release lags en by
+about 2.3 ns at ss_cold, well inside the 100 ns that the logic's timing constraints allow en, so
+the first conversion still starts sampling at the second rising edge after en rises.
 
 Test mode
 ---------

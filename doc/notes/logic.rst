@@ -39,10 +39,15 @@ clk_logic   output     clk gated by en
 ==========  =========  ========================================================================
 
 The header is an sg13_lv PMOS of 40/0.5 um in eight fingers. Its gate is en inverted, so it is off
-while en is low. Four NMOS gate capacitors of 5/5 um on vdd_logic carry the clock edges. They are
-on the switched side, so they leak nothing in power-down. A long channel was chosen over a wider
-one because it cut the header's off current about threefold (3.4 nA against 11.7 nA for
-20/0.13 um with the gates of the switch, tt, 85 C).
+while en is low. At the same width, the 0.5 um channel cut the off current of the logic through
+the header, with the switch's own gates, from 11.7 nA (0.13 um) to 3.4 nA at tt, 85 C, in a deck
+of the logic and the switch alone. The header passes 51 uA for a 10 mV drop at ss_cold, about
+200 Ohm, against the logic's average of about 2.5 uA at 1 MHz (2.98 uW from the flow).
+
+Four NMOS gate capacitors of 5/5 um on vdd_logic carry the clock edges. They sit on the switched
+side, so they draw nothing in power-down. While en is high their gate current is 15.5 nA each at
+tt, 85 C, and 1.9 nA at ss_cold, about 0.07 uW for the four at 85 C, which the flow's logic power
+does not include.
 
 The logic's flip-flops come up in any state when vdd_logic rises, so the logic's reset is not en
 itself. en_logic is en AND vdd_logic, made on vdd. It falls with en at once, and it rises only
