@@ -85,9 +85,24 @@ header, held lines, clock gated (the design)        76.0 nA      powerdown, atte
 How the d_cosim decks stand for it
 ----------------------------------
 
-The d_cosim decks feed the logic en and clk directly and do not instance logic_switch. While en
-is high and vdd_logic is up, the switch is a gate delay on the clock and on en, and the held lines
-pass unchanged, so the logic sees the same sequence. The differences are at en rising, where
-en_logic lags en by the time that vdd_logic takes to come up, and in the supply dip at each clock
-edge. Both were measured at ss_cold (see below), and neither moves an edge of the logic's
-sequence.
+The d_cosim decks feed the logic en and clk directly and do not instance logic_switch. The AND
+gates that hold the lines are inside sar_adc, so every deck has them, and while en is high they
+pass the logic's lines as the buffers did. The levels deck at tt gave all 16 codes right after the
+change, in 356 s of CPU against 354 s before it.
+
+While en is high and vdd_logic is up, the switch adds one gate delay to the clock and to en, so
+the logic sees the same sequence. It differs from the d_cosim decks in two ways:
+
+- At en rising, en_logic lags en by about 2.3 ns at ss_cold, the time that vdd_logic takes to
+  pass the threshold of the gate that releases it. en is asynchronous with a budget of 100 ns in
+  the logic's constraints, so no edge of the sequence moves.
+- The clock edges draw the logic's charge through the header. The DC drop at ss_cold is under
+  1 mV at the logic's average current. In a deck of the logic and the switch alone at ss_cold,
+  vdd_logic dipped to 0.982 V for about a nanosecond at the clock edges while the logic was in
+  reset, and en_logic stayed above 1.079 V.
+
+That deck stopped on "timestep too small" at a rising clock edge, at the latest the one that
+releases the logic's reset (2.5 us), in every variant that was run: gear or trapezoidal, shunts
+of 1 Gohm, 1 Tohm or none, gmin of 1e-10, 100 iterations a time point, the clock through 1 kOhm or
+straight from its source, time steps of 0.5 us or 0.1 ns given to tran, and also at tt. The dip
+with the logic converting is therefore not measured, and it is listed as open.
