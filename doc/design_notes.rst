@@ -106,8 +106,9 @@ Logic
   cells at 85 C. The logic's supply is now switched off by a header PMOS while en is low, and AND
   gates on the buffered en hold the logic's lines into the analog blocks low (attempt 2).
 - With the header of 40/0.5 um, the held lines and the gated clock, the deck reads 76.0 nA at
-  tt, 85 C, and the stretch row is met. vdd_logic sits near 2 mV in power-down, so the logic's
-  own leakage falls to the header's off current.
+  tt, 85 C, and the stretch row is met. In a deck of the logic and the switch alone, vdd_logic
+  sat at 1.7 mV in power-down behind a 20/0.5 um header, so the logic's own leakage falls to the
+  header's off current.
 - The flip-flops come up in any state when the switched supply rises, and en alone would release
   their reset at the same moment. The logic's reset is therefore en AND vdd_logic, made on vdd,
   which holds the reset until the supply has passed the gate's threshold.

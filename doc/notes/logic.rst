@@ -59,6 +59,10 @@ code lines are now AND gates with the buffered en. While en is high they pass th
 While en is low they hold them low, which is what the logic drives in reset, so the analog blocks
 see the same levels as before.
 
+The clock gate takes en itself, not en_logic. When en rises while clk is high, the gate passes a
+shortened high phase, and when en falls while clk is high, it cuts the high phase short. In both
+cases en_logic is low at that edge, so the logic is in reset and takes nothing from it.
+
 data, valid and decision leave the logic directly and are not driven while en is low.
 
 Power-down figure
