@@ -116,6 +116,11 @@ Logic
   deck stopped on "timestep too small" at 3.2 us at tt. Without it the deck gives all 16 codes
   right in 356 s of CPU, against 354 s before the hold gates. en_buf carries no wire estimate, as
   before the change, and this stands open in the list of open items.
+- A deck of the routed logic and the switch alone, converting at ss_cold, stopped on "timestep
+  too small" at one of the first rising clock edges after en with time steps of 1 ns and more,
+  with gear or the trapezoidal rule, with shunts of 1 Gohm or 1 Tohm, gmin of 1e-10 or 100
+  iterations a time point, and at tt as well. With the time step held to 0.2 ns it runs through
+  the conversion at both corners.
 Bias generator
 --------------
 

@@ -100,13 +100,13 @@ the logic sees the same sequence. It differs from the d_cosim decks in two ways:
 - At en rising, en_logic lags en by about 2.3 ns at ss_cold, the time that vdd_logic takes to
   pass the threshold of the gate that releases it. en is asynchronous with a budget of 100 ns in
   the logic's constraints, so no edge of the sequence moves.
-- The clock edges draw the logic's charge through the header. The DC drop at ss_cold is under
-  1 mV at the logic's average current. In a deck of the logic and the switch alone at ss_cold,
-  vdd_logic dipped to 0.982 V for about a nanosecond at the clock edges while the logic was in
-  reset, and en_logic stayed above 1.079 V.
+- The clock edges draw the logic's charge through the header and the gate capacitors. In a deck
+  of the routed logic and logic_switch alone, with en rising at 1 us and the logic converting from
+  2.5 us, vdd_logic averaged 0.22 mV below the supply from 2.4 to 6.5 us at ss_cold and dipped to
+  0.980 V (supply 1.08 V) at the clock edges. At tt the dip reached 1.068 V (supply 1.2 V), and
+  the average drop was 0.25 mV. en_logic never fell below 1.079 V at ss_cold, so the dips cannot
+  reset the logic, and the held lines see them as a high level.
 
-That deck stopped on "timestep too small" at a rising clock edge, at the latest the one that
-releases the logic's reset (2.5 us), in every variant that was run: gear or trapezoidal, shunts
-of 1 Gohm, 1 Tohm or none, gmin of 1e-10, 100 iterations a time point, the clock through 1 kOhm or
-straight from its source, time steps of 0.5 us or 0.1 ns given to tran, and also at tt. The dip
-with the logic converting is therefore not measured, and it is listed as open.
+That deck needs a time step of at most 0.2 ns. With 1 ns and more it stopped on "timestep too
+small" at one of the first rising clock edges after en, whatever the integration method, shunt,
+gmin or iteration limit.
