@@ -113,9 +113,8 @@ Logic
   their reset at the same moment. The logic's reset is therefore en AND vdd_logic, made on vdd,
   which holds the reset until the supply has passed the gate's threshold.
 - With a wire estimate of 20 fF on en_buf, which now runs to the eleven hold gates, the levels
-  deck stopped on "timestep too small" at 3.2 us at tt. Without it the deck gives all 16 codes
-  right in 356 s of CPU, against 354 s before the hold gates. en_buf carries no wire estimate, as
-  before the change, and this stands open in the list of open items.
+  deck stopped on "timestep too small" at 3.2 us at tt. en_buf now carries 10 fF, about 50 um of
+  Metal2, and the deck gives all 16 codes right at tt.
 - A deck of the routed logic and the switch alone, converting at ss_cold, stopped on "timestep
   too small" at one of the first rising clock edges after en with time steps of 1 ns and more,
   with gear or the trapezoidal rule, with shunts of 1 Gohm or 1 Tohm, gmin of 1e-10 or 100

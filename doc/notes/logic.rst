@@ -92,7 +92,7 @@ How the d_cosim decks stand for it
 The d_cosim decks feed the logic en and clk directly and do not instance logic_switch. The AND
 gates that hold the lines are inside sar_adc, so every deck has them, and while en is high they
 pass the logic's lines as the buffers did. The levels deck at tt gave all 16 codes right after the
-change, in 356 s of CPU against 354 s before it.
+change, in 419 s of CPU beside another run (354 s alone before the change).
 
 While en is high and vdd_logic is up, the switch adds one gate delay to the clock and to en, so
 the logic sees the same sequence. It differs from the d_cosim decks in two ways:
