@@ -102,6 +102,31 @@ Top level and logic
   power-up bench does, and samples at 5 us. It reads 0.154 LSB at ss_cold (a single run of that
   bench at that corner).
 
+Logic
+-----
+
+- With the routed logic on transistors on the macro's supply and the clock running into it, the
+  powerdown deck read 1339 nA at tt, 85 C, against the stretch row's 100 nA and the 72.7 nA of
+  the analog blocks alone. The clock tree and the flip-flops' clock inverters switch at every
+  edge even in reset. The clock into the logic is now gated by en at the macro's edge (attempt 1).
+- With the clock gated, the deck read 366 nA. The remaining 293 nA is the leakage of the 273
+  cells at 85 C. The logic's supply is now switched off by a header PMOS while en is low, and AND
+  gates on the buffered en hold the logic's lines into the analog blocks low (attempt 2).
+- With the header of 40/0.5 um, the held lines and the gated clock, the deck reads 76.0 nA at
+  tt, 85 C, and the stretch row is met. In a deck of the logic and the switch alone, vdd_logic
+  sat at 1.7 mV in power-down behind a 20/0.5 um header, so the logic's own leakage falls to the
+  header's off current.
+- The flip-flops come up in any state when the switched supply rises, and en alone would release
+  their reset at the same moment. The logic's reset is therefore en AND vdd_logic, made on vdd,
+  which holds the reset until the supply has passed the gate's threshold.
+- With a wire estimate of 20 fF on en_buf, which now runs to the eleven hold gates, the levels
+  deck stopped on "timestep too small" at 3.2 us at tt. en_buf now carries 10 fF, about 50 um of
+  Metal2, and the deck gives all 16 codes right at tt.
+- A deck of the routed logic and the switch alone, converting at ss_cold, stopped on "timestep
+  too small" at one of the first rising clock edges after en with time steps of 1 ns and more,
+  with gear or the trapezoidal rule, with shunts of 1 Gohm or 1 Tohm, gmin of 1e-10 or 100
+  iterations a time point, and at tt as well. With the time step held to 0.2 ns it runs through
+  the conversion at both corners.
 Bias generator
 --------------
 
