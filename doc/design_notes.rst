@@ -304,8 +304,7 @@ Model
   wires load vtop and couple it to vcmh. Shares scaled from the array alone would have referred
   the comparator noise and kT/C to the input about 20% low. The model takes the ratios of the
   shares from the array run and their scale from the converter's step in the hold run.
-- At ss_cold the model bench stops in its droop_hold run. The first run of that deck finds Vcm
-  at 0.422 V before sampling, 28 mV from its level, while its second run, after the supply
-  waveform is altered, finds 0.449 V. The locked droop_hold bench stops in the same way when run
-  alone at ss_cold. The hold run is not mended here, so model_sndr and model_agreement stay open
-  at ss_cold, and the model notes give the figures of a diagnostic run.
+- At ss_cold the model bench stopped in its droop_hold run, which found Vcm at 0.422 V before
+  sampling. It is the failure of the droop_hold deck noted under the top level, and with that
+  deck starting from a supply ramp the model bench reads 49.89 dB and 0 LSB of agreement at
+  ss_cold (one run of the model bench at that corner).
