@@ -1,3 +1,4 @@
+import json
 import os
 import re
 import subprocess
@@ -197,6 +198,11 @@ def main():
             ("noise_seed", seed),
             ("cpu_s", children_cpu())]:
         measure.print_figure(name, value)
+    record = {"corner": os.environ["SIGNOFF_CORNER"], "vref": parameters.vref, "bits": sar_model.BITS,
+              "sample_rate_hz": sar_model.SAMPLE_RATE, "input_hz": frequency, "noise_seed": seed,
+              "codes": [int(code) for code in codes],
+              "transitions_v": [float(level) for level in sar_model.transitions(parameters)]}
+    (Path(os.environ["SIGNOFF_DIR"]) / "model_record.json").write_text(json.dumps(record))
     print("model codes      " + " ".join(str(int(code)) for code in model_codes))
     print("transistor codes " + " ".join(str(int(code)) for code in transistor))
     print("note: " + sar_model.NOISE_NOTE)
