@@ -1,5 +1,8 @@
 * LOGIC IN D_COSIM
-* The logic is compiled by make into build/sar_ctrl.vvp; kit buffers inside sar_adc redrive its outputs.
+* The logic is compiled by make into build/sar_ctrl.vvp. Its clock and reset come through the
+* logic supply switch of the macro, and AND gates inside sar_adc hold its outputs low with en.
+* In d_cosim the logic draws nothing from vdd_logic, so the switch carries only its own load.
+xlogic_switch vdd 0 en clk vdd_logic en_logic clk_logic logic_switch
 
 * ngspice cuts trtol to 1 once XSPICE devices are present, which more than doubles the time
 * points of a conversion, so the truncation tolerance is set back to the ngspice default. The
@@ -9,7 +12,7 @@
 * One sample of eight still stopped with gear, at vref late in the run. A 1 Tohm shunt on every
 * node, as in the offset deck, moves no node by more than microvolts over a conversion.
 .option rshunt=1e12
-abridge_in [clk en test scan_in dp dn] [clk_d en_d test_d scan_in_d dp_d dn_d] to_digital
+abridge_in [clk_logic en_logic test scan_in dp dn] [clk_d en_d test_d scan_in_d dp_d dn_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 acontrol [clk_d en_d test_d scan_in_d dp_d dn_d]

@@ -62,8 +62,8 @@ Top level and logic
   to 0.87, 0.76 and 0.67 V (gear runs on the schematic). The current falls below 1 uA at 0.22,
   0.27 and 0.29 us of the 400 ns ramp, when vdd has reached 0.6 to 0.95 V. A real tag will see
   this current from its sensor whenever the sensor's output is up before the macro's supply. It
-  did not cause the stopped runs, and no row bounds it yet. It is on the list of open items as
-  input_backfeed.
+  did not cause the stopped runs, and no row bounds it. The datasheet now states that vin must
+  not be driven above vdd while the supply is down. No well switch was built.
 - The powerup bench holds the input at 66 mV, mid-scale, the centre of code 254 or 1.0 V while
   the supplies come up and reads the first word. Code 254 is there because the first sample at
   the top of the range dumps the most charge into Vcm while its wake-up stage still drives it,

@@ -234,3 +234,67 @@ both phases.
      - Misreported figure
      - The results table is taken from the last whole run, with the extracted cdac.
      - README against the last .ci/run
+
+Review of the model and the switched logic supply
+-------------------------------------------------
+
+The converter's model and its bench, and the power-down work that put the logic on transistors
+behind a supply switch, were read against the specification by a reviewer who had no part in
+them. The reviewer ran the model bench at tt and ss_cold and the powerdown bench at tt, 85 C, and
+applied mutations to scratch copies of the model. Each case below was shown that way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - The model notes gave an ss_cold column from a diagnostic run with the tt hold figures and
+       an older bias generator, and said that the model rows stayed open at ss_cold, after the
+       droop_hold deck had been mended and the rows met there.
+     - Misreported figure
+     - The notes give the figures of the model bench's own runs, and the README and datasheet
+       those of the last whole run.
+     - model at every corner in CI
+   * - X2
+     - The model's tests passed with kT/C doubled, with the vcmh capacitance replaced by the top
+       plate's, with the settling residue's sign flipped and with its exponent halved.
+     - Minor
+     - Tests of kT/C with unequal capacitances, of the SNDR loss from kT/C alone, and of the
+       shift of the second trial's thresholds by a known residue. Each of the four mutations
+       now fails one test.
+     - tests/test_model.py
+   * - X3
+     - agreement_lsb compares codes at the centres of 16 codes without noise, so an offset
+       error under about 0.45 LSB, a swapped offset sign or noise in wrong units cannot move it.
+       It checks the array's ratios and any error of half an LSB or more.
+     - Minor
+     - No fix. The locked row is met as its words say. The offset enters the model from the
+       offset bench, whose own row holds the MSB threshold with the array attached to 0.5 LSB,
+       and the noise terms are printed at each corner. The model notes say that the agreement
+       is blind to noise and to small offsets.
+     - offset, comparator_noise and model in CI
+   * - X4
+     - The logic supply switch was used only in the powerdown deck, whose row is a stretch row,
+       so a header gated by en instead of its inverse, or a reset that ignored vdd_logic, passed
+       every gating row.
+     - Threatens a row
+     - Every deck with the logic in d_cosim takes the logic's clock and reset through the
+       switch. A planted fault gates the header by en and is caught by code_error_typical. The
+       switch's drop under the logic's own load is not in a committed bench, because the logic
+       draws nothing in d_cosim.
+     - levels at every corner; fault header_gate_on_en
+   * - X5
+     - power_total left out the switch's gate capacitors and clock gate.
+     - Minor
+     - The power deck includes the switch through the logic's include.
+     - power at tt
+   * - X6
+     - The logic include still said that kit buffers redrive the logic's outputs.
+     - Minor
+     - The comment names the AND gates that hold them.
+     - none needed

@@ -93,6 +93,37 @@ def test_top_plate_ktc():
     assert parameters.top_plate_noise_v() == pytest.approx(expected, rel=1e-6)
 
 
+def test_top_plate_ktc_with_unequal_capacitances():
+    parameters = sar_model.ideal_parameters()
+    parameters.top_capacitance_f = 2e-12
+    parameters.vcmh_capacitance_f = 0.5e-12
+    expected = math.sqrt(1.380649e-23 * 300.15 * (1 / 2e-12 + 1 / 0.5e-12))
+    assert parameters.top_plate_noise_v() == pytest.approx(expected, rel=1e-6)
+
+
+def test_ktc_alone_lowers_sndr_by_its_share_of_the_quantisation_noise():
+    parameters = sar_model.ideal_parameters()
+    sigma = 0.5
+    capacitance = 2 * 1.380649e-23 * 300.15 / (sigma * parameters.lsb) ** 2
+    parameters.top_capacitance_f = parameters.vcmh_capacitance_f = capacitance
+    vin, slope, _ = sar_model.coherent_sine(parameters)
+    sndr = np.mean([sar_model.sndr_db(sar_model.convert(parameters, vin, slope, seed=seed), 1019)
+                    for seed in range(4)])
+    expected = IDEAL_SNDR - 10 * math.log10(1 + 12 * sigma ** 2)
+    assert sndr == pytest.approx(expected, abs=0.5)
+
+
+def test_settling_residue_moves_the_second_trials_thresholds_towards_mid_scale():
+    # With exp(-T/tau) = 1/256 the second trial still holds 1/256 of its quarter-scale step, so
+    # code 192's threshold falls by 0.25 LSB and code 64's rises by 0.25 LSB.
+    parameters = sar_model.ideal_parameters()
+    parameters.settle_tau_s = parameters.trial_time_s / math.log(256)
+    levels = sar_model.transitions(parameters) / parameters.lsb
+    assert levels[191] - 192 == pytest.approx(-0.25, abs=0.02)
+    assert levels[63] - 64 == pytest.approx(0.25, abs=0.02)
+    assert levels[127] - 128 == pytest.approx(0.0, abs=0.02)
+
+
 # OFFSET, TRACKING AND SUPPLY
 def test_offset_moves_the_threshold_in_its_own_direction():
     lsb = 1 / 256

@@ -89,13 +89,17 @@ header, held lines, clock gated (the design)        76.0 nA      powerdown, atte
 How the d_cosim decks stand for it
 ----------------------------------
 
-The d_cosim decks feed the logic en and clk directly and do not instance logic_switch. The AND
-gates that hold the lines are inside sar_adc, so every deck has them, and while en is high they
-pass the logic's lines as the buffers did. The levels deck at tt gave all 16 codes right after the
-change, in 419 s of CPU beside another run (354 s alone before the change).
+Every deck with the logic in d_cosim (levels, power, powerup, droop and the model bench's levels
+run) takes the logic's clock and reset through logic_switch, from benches/logic.inc: the bridges
+read clk_logic and en_logic, so a header that stays off holds the logic in reset and no word
+comes out (the planted fault header_gate_on_en). The logic draws nothing from vdd_logic there,
+so those decks load the switch with its own gate capacitors only. The testmode deck has its own
+bridges and still feeds the logic en and clk directly. The AND gates that hold the lines are
+inside sar_adc, so every deck has them, and while en is high they pass the logic's lines as the
+buffers did.
 
 While en is high and vdd_logic is up, the switch adds one gate delay to the clock and to en, so
-the logic sees the same sequence. It differs from the d_cosim decks in two ways:
+the logic sees the same sequence. It differs from the d_cosim decks, where the logic draws no current, in two ways:
 
 - At en rising, en_logic lags en by about 2.3 ns at ss_cold, the time that vdd_logic takes to
   pass the threshold of the gate that releases it. en is asynchronous with a budget of 100 ns in

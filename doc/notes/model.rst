@@ -90,7 +90,9 @@ error, a stopped step or an aborted run, and when a figure that a fit needs is m
 The 16 levels are run on transistors in the bench itself, with the logic in d_cosim, because
 benches share no results. The model converts the same code centres without noise, since the
 transistors make none in a transient, and agreement_lsb is the worst difference between the
-two codes.
+two codes. Because the levels sit at code centres and the model converts them without noise, an error of
+less than about 0.45 LSB in the offset, or noise in wrong units, cannot move agreement_lsb. It
+checks the array's ratios and any threshold error of half an LSB or more.
 
 SNDR comes from 2048 samples at 100 kS/s of a sine of 1019 cycles (49.756 kHz), centred at
 vref/2 with an amplitude of vref/2 less half an LSB, by an FFT with a rectangular window. The
