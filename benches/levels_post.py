@@ -17,7 +17,10 @@ BITS = 8
 
 
 def read_codes(data, vdd, count=len(LEVELS), first=FIRST_WORD_S, period=WORD_PERIOD_S):
-    """Codes at each strobe from columns time, valid, data7 .. data0."""
+    """Codes at each strobe from columns time, valid, data7 .. data0.
+
+    A word whose strobe never comes is None. A record that ends before a strobe is an error.
+    """
     if data.shape[1] != BITS + 2:
         raise measure.MeasureError(f"expected time, valid and {BITS} data columns, got {data.shape[1]}")
     time = data[:, 0]
@@ -26,7 +29,8 @@ def read_codes(data, vdd, count=len(LEVELS), first=FIRST_WORD_S, period=WORD_PER
         when = first + index * period
         valid = measure.value_at(time, data[:, 1], when)
         if valid < 0.5 * vdd:
-            raise measure.MeasureError(f"no valid strobe for word {index} at {when * 1e6:.2f} us")
+            codes.append(None)
+            continue
         code = 0
         for bit in range(BITS):
             level = measure.value_at(time, data[:, 2 + bit], when)
@@ -38,9 +42,10 @@ def read_codes(data, vdd, count=len(LEVELS), first=FIRST_WORD_S, period=WORD_PER
 
 
 def worst_error(codes, levels=LEVELS):
+    """Worst code error in LSB. A missing word counts as the whole range, 256 LSB."""
     if len(codes) != len(levels):
         raise measure.MeasureError(f"{len(codes)} codes for {len(levels)} levels")
-    return max(abs(code - level) for code, level in zip(codes, levels))
+    return max(2 ** BITS if code is None else abs(code - level) for code, level in zip(codes, levels))
 
 
 def analysis_seconds(log_text):
@@ -60,7 +65,11 @@ def main():
     data = measure.read_wrdata(folder / arguments.data, columns=BITS + 1)
     codes = read_codes(data, vdd, count=len(levels))
     for level, code in zip(levels, codes):
-        measure.print_figure(f"code_at_{level:03d}", code)
+        if code is None:
+            print(f"note: no valid strobe for the word of level {level}")
+        else:
+            measure.print_figure(f"code_at_{level:03d}", code)
+    measure.print_figure("missing_words", sum(code is None for code in codes))
     measure.print_figure("code_error_lsb", worst_error(codes, levels))
     measure.print_figure("cpu_s", analysis_seconds((folder / "run.log").read_text()))
 

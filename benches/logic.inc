@@ -1,8 +1,11 @@
 * LOGIC IN D_COSIM
 * The logic is compiled by make into build/sar_ctrl.vvp. Its clock and reset come through the
 * logic supply switch of the macro, and AND gates inside sar_adc hold its outputs low with en.
-* In d_cosim the logic draws nothing from vdd_logic, so the switch carries only its own load.
 xlogic_switch vdd 0 en clk vdd_logic en_logic clk_logic logic_switch
+* The logic draws nothing from vdd_logic in d_cosim. 44 Mohm stands in for the routed logic's
+* leakage at 27 C (about 27 nA), so that a header left off cannot float vdd_logic up on its own
+* leakage. The logic's switching current is not drawn here; the flow gives its power.
+rlogic_leakage vdd_logic 0 44meg
 
 * ngspice cuts trtol to 1 once XSPICE devices are present, which more than doubles the time
 * points of a conversion, so the truncation tolerance is set back to the ngspice default. The

@@ -148,6 +148,8 @@ def transistor_codes():
     folder, levels = run_deck("levels", "benches/levels.sp")
     data = measure.read_wrdata(folder / "levels.dat", columns=levels_post.BITS + 1)
     codes = levels_post.read_codes(data, float(os.environ["SIGNOFF_VDD"]))
+    if None in codes:
+        raise BenchError(f"the levels run gave no word for level {levels_post.LEVELS[codes.index(None)]}")
     return codes
 
 

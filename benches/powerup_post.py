@@ -35,9 +35,12 @@ def main():
     data = measure.read_wrdata(measure.run_folder() / "powerup.dat", columns=levels_post.BITS + 1)
     first = levels_post.read_codes(data, vdd, count=1)[0]
     expected = ideal_code(level)
-    measure.print_figure("first_code", first)
     measure.print_figure("ideal_code", expected)
-    measure.print_figure("code_error_lsb", abs(first - expected))
+    if first is None:
+        print("note: no valid strobe for the first word")
+    else:
+        measure.print_figure("first_code", first)
+    measure.print_figure("code_error_lsb", levels_post.worst_error([first], [expected]))
 
 
 if __name__ == "__main__":

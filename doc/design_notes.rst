@@ -127,6 +127,11 @@ Logic
   with gear or the trapezoidal rule, with shunts of 1 Gohm or 1 Tohm, gmin of 1e-10 or 100
   iterations a time point, and at tt as well. With the time step held to 0.2 ns it runs through
   the conversion at both corners.
+- Once the decks with the logic in d_cosim took the logic's clock and reset through the switch,
+  a planted header gated by en instead of its inverse still converted all 16 levels right at tt.
+  The logic draws nothing in d_cosim, so the header's off current alone floated vdd_logic up to
+  a high level. Those decks now load vdd_logic with 44 Mohm, the routed logic's leakage at 27 C.
+
 Bias generator
 --------------
 

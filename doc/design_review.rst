@@ -284,9 +284,10 @@ applied mutations to scratch copies of the model. Each case below was shown that
        every gating row.
      - Threatens a row
      - Every deck with the logic in d_cosim takes the logic's clock and reset through the
-       switch. A planted fault gates the header by en and is caught by code_error_typical. The
-       switch's drop under the logic's own load is not in a committed bench, because the logic
-       draws nothing in d_cosim.
+       switch, with 44 Mohm on vdd_logic for the logic's leakage at 27 C. A planted fault gates
+       the header by en and must be caught by code_error_typical. The switch's drop under the
+       logic's switching current is not in a committed bench, because the logic draws nothing
+       in d_cosim.
      - levels at every corner; fault header_gate_on_en
    * - X5
      - power_total left out the switch's gate capacitors and clock gate.

@@ -41,9 +41,18 @@ def test_worst_error_in_both_directions():
     assert levels_post.worst_error([4, 254], levels=[1, 254]) == 3
 
 
-def test_missing_strobe_fails():
+def test_missing_strobe_is_a_missing_word():
+    assert levels_post.read_codes(strobes([1, 2], valid=False), VDD, count=2) == [None, None]
+
+
+def test_missing_word_counts_as_the_whole_range():
+    assert levels_post.worst_error([1, None], levels=[1, 254]) == 256
+    assert levels_post.worst_error([None, 254], levels=[1, 254]) == 256
+
+
+def test_record_that_ends_before_a_strobe_fails():
     with pytest.raises(measure.MeasureError):
-        levels_post.read_codes(strobes([1, 2], valid=False), VDD, count=2)
+        levels_post.read_codes(strobes([1, 2]), VDD, count=3)
 
 
 def test_half_level_bit_fails():

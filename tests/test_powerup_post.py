@@ -64,13 +64,15 @@ def test_bits_are_read_msb_first(tmp_path, monkeypatch, capsys):
 
 
 # FAILURES
-def test_no_strobe_fails(tmp_path, monkeypatch):
+def test_no_strobe_reads_the_whole_range(tmp_path, monkeypatch, capsys):
     write_word(tmp_path / "powerup.dat", 128, valid=False)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     monkeypatch.setenv("SIGNOFF_VIN_LEVEL", "0.501953")
-    with pytest.raises(measure.MeasureError):
-        powerup_post.main()
+    powerup_post.main()
+    out = capsys.readouterr().out
+    assert "code_error_lsb = 256" in out
+    assert "first_code" not in out
 
 
 def test_missing_inputs_fail(tmp_path, monkeypatch):

@@ -93,7 +93,10 @@ Every deck with the logic in d_cosim (levels, power, powerup, droop and the mode
 run) takes the logic's clock and reset through logic_switch, from benches/logic.inc: the bridges
 read clk_logic and en_logic, so a header that stays off holds the logic in reset and no word
 comes out (the planted fault header_gate_on_en). The logic draws nothing from vdd_logic there,
-so those decks load the switch with its own gate capacitors only. The testmode deck has its own
+so those decks load the switch with 44 Mohm, which stands in for the routed logic's leakage at
+27 C (about 27 nA). Without it a header left off floated vdd_logic up on its own leakage and the
+planted fault converted every level right. The power deck therefore counts about 32 nW of the
+logic's leakage twice, once there and once in the flow's figure. The testmode deck has its own
 bridges and still feeds the logic en and clk directly. The AND gates that hold the lines are
 inside sar_adc, so every deck has them, and while en is high they pass the logic's lines as the
 buffers did.
