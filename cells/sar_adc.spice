@@ -49,6 +49,7 @@ xwire_code6 code6 vss cparasitic c=10f
 xwire_code7 code7 vss cparasitic c=10f
 xwire_dp dp_core vss cparasitic c=5f
 xwire_dn dn_core vss cparasitic c=5f
+xwire_vref vref vss cparasitic c=50f  ; about 250 um of reference line to the nine drivers and the divider
 xwire_en_buf en_buf vss cparasitic c=10f
 .ends sar_adc
 

@@ -70,7 +70,7 @@ clk        input      1 MHz
 en         input      high: bias on and conversions back to back; low: power-down and reset
 test       input      production-test mode
 scan_in    input      forced code in test mode, MSB first
-data[7:0]  output     result, held until the next word
+data[7:0]  output     result, held until the next word; not driven while en is low
 valid      output     one-cycle strobe of a new word, or of a new test-mode decision
 decision   output     comparator decision, registered at every rising clock edge
 =========  =========  ==========================================================================
@@ -91,9 +91,13 @@ the clock, so the first conversion starts sampling at the second rising edge aft
 conversion that is running when en falls is abandoned. en must be low for at least one rising
 clock edge after the supply comes up, because the logic has no reset of its own.
 
-With en low the bias generator, the Vcm buffer and the comparator are off. The first word after en
-rises is already within the limits of the results table, and the power-up rows hold it at four
-input levels from 64 mV to 1.0 V.
+With en low the bias generator, the Vcm buffer and the comparator are off, the logic's supply is
+switched off by a header and its clock is stopped at the macro's edge, so the clock may keep
+running at the clk pin. The lines from the logic into the analog blocks are held low. data, valid
+and decision are not driven while en is low, so the word must be read before en falls. When en
+rises the header charges the logic's supply, and the logic's reset is released once that supply
+is up. The first word after en rises is already within the limits of the results table, and the
+power-up rows hold it at four input levels from 64 mV to 1.0 V.
 
 Test mode
 ---------

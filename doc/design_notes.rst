@@ -101,6 +101,18 @@ Top level and logic
   the circuit's own. The bench now ramps the supply from zero and raises en at 1 us, as the
   power-up bench does, and samples at 5 us. It reads 0.154 LSB at ss_cold (a single run of that
   bench at that corner).
+- The whole CI run after that stopped twice on "timestep too small" at vref: the levels deck of
+  mismatch sample 1 at tt at 3.467 us, and the offset deck at ff_hot 0.6 ns into the latch edge of
+  its fourth trial, where the model bench's offset run stopped too. vref had no wire load of its
+  own in the top level. It now carries 50 fF for its line to the nine drivers and the divider, and
+  with it the levels deck converts samples 1 and 2 at tt with no error (signoff sim, 377 to 384 s
+  of CPU each). The offset deck still stopped at the same point with 50 fF or 200 fF on vref, with
+  a 1 pF pin capacitor, with a step limit, with gmin at 1e-13 and with gear of order 2, and the
+  stop moved with the latch edge when the edge was moved by 0.1 ns. It ran with a current
+  tolerance of 10 pA, with reltol at 2e-4, with the trapezoidal rule, and with vref driven without
+  its 20 ohm, each reading the same offset of -0.038 mV. A model's current at vref does not settle
+  to the default 1 pA there, and no current of the circuit changes at that instant, so the offset
+  deck now sets abstol to 10 pA; it reads 0.0098 LSB at ff_hot (signoff sim).
 
 Logic
 -----
