@@ -285,7 +285,8 @@ applied mutations to scratch copies of the model. Each case below was shown that
      - Threatens a row
      - Every deck with the logic in d_cosim takes the logic's clock and reset through the
        switch, with 44 Mohm on vdd_logic for the logic's leakage at 27 C. A planted fault gates
-       the header by en and must be caught by code_error_typical. The switch's drop under the
+       the header by en; code_error_typical catches it, because no word comes and each of the
+       16 levels counts as 256 LSB (CI's faults stage, and a run on a copy). The switch's drop under the
        logic's switching current is not in a committed bench, because the logic draws nothing
        in d_cosim.
      - levels at every corner; fault header_gate_on_en
