@@ -113,6 +113,12 @@ Top level and logic
   its 20 ohm, each reading the same offset of -0.038 mV. A model's current at vref does not settle
   to the default 1 pA there, and no current of the circuit changes at that instant, so the offset
   deck now sets abstol to 10 pA; it reads 0.0098 LSB at ff_hot (signoff sim).
+- The whole CI run with the vref wire then stopped the powerup deck at ss_cold with vin at the
+  centre of code 254, at 7.06 us on "timestep too small" with no node named. A copy of that run
+  with abstol at 10 pA, and another without the vref wire, each gave the first word 254. The
+  powerup deck now sets abstol to 10 pA, and its twelve runs (four levels at tt, ss_cold and
+  ff_hot, signoff sim) give every first word exactly. Every other deck of that whole run
+  finished, and they keep the default tolerance, so that their figures stay those of that run.
 
 Logic
 -----
