@@ -205,7 +205,7 @@ def read_record(path):
     """A model record, one JSON object that the model bench writes into each corner's folder.
 
     vref (V), bits and sample_rate_hz (Hz) describe the converter. codes holds one record of the
-    output words for a sine near Nyquist, a power of two long, and transitions_v holds the
+    output words for a sine of input_hz near Nyquist, a power of two long, and transitions_v holds the
     2^bits - 1 inputs (V) at which the output steps from code k - 1 to code k, k = 1 upward.
     corner, if given, names the corner in the plots' titles.
     """
@@ -213,7 +213,7 @@ def read_record(path):
         record = json.loads(read_text(path))
     except json.JSONDecodeError as error:
         raise PlotError(f"{path}: {error}") from error
-    for key in ("vref", "bits", "sample_rate_hz", "codes", "transitions_v"):
+    for key in ("vref", "bits", "sample_rate_hz", "input_hz", "codes", "transitions_v"):
         if key not in record:
             raise PlotError(f"{path}: no {key}")
     bits = record["bits"]
@@ -241,18 +241,28 @@ def worst_record(run, config=CONFIG):
     return bench_folder(run, "model", where.split()[0]) / RECORD, where
 
 
-def spectrum(codes, bits):
-    """Windowed spectrum in dBFS, and the SNDR of the record in dB."""
+def spectrum(codes, bits, cycles=None):
+    """Spectrum in dBFS, the signal's bin and the SNDR of the record in dB.
+
+    A coherent record (cycles given) is read with a rectangular window and its signal in one bin,
+    as the model bench reads it. Any other record gets a four-term Blackman-Harris window, with
+    the main lobe of the signal counted as signal.
+    """
     codes = np.asarray(codes, dtype=float)
     size = codes.size
-    # four-term Blackman-Harris, so that a record that is not coherent still reads right
-    phase = 2 * np.pi * np.arange(size) / size
-    window = 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+    if cycles is None:
+        phase = 2 * np.pi * np.arange(size) / size
+        window = 0.35875 - 0.48829 * np.cos(phase) + 0.14128 * np.cos(2 * phase) - 0.01168 * np.cos(3 * phase)
+        spread = 4  # bins of the window's main lobe on each side
+    else:
+        if not 0 < cycles < size // 2:
+            raise PlotError(f"signal bin {cycles} is outside the record of {size} samples")
+        window = np.ones(size)
+        spread = 0
     power = np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
     full_scale = (2 ** bits / 2 * window.sum() / 2) ** 2
-    spread = 4  # bins of the window's main lobe on each side
     power[: spread + 1] = 0.0
-    peak = int(np.argmax(power))
+    peak = int(np.argmax(power)) if cycles is None else int(cycles)
     signal_bins = slice(max(peak - spread, 0), peak + spread + 1)
     signal = power[signal_bins].sum()
     rest = power.sum() - signal
@@ -260,6 +270,13 @@ def spectrum(codes, bits):
         raise PlotError("the record has no signal or no noise")
     level = 10 * np.log10(np.maximum(power, 1e-30) / full_scale)
     return level, peak, 10 * math.log10(signal / rest)
+
+
+def record_cycles(record):
+    """Whole cycles of the input in the record, or None when the record is not coherent."""
+    size = len(record["codes"])
+    cycles = record["input_hz"] * size / record["sample_rate_hz"]
+    return round(cycles) if abs(cycles - round(cycles)) < 1e-6 else None
 
 
 def linearity(transitions):
@@ -272,7 +289,7 @@ def linearity(transitions):
 
 
 def plot_spectrum(record, where, output):
-    level, peak, sndr = spectrum(record["codes"], record["bits"])
+    level, peak, sndr = spectrum(record["codes"], record["bits"], record_cycles(record))
     size = len(record["codes"])
     frequency = np.arange(level.size) * record["sample_rate_hz"] / size / 1e3
     figure, axes = plt.subplots(figsize=SIZE)

@@ -304,3 +304,46 @@ def test_missing_run_folder_fails(tmp_path):
                              str(tmp_path / "bias.png")], cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0 and "missing" in result.stderr
     assert not (tmp_path / "bias.png").exists()
+
+
+# COHERENT RECORDS
+def test_coherent_record_reads_as_the_model_bench_does():
+    sys.path.insert(0, str(ROOT))
+    from model import sar_model
+    record = plots.read_record(IDEAL)
+    cycles = plots.record_cycles(record)
+    assert cycles == 2039
+    level, peak, sndr = plots.spectrum(record["codes"], record["bits"], cycles)
+    assert peak == 2039
+    assert sndr == pytest.approx(sar_model.sndr_db(record["codes"], cycles), abs=1e-9)
+    assert sndr == pytest.approx(6.02 * 8 + 1.76, abs=0.3)
+    assert level[peak] == pytest.approx(0.0, abs=0.1)
+
+
+def test_coherent_half_amplitude_reads_6_db_lower():
+    half = ideal_record(amplitude=0.2485)
+    _, _, sndr_half = plots.spectrum(half["codes"], 8, 2039)
+    assert sndr_half == pytest.approx(49.9 - 6.0, abs=0.6)
+
+
+def test_record_that_is_not_coherent_has_no_cycles():
+    record = ideal_record()
+    record["input_hz"] *= 1.0001
+    assert plots.record_cycles(record) is None
+
+
+def test_signal_bin_outside_the_record_fails():
+    record = ideal_record()
+    with pytest.raises(plots.PlotError):
+        plots.spectrum(record["codes"], 8, 2048)
+    with pytest.raises(plots.PlotError):
+        plots.spectrum(record["codes"], 8, 0)
+
+
+def test_record_without_input_frequency_fails(tmp_path):
+    record = ideal_record()
+    del record["input_hz"]
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(plots.PlotError):
+        plots.read_record(path)
