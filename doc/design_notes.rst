@@ -223,6 +223,70 @@ Sampler and Vcm buffer
   6 to 25 fF of units, while the gates were sized for the units. The four small lines got gates of
   3, 1.8, 1.3 and 5 times their share, and the spread is 1.73 ns at ss_cold.
 
+- At fast and hot with 1.08 V and slow passives (ff_hot_low_supply) the generator gives the
+  buffer 111 nA against 236 nA at tt, and at 85 C the output devices sit deep in weak inversion
+  with n UT near 40 mV. The class-AB recovery then slows by about three times, and vcm_step read
+  28.0 mV. vcm_wake read 16.9 mV there and 11.5 mV at ff_cold_high_supply, where the wake-up
+  stage's own offset (the drain voltage difference of its mirror and pair) is largest. We made
+  three attempts on the Vcm rows. None holds at every corner and crossing, so the cell is
+  unchanged. The figures below are from signoff sim of vcm_step and vcm_wake at each corner on
+  the schematic blocks with the extracted cdac.
+- Attempt 1 gave the sink's bias diode (now two fingers) a current that does not fall at fast
+  and hot, from 31 rhigh units (15.5 Mohm) between vdd and vbs behind a PMOS head gated by en,
+  in parallel with the two load copies. That is about 65 nA at tt, and by our estimate the
+  sink's quiescent current at ff_hot_low_supply rises from about 70 to 180 nA. The hold's sink became 16 sink
+  fingers on vbs so that the hold still matches the sink, and the switches on a went to 1 um to
+  cut their leakage at 85 C. The rising step at ff_hot_low_supply recovered (7.1 mV), but the
+  falling one read 13.8 mV. There the sink's gate is thrown 0.26 V below vss, XMREF turns on from
+  its bias and gn gains about 27 mV of charge. The wake got worse everywhere. The stage, still on
+  the generator, brought vcm up slowly against the stronger sink, its flag integrated on the way
+  and released it before the first sampling phase, and the slow main loop was then left with
+  the sample. The bias string also holds about 0.5 pF, so vbs takes microseconds to settle after
+  en.
+- Attempt 2 kept attempt 1 and drove XMREF's gate from an inverter whose low side is gn itself,
+  so that while top_rst is high the gate follows gn and a gate below vss cannot turn it on. The
+  flag was allowed to release the stage only after the first sampling phase (a set-reset latch
+  of two kit NOR2 gates, set by top_rst and cleared by en). The stage's tail got 16 sink fingers
+  on vbs, its mirror went to 6 um and its pair to 8 um to cut the offset, and the hold's sink went
+  to 10 fingers, because the short hold device at a drain of 0.87 V carries more than its copy
+  (10 fingers left vcm closest to ref at the end of sampling in direct runs of 10, 12 and 16). vcm_step met the row at all seven corners. vcm_wake gave no value at tt,
+  ff_hot, ff_hot_low_supply and ff_cold_high_supply, because the bench's second run keeps the
+  array idle, the latch is never set, the stage never lets go and Vcm never settles on the level
+  of the first run.
+- Attempt 3 dropped the latch and raised the flag's capacitor from 84 fF to 0.6 pF, so that the
+  release comes several microseconds after the balance. It then falls after the first sampling
+  phase, and an idle buffer still releases. vcm_step met the row everywhere, and vcm_wake met it
+  at five corners but read 10.15 mV at ff_hot. At ss_cold_fast_passives vcm_wake_mv was 0.12 mV,
+  which signoff did not take as a figure in mV, so that row has no value. A look after the sweep
+  showed that the minimum PMOS pull-up of XMREF's gate leaks from vdd into gn while top_rst is
+  high at 85 C. In vcm_step at ff_hot_low_supply gn sat at 0.153 V against 0.091 V on vbs in the
+  operating point, and Vcm sat at 0.467 V before the first step, 19 mV above ref. A next try
+  needs a pull-up that cannot leak into gn.
+
+The table gives vcm_error_mv (Step), vcm_wake_mv (Wake) and buffer_ua, with 0 for the cell
+before the attempts. "none" is a run whose post script gave no value, and signoff took neither 0.09 nor 0.12
+as a figure in mV. vcm_level_error_mv
+of attempt 3 was 1.9, 1.3, 4.5, 1.6, 5.3, 2.5 and 1.3 mV in the order of the table.
+
+=====================  ======  ======  ======  ======  ======  ======  ======  ======  ======
+Corner                 Step 0  Step 1  Step 2  Step 3  Wake 0  Wake 1  Wake 2  Wake 3  uA 3
+=====================  ======  ======  ======  ======  ======  ======  ======  ======  ======
+tt                     4.5     3.1     5.1     5.0     9.4     16.0    none    4.3     0.405
+ss_cold                8.4     5.6     2.3     2.3     5.4     7.2     5.2     4.9     0.255
+ff_hot                 5.8     1.7     4.6     4.7     6.2     4.5     none    10.15   0.740
+ss_cold_fast_passives  5.9     5.6     8.2     8.2     3.4     96.9    0.09    0.12    0.443
+ff_hot_low_supply      28.0    13.8    8.9     8.9     16.9    24.1    none    6.2     0.398
+ss_hot                 3.4     4.2     5.0     5.0     8.6     69.9    0.48    0.59    0.471
+ff_cold_high_supply    7.8     2.4     5.1     5.3     11.5    25.9    none    8.3     0.368
+=====================  ======  ======  ======  ======  ======  ======  ======  ======  ======
+
+- buffer_ua was 0.252 uA at tt before the attempts and 0.404 to 0.405 uA with each of them, within the
+  0.5 uA row but about 0.18 uW more for the converter. Before the three attempts, direct ngspice
+  runs on the configuration's netlist tried a bias string into the generator's diode, so that
+  every part of the buffer scales with the sum. Ten units (5 Mohm) gave 8.6 mV in vcm_step at
+  ff_hot_low_supply but 0.585 uA at tt, and sixteen units gave 0.463 uA and 13.2 mV.
+- vcm_loop and the offset bench were not run, because no attempt met the Vcm rows everywhere.
+
 DAC
 ---
 
