@@ -183,7 +183,9 @@ list of open items:
   boost and the wake-up stage scale with it. vcm_step reads 28 mV and vcm_wake 17.1 mV against
   10 mV, and the offset bench stopped because Vcm sat 62 mV high before its sample, so the
   sampled offset has no value at any crossing in the table. Its run logs give 0.018 LSB at the
-  other three crossings. Fast and cold at 1.32 V, vcm_wake reads 11.5 mV.
+  other three crossings. Fast and cold at 1.32 V, vcm_wake reads 11.5 mV. Three attempts at the
+  buffer are recorded in the design notes. The best met vcm_recovery at every corner and crossing
+  (worst 8.9 mV) but read 10.15 mV in vcm_wake at ff_hot, so the cell is unchanged.
 - Bias start-up at fast, hot and 1.08 V with slow passives. The current settled within 5% 1.81 us
   after en, against 1.5 us, in the run of the table. The generator's compensation capacitor was
   then cut from 0.66 to 0.49 pF (the third attempt in the design notes), and a single run of

@@ -551,16 +551,17 @@ The figures in the table come from these runs:
 
 Notes on the table:
 
-- The levels deck's eight mismatch samples and the comparator's ramp bench stopped on "timestep
-  too small" in some samples of run 1, so those two rows are not measured. Both decks have since
-  been changed, and single runs read at most 1 LSB of code error over the eight samples and an
-  offset sigma of 1.35 mV, but no whole run has measured them yet.
-- The power deck stopped in the same way at tt in run 1. Run 3 is that deck at a later commit,
-  at which every deck with the logic runs on gear.
-- The converter's Python model is not built yet, so its SNDR and its agreement with the
-  transistor codes are not measured.
-- The power-down row holds the analog blocks and the interface buffers only. The logic runs in
-  d_cosim and draws nothing there, so the macro does not meet this stretch row yet.
+- The model's rows come from the model bench at each corner. It runs the block decks at that
+  corner on transistors, fits the model's parameters, converts a coherent sine of 1019 cycles in
+  2048 samples (49.76 kHz) at full scale less half an LSB, and runs the 16 levels on transistors
+  to compare their codes with the model's. The comparator's noise is the .noise estimate of the
+  noise row, drawn as seeded random numbers (seed 1). The table calls these rows "schematic"
+  because their parameters come from the schematic with the extracted cdac.
+- The power-down row is the whole macro on transistors at tt and 85 C with en low: the analog
+  blocks, the hold gates on the lines into them, the logic's supply switch and the routed logic
+  as a SPICE netlist of the kit's cells.
+- The logic draws no current in d_cosim, so the power row adds the routed flow's estimate of the
+  logic's power at 1 MHz to the analog power on transistors.
 
 Curves
 ------
@@ -573,8 +574,7 @@ Bias current against supply
 
 The bias generator's output current over the supply range at each corner, from the schematic in
 run 1. The legend gives the bias_supply bench's own figure, the spread of the current over the
-range as a share of its mean. A signoff sim of the bench at the three corners at commit fd9340e,
-after the generator's enable node got its wire load, draws the same plot.
+range as a share of its mean.
 
 Power by block
 ~~~~~~~~~~~~~~
@@ -604,6 +604,15 @@ below it, drawn from the GDS that the layout script writes.
 Spectrum and linearity
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The spectrum near Nyquist and the INL and DNL over every code come from the model at its worst
-corner. They are drawn by ``make plots-model`` once the model bench has run, and are not yet in
-this datasheet.
+.. image:: plots/model_spectrum.png
+   :width: 600
+
+.. image:: plots/model_linearity.png
+   :width: 600
+
+The spectrum of the model's 2048-sample sine near Nyquist and its DNL and INL over every code,
+at the corner where the model's SNDR is lowest, from the model bench in run 1. The spectrum is
+read with a rectangular window because the record is coherent, as the bench reads it. The
+transitions of the linearity plot come from a noise-free ramp of 64 points per LSB through the
+model, so they show the weights of the extracted cdac and the reference's settling residue. The
+comparator's noise and the sampler's tracking delay, which needs a moving input, are not in them.

@@ -263,15 +263,16 @@ Sampler and Vcm buffer
   release comes several microseconds after the balance. It then falls after the first sampling
   phase, and an idle buffer still releases. vcm_step met the row everywhere, and vcm_wake met it
   at five corners but read 10.15 mV at ff_hot. At ss_cold_fast_passives vcm_wake_mv was 0.12 mV,
-  which signoff did not take as a figure in mV, so that row has no value. A look after the sweep
+  which signoff held to be a figure not printed in mV unless the bench lists it as printed, so
+  that row has no value. A look after the sweep
   showed that the minimum PMOS pull-up of XMREF's gate leaks from vdd into gn while top_rst is
   high at 85 C. In vcm_step at ff_hot_low_supply gn sat at 0.153 V against 0.091 V on vbs in the
   operating point, and Vcm sat at 0.467 V before the first step, 19 mV above ref. A next try
   needs a pull-up that cannot leak into gn.
 
 The table gives vcm_error_mv (Step), vcm_wake_mv (Wake) and buffer_ua, with 0 for the cell
-before the attempts. "none" is a run whose post script gave no value, and signoff took neither 0.09 nor 0.12
-as a figure in mV. vcm_level_error_mv
+before the attempts. "none" is a run whose post script gave no value. signoff took neither 0.09 nor 0.12
+as a figure in mV, because the bench does not list vcm_wake_mv as printed. vcm_level_error_mv
 of attempt 3 was 1.9, 1.3, 4.5, 1.6, 5.3, 2.5 and 1.3 mV in the order of the table.
 
 =====================  ======  ======  ======  ======  ======  ======  ======  ======  ======
