@@ -1,8 +1,10 @@
 comparator preamplifier tail current over the supply sweep
 
 * SUPPLIES
-* The comparator draws through vcompsense and takes its reference through vbiassense, so the
-* tail current is the difference. The latch is held in reset after one decision and draws only leakage.
+* The comparator draws through vcompsense, and the tail current is that less the current of the
+* tail mirror's PMOS diode, read from the device. The diode does not carry the generator's current,
+* because the copy into it is degenerated. The latch is held in reset after one decision and draws
+* only leakage.
 vdd vdd 0 {vdd}
 vcompsense vdd vddcomp 0
 vlogic vlogic 0 {vdd}
@@ -13,7 +15,6 @@ bclk clk 0 v = v(vdd) * v(clkpulse)
 
 * BIAS
 xbias vdd 0 en ibias ibias_vcm bias_vgsr
-vbiassense ibias ibias_comp 0
 xwire_ibias ibias 0 cparasitic c=20f
 xload_vcm ibias_vcm ibias_vcm 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
@@ -24,13 +25,13 @@ vcmhsrc cmhsrc 0 0.45
 rcmh cmhsrc vcmh 10k
 
 * DEVICE AND LOAD
-xdut vddcomp 0 vtop vcmh ibias_comp clk dp dn comparator
+xdut vddcomp 0 vtop vcmh ibias clk dp dn comparator
 xloadp qp dp vlogic 0 sg13g2_inv_1
 xloadn qn dn vlogic 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save i(vcompsense) i(vbiassense)
+save i(vcompsense) @n.xdut.xmbp.nsg13_lv_pmos[ids]
 
 * SUPPLY STEPS
 * A DC sweep leaves the SR latch at its metastable point, where it draws crowbar current, so
@@ -43,7 +44,7 @@ while supply lt 1.3201
   let comparator_a = -1
   let reference_a = -1
   meas tran comparator_a avg i(vcompsense) from=2u to=3u
-  meas tran reference_a avg i(vbiassense) from=2u to=3u
+  meas tran reference_a avg @n.xdut.xmbp.nsg13_lv_pmos[ids] from=2u to=3u
   echo "point $&supply $&comparator_a $&reference_a"
   destroy $curplot
   let supply = supply + 0.02

@@ -1,4 +1,4 @@
-"""Preamplifier tail current over the supply steps: comparator supply current less its reference."""
+"""Preamplifier tail current over the supply steps: comparator supply current less its mirror diode's."""
 
 import sys
 
@@ -36,7 +36,7 @@ def tail_change(points):
     if abs(supply.min() - SUPPLY_LOW) > 1e-3 or abs(supply.max() - SUPPLY_HIGH) > 1e-3:
         raise measure.MeasureError(f"steps cover {supply.min()} to {supply.max()} V, not {SUPPLY_LOW} to {SUPPLY_HIGH} V")
     if np.any(reference < MINIMUM_REFERENCE):
-        raise measure.MeasureError("the generator sinks no reference current at some point")
+        raise measure.MeasureError("the tail mirror's diode carries no current at some point")
     tail = comparator - reference
     if np.any(tail < MINIMUM_TAIL):
         raise measure.MeasureError(f"the tail carries {tail.min():.3g} A at some point: the preamplifier is off")

@@ -295,6 +295,28 @@ Comparator
   edge. A 0.1 Tohm shunt moved the stop to ibias, while 5 ns edges at the clock source (the
   buffer still sharpens them) let it finish. With them the eight samples at tt give a sigma of
   1.35 mV, and ss_cold and ff_hot run.
+- At three crossings the preamplifier gain missed 10 (5.6 at ss_cold_fast_passives, 4.9 at
+  ss_hot and 8.2 at ff_hot_low_supply). The 1:1 copy made the output level 3 (RL/R1) times the
+  generator's VGS, which ran from 0.33 to 0.88 V, a spread of 2.7 to 1. A gain of 10 needs about
+  0.42 V fast and hot, and the pair leaves saturation above about 0.74 V at ss_hot, so no load
+  size fits. The copy into the tail's PMOS diode is now degenerated: XMBN is 32 times XMBD, with
+  624 kohm of rhigh (seven of the load's segments) in its source and an 8/1 um cascode. Its
+  current follows n UT rather than VGS, and the output level runs from 0.45 to 0.72 V. signoff
+  sim of comparator_dc on the schematic gives a gain of 15.5, 18.0 and 12.8 at tt, ss_cold and
+  ff_hot, and 18.0, 13.0, 12.0 and 15.2 at ss_cold_fast_passives, ss_hot, ff_hot_low_supply and
+  ff_cold_high_supply. The other comparator rows hold at all seven, with the figures in the
+  block notes. The static current at tt falls from 1.65 to 1.49 uA, while at ff_hot it rises from
+  1.87 to 2.42 uA, where no current row applies.
+- comparator_tail took the tail as the comparator's current less the generator's, which held
+  only while the copy into the PMOS diode was 1:1. The bench now subtracts the diode's own current,
+  read from the device. On the earlier cell it reads 1.15% at tt against 1.19%.
+- With the degenerated copy the droop deck stopped at tt on "timestep too small" at vref, 3.27 us
+  into the run, in the first conversion, while the earlier cell ran through. ss_cold and ff_hot ran
+  and read every code exactly. It is the stop that the offset deck met, and the droop deck now sets
+  abstol to 10 pA as that deck does. It then reads every code exactly at tt, ss_cold and ff_hot
+  (signoff sim on the schematic). droop_hold reads 0.21, 0.18 and 0.25 LSB at tt, ss_cold and
+  ff_hot, and the earlier cell reads 0.21 LSB at tt in today's deck, so the change leaves it as
+  it was.
 
 Logic flow
 ----------

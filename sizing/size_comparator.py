@@ -13,15 +13,22 @@ import tables  # noqa: E402
 CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 VCM = 0.45
 BIAS_A = 236e-9                       # generator output at tt, from bias_supply
+BIAS_CORNER_A = {"tt": 236e-9, "ss_cold": 217e-9, "ff_hot": 261e-9}   # from comparator_tail
+RHIGH_CORNER = {"tt": 1.0, "ss_cold": 1700 / 1360, "ff_hot": 1020 / 1360}
 TAIL_UNITS = 6
-MIRROR_GAIN = 1.0                     # the copy into the PMOS diode is cascoded
-TAIL_A = TAIL_UNITS * BIAS_A * MIRROR_GAIN
+
+# degenerated copy into the PMOS diode
+COPY_A = 213e-9                        # at tt, sets the output level
+WIDLAR_RATIO = 32                      # XMBN against XMBD, both 4 um long
+DIODE_W_UM = 1.0
+SOURCE_BENDS = 6
+TAIL_A = TAIL_UNITS * COPY_A
 
 PAIR_W_UM, PAIR_L_UM = 24.0, 1.0
 TAIL_UNIT_W_UM, TAIL_UNIT_L_UM = 8.0, 8.0
 TABLE_L_UM = 4.0                       # longest length in the tables
 LATCH_W_UM, LATCH_L_UM = 1.0, 0.26
-OUTPUT_CM_V = 0.63                     # preamp output level at tt, raised so that ff_hot keeps a gain of 10
+OUTPUT_CM_V = 0.57                     # preamp output level at tt
 
 # input balance, from droop_hold at tt without the balance capacitor
 VTOP_DROOP_MV, VCMH_DROOP_MV = 8.0, 21.6
@@ -52,20 +59,55 @@ def at_density(corner, device, length_um, density):
     }
 
 
-def rhigh_length_um(resistance):
+def rhigh_length_um(resistance, bends=RHIGH_BENDS):
     """Segment length of a bent rhigh of the chosen width for a target resistance."""
     weff = RHIGH_W_UM - 0.04
     # the model narrows weff once more by its xw of 0.04 um
     leff = (resistance - RHIGH_HEAD_OHM) * (weff - 0.04) / RHIGH_SHEET
-    bend = (2 / 1.85 * weff + 0.18) * RHIGH_BENDS
-    return (leff - bend) / (RHIGH_BENDS + 1)
+    bend = (2 / 1.85 * weff + 0.18) * bends
+    return (leff - bend) / (bends + 1)
+
+
+# DEGENERATED COPY
+def copy_current(corner, source_ohm):
+    """Current of XMBN whose VGS plus its source drop equals the diode's VGS, by bisection."""
+    diode = at_density(corner, "nmos", TABLE_L_UM, BIAS_CORNER_A[corner] / DIODE_W_UM)["vgs"]
+    width = WIDLAR_RATIO * DIODE_W_UM
+    low, high = 0.2 * BIAS_CORNER_A[corner], 4 * BIAS_CORNER_A[corner]
+    for _ in range(60):
+        current = math.sqrt(low * high)
+        copy = at_density(corner, "nmos", TABLE_L_UM, current / width)["vgs"]
+        if copy + current * source_ohm > diode:
+            high = current
+        else:
+            low = current
+    return current
+
+
+def degenerated_copy(load):
+    """Source resistor for COPY_A at tt, then the copy, output level and gain at each corner.
+
+    The copy carries about n UT ln(K Iin / Iout) / R, so the IR drop on the loads follows UT
+    rather than the generator's VGS."""
+    diode = at_density("tt", "nmos", TABLE_L_UM, BIAS_A / DIODE_W_UM)["vgs"]
+    copy = at_density("tt", "nmos", TABLE_L_UM, COPY_A / (WIDLAR_RATIO * DIODE_W_UM))["vgs"]
+    source_ohm = (diode - copy) / COPY_A
+    print(f"source resistor {source_ohm / 1e3:.0f} kohm ({(diode - copy) * 1e3:.0f} mV at tt): rhigh "
+          f"w={RHIGH_W_UM} um, b={SOURCE_BENDS}, l={rhigh_length_um(source_ohm, SOURCE_BENDS):.2f} um per segment")
+    print("corner   copy    output level  gain at level")
+    for corner in CORNERS:
+        scale = RHIGH_CORNER[corner]
+        current = copy_current(corner, source_ohm * scale)
+        level = TAIL_UNITS / 2 * current * load * scale
+        gm_id = at_density(corner, "pmos", PAIR_L_UM, TAIL_UNITS / 2 * current / PAIR_W_UM)["gm_id"]
+        print(f"{corner:8s} {current * 1e9:4.0f} nA  {level:.3f} V       {gm_id * level:.1f}")
 
 
 # PREAMPLIFIER
 def preamplifier():
     side = TAIL_A / 2
     load = OUTPUT_CM_V / side
-    branch = BIAS_A * MIRROR_GAIN
+    branch = COPY_A
     print(f"tail {TAIL_A * 1e6:.2f} uA ({TAIL_UNITS} units of {branch * 1e9:.0f} nA), "
           f"preamplifier total {(TAIL_A + branch) * 1e6:.2f} uA")
     print(f"load {load / 1e3:.0f} kohm: rhigh w={RHIGH_W_UM} um, b={RHIGH_BENDS}, "
@@ -75,7 +117,7 @@ def preamplifier():
         pair = at_density(corner, "pmos", PAIR_L_UM, side / PAIR_W_UM)
         # the tail unit is looked up at the table's longest length with the same current per square
         tail = at_density(corner, "pmos", TABLE_L_UM,
-                          BIAS_A * MIRROR_GAIN / TAIL_UNIT_W_UM * TAIL_UNIT_L_UM / TABLE_L_UM)
+                          COPY_A / TAIL_UNIT_W_UM * TAIL_UNIT_L_UM / TABLE_L_UM)
         source = VCM + pair["vgs"]
         headroom = vdd - source
         # saturation needs about 4 UT beyond weak inversion; 2/(gm/ID) covers both regions.
@@ -85,6 +127,7 @@ def preamplifier():
         print(f"{corner:8s} {pair['gm_id']:5.1f}  {pair['vgs']:.3f}  {source:.3f}   "
               f"{headroom:.3f} (needs {2 / tail['gm_id']:.3f})  {source - saturation:.3f}      "
               f"{pair['gm_id'] * OUTPUT_CM_V:.1f}")
+    degenerated_copy(load)
     return side
 
 
