@@ -27,11 +27,6 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * LOGIC
 .include benches/logic.inc
 
-* A current tolerance of 10 pA, as in the offset deck, because at tt the first conversion stopped
-* with "timestep too small" on vref at 3.27 us once the comparator's tail copy was degenerated.
-* With 10 pA the deck reads the same exact codes at tt that it read before that change.
-.option abstol=1e-11
-
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

@@ -170,14 +170,16 @@ code 254 at all four crossings, and every comparator decision and latch-memory c
 These rows missed in that run. The last one has since been met, and the other two stand in the
 list of open items:
 
-- Preamplifier gain, at three crossings (crossing_preamp_gain). The preamplifier's output level is
-  its share of the generator's VGS/R current times an rhigh load. Slow and cold with fast
-  passives the current is 406 nA, against 217 nA at ss_cold, and the output sits at 0.879 V with
-  the tail at 0.941 V, so the pair leaves saturation and the gain falls to 5.6. Slow and hot the
-  output sits 80 mV under the tail (gain 4.9). Fast and hot at 1.08 V with slow passives the
-  current is 111 nA and the output sits at 0.33 V (gain 8.2). The locked corners give 16.6, 20.8
-  and 10.7, and ss_cold already leaves the pair only 0.13 V. A gain of 10 at every crossing needs
-  an output level that follows n UT rather than VGS, which this load cannot give.
+- Preamplifier gain, at three crossings. The preamplifier's output level was its share of the
+  generator's VGS/R current times an rhigh load. Slow and cold with fast passives the current
+  was 406 nA, against 217 nA at ss_cold, and the output sat at 0.879 V with the tail at
+  0.941 V, so the pair left saturation and the gain fell to 5.6. Slow and hot the output sat
+  80 mV under the tail (gain 4.9). Fast and hot at 1.08 V with slow passives the current was
+  111 nA and the output sat at 0.33 V (gain 8.2). The comparator's copy of the generator's
+  current is now degenerated, so that it follows n UT rather than VGS. Single signoff sim runs
+  of comparator_dc then give gains of 18.0, 12.0, 13.0 and 15.2 at the four crossings in the
+  order of the table, and the other comparator rows hold there (figures in the comparator's
+  block notes). The table above is from the run before that change.
 - The Vcm buffer at fast, hot and 1.08 V with slow passives (crossing_vcm_buffer). The buffer's
   bias is a copy of the generator's current, 111 nA there against 236 nA at tt, and its class-AB
   boost and the wake-up stage scale with it. vcm_step reads 28 mV and vcm_wake 17.1 mV against

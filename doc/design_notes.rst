@@ -119,6 +119,13 @@ Top level and logic
   powerup deck now sets abstol to 10 pA, and its twelve runs (four levels at tt, ss_cold and
   ff_hot, signoff sim) give every first word exactly. Every other deck of that whole run
   finished, and they keep the default tolerance, so that their figures stay those of that run.
+- The next whole run, with those two decks at 10 pA, met every row. The comparator's degenerated
+  tail copy (under Comparator below) then stopped the droop deck at tt at vref in the same way,
+  3.27 us into its first conversion. Three stops in three decks, each gone at 10 pA and each
+  moved by any small change of the netlist, are not a current of the circuit, so every deck of
+  the converter and of the crossings now runs with abstol at 10 pA, and the three decks no
+  longer set it themselves. 10 pA is under a thousandth of the smallest current that a row
+  depends on (the Vcm divider's 100 nA, and the 76 nA of the power-down row).
 
 Logic
 -----

@@ -247,10 +247,6 @@ Design notes
 Open points
 -----------
 
-- The sampler's vcmh switch is a quarter of the vtop switch. With vcmh now balanced, a switch
-  of equal size would remove the 0.2 LSB of sampled offset that the mismatch in injection adds.
-- The balance capacitor is sized against the schematic's top plate. An extracted array will add
-  wire capacitance to vtop, and droop_hold must be rerun on it.
 - The degenerated copy raises the comparator's current at ff_hot from 1.87 to 2.42 uA, because
   its current follows UT and the fast passives lower XRS. No current row applies there, but the
   power at ff_hot grows by about 0.7 uW. levels, power and the model were not rerun with it.
