@@ -30,6 +30,11 @@ unless a row says otherwise).
      - 1.08 V
      - 85 C
      - typical
+   * - ss_hot_fast_passives
+     - ss
+     - 1.08 V
+     - 85 C
+     - res, cap and hbt bcs
    * - ff_cold_high_supply
      - ff
      - 1.32 V
