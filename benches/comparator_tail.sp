@@ -1,10 +1,9 @@
 comparator preamplifier tail current over the supply sweep
 
 * SUPPLIES
-* The comparator draws through vcompsense, and the tail current is that less the current of the
-* tail mirror's PMOS diode, read from the device. The diode does not carry the generator's current,
-* because the copy into it is degenerated. The latch is held in reset after one decision and draws
-* only leakage.
+* The tail current is the sum of the six tail units' drain currents, read from the devices, so
+* that neither the mirror's diode nor the latch's leakage enters it. The latch is held in reset
+* after one decision.
 vdd vdd 0 {vdd}
 vcompsense vdd vddcomp 0
 vlogic vlogic 0 {vdd}
@@ -31,7 +30,7 @@ xloadn qn dn vlogic 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save i(vcompsense) @n.xdut.xmbp.nsg13_lv_pmos[ids]
+save @n.xdut.xmt1.nsg13_lv_pmos[ids] @n.xdut.xmt2.nsg13_lv_pmos[ids] @n.xdut.xmt3.nsg13_lv_pmos[ids] @n.xdut.xmt4.nsg13_lv_pmos[ids] @n.xdut.xmt5.nsg13_lv_pmos[ids] @n.xdut.xmt6.nsg13_lv_pmos[ids] @n.xdut.xmbp.nsg13_lv_pmos[ids]
 
 * SUPPLY STEPS
 * A DC sweep leaves the SR latch at its metastable point, where it draws crowbar current, so
@@ -41,11 +40,12 @@ while supply lt 1.3201
   alter vdd dc = $&supply
   alter vlogic dc = $&supply
   tran 5n 3u
-  let comparator_a = -1
-  let reference_a = -1
-  meas tran comparator_a avg i(vcompsense) from=2u to=3u
-  meas tran reference_a avg @n.xdut.xmbp.nsg13_lv_pmos[ids] from=2u to=3u
-  echo "point $&supply $&comparator_a $&reference_a"
+  let tail_i = @n.xdut.xmt1.nsg13_lv_pmos[ids] + @n.xdut.xmt2.nsg13_lv_pmos[ids] + @n.xdut.xmt3.nsg13_lv_pmos[ids] + @n.xdut.xmt4.nsg13_lv_pmos[ids] + @n.xdut.xmt5.nsg13_lv_pmos[ids] + @n.xdut.xmt6.nsg13_lv_pmos[ids]
+  let tail_a = -1
+  let diode_a = -1
+  meas tran tail_a avg tail_i from=2u to=3u
+  meas tran diode_a avg @n.xdut.xmbp.nsg13_lv_pmos[ids] from=2u to=3u
+  echo "point $&supply $&tail_a $&diode_a"
   destroy $curplot
   let supply = supply + 0.02
 end

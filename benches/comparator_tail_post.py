@@ -1,4 +1,4 @@
-"""Preamplifier tail current over the supply steps: comparator supply current less its mirror diode's."""
+"""Preamplifier tail current over the supply steps, summed over the tail units."""
 
 import sys
 
@@ -10,11 +10,11 @@ SUPPLY_LOW = 1.08
 SUPPLY_HIGH = 1.32
 MINIMUM_POINTS = 3
 MINIMUM_TAIL = 0.2e-6
-MINIMUM_REFERENCE = 20e-9
+MINIMUM_DIODE = 20e-9
 
 
 def read_points(text):
-    """Rows of supply, comparator current and reference current from the deck's point lines."""
+    """Rows of supply, tail current and the mirror diode's current from the deck's point lines."""
     rows = []
     for line in text.splitlines():
         fields = line.split()
@@ -32,12 +32,11 @@ def read_points(text):
 
 
 def tail_change(points):
-    supply, comparator, reference = points[:, 0], points[:, 1], points[:, 2]
+    supply, tail, diode = points[:, 0], points[:, 1], points[:, 2]
     if abs(supply.min() - SUPPLY_LOW) > 1e-3 or abs(supply.max() - SUPPLY_HIGH) > 1e-3:
         raise measure.MeasureError(f"steps cover {supply.min()} to {supply.max()} V, not {SUPPLY_LOW} to {SUPPLY_HIGH} V")
-    if np.any(reference < MINIMUM_REFERENCE):
+    if np.any(diode < MINIMUM_DIODE):
         raise measure.MeasureError("the tail mirror's diode carries no current at some point")
-    tail = comparator - reference
     if np.any(tail < MINIMUM_TAIL):
         raise measure.MeasureError(f"the tail carries {tail.min():.3g} A at some point: the preamplifier is off")
     return measure.percent_change(tail), float(np.mean(tail))

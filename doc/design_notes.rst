@@ -395,6 +395,11 @@ Comparator
   (signoff sim on the schematic). droop_hold reads 0.21, 0.18 and 0.25 LSB at tt, ss_cold and
   ff_hot, and the earlier cell reads 0.21 LSB at tt in today's deck, so the change leaves it as
   it was.
+- comparator_tail, taking the comparator's supply current less the diode's, still counted the
+  latch's and the inverters' leakage in the tail (0.92% against 0.75% in the tail branch alone at
+  ff_hot, found in the review of the degenerated copy). The bench now sums the six tail units'
+  drain currents, read from the devices, and reads 0.91%, 1.26% and 0.74% at tt, ss_cold and
+  ff_hot (signoff sim on the schematic).
 
 Logic flow
 ----------

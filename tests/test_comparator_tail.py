@@ -12,10 +12,10 @@ CASES = Path(__file__).resolve().parent / "cases"
 SUPPLIES = np.round(np.arange(1.08, 1.3201, 0.02), 2)
 
 
-def log_text(tail_a, reference_a, supplies=SUPPLIES):
+def log_text(tail_a, diode_a, supplies=SUPPLIES):
     lines = ["Note: no compatibility mode selected!"]
-    for supply, current, reference in zip(supplies, tail_a, reference_a):
-        lines.append(f"point {supply:g} {current + reference:.6E} {reference:.6E}")
+    for supply, current, diode in zip(supplies, tail_a, diode_a):
+        lines.append(f"point {supply:g} {current:.6E} {diode:.6E}")
     lines.append("Total elapsed time (seconds) = 8.2")
     return "\n".join(lines) + "\n"
 
@@ -43,20 +43,22 @@ def test_a_bump_in_the_middle_is_the_worst():
     assert change == pytest.approx(100 * 0.07e-6 / np.mean(currents), rel=1e-4)
 
 
-def test_the_reference_is_taken_out():
+def test_the_diode_current_does_not_enter():
     currents = np.full(SUPPLIES.size, 1.40e-6)
-    reference = np.linspace(200e-9, 280e-9, SUPPLIES.size)
-    assert tail.tail_change(tail.read_points(log_text(currents, reference)))[0] == pytest.approx(0, abs=1e-3)
+    diode = np.linspace(200e-9, 280e-9, SUPPLIES.size)
+    change, mean = tail.tail_change(tail.read_points(log_text(currents, diode)))
+    assert change == pytest.approx(0, abs=1e-3)
+    assert mean == pytest.approx(1.40e-6, rel=1e-4)
 
 
 def test_recorded_run():
     change, mean = tail.tail_change(tail.read_points((CASES / "comparator_tail_tt.log").read_text()))
-    assert change == pytest.approx(1.186, abs=0.01)
-    assert mean == pytest.approx(1.4135e-6, rel=1e-3)
+    assert change == pytest.approx(0.912, abs=0.01)
+    assert mean == pytest.approx(1.2782e-6, rel=1e-3)
 
 
 # BAD INPUT
-def test_dead_tail_and_dead_reference_fail():
+def test_dead_tail_and_dead_diode_fail():
     reference = np.full(SUPPLIES.size, 236e-9)
     with pytest.raises(MeasureError):
         tail.tail_change(tail.read_points(log_text(np.full(SUPPLIES.size, 5e-9), reference)))
