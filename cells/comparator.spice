@@ -15,7 +15,7 @@ XMBN5 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBN6 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBN7 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XMBN8 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRS bs vss vss rhigh w=0.5u l=26.9u b=6                                                      ; seven segments of the load's length, so it tracks the loads, 0.13 V at tt
+XRS bs vss vss rhigh w=0.5u l=26.9u b=7                                                      ; eight load segments, as seven left the pair 0.10 V of drain room at ss_hot_fast_passives
 XMBC pbias ibias bm vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; wide, leaves XMBN 0.15 V at ff_hot_low_supply
 XMBP pbias pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; diode of the tail mirror, gm/ID near 20
 
@@ -33,7 +33,7 @@ XMT6 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16
 * The pair's well goes to vdd: the body effect lifts the tail, which leaves the pair room to saturate.
 XMIT outa vtop tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u    ; weak inversion, gm/ID 29 at tt
 XMIC outb vcmh tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XRA outa vss vss rhigh w=0.5u l=26.9u b=9                                                   ; 890 kohm, output level 0.57 V at tt
+XRA outa vss vss rhigh w=0.5u l=26.9u b=9                                                   ; 890 kohm, output level 0.51 V at tt
 XRB outb vss vss rhigh w=0.5u l=26.9u b=9
 XCWA outa vss cparasitic c=2f                                                                ; wire to the latch
 XCWB outb vss cparasitic c=2f

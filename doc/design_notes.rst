@@ -395,6 +395,22 @@ Comparator
   (signoff sim on the schematic). droop_hold reads 0.21, 0.18 and 0.25 LSB at tt, ss_cold and
   ff_hot, and the earlier cell reads 0.21 LSB at tt in today's deck, so the change leaves it as
   it was.
+- At ss_hot_fast_passives (ss, 85 C, 1.08 V, fast passives) the gain was 7.75. The generator
+  gives the most current there and XRS is lowest, so the output level rose to 0.780 V with the
+  tail at 0.883 V, and the pair had about 0.10 V of drain-source voltage. At ss_hot the level sat
+  about 20 mV below the same edge. XRS is now eight of the load's segments instead of seven
+  (b=7, about 712 kohm), which lowers RL/RS by 12.5% and the level by about 10%, because the
+  copy's current rises a little as its IR drop falls. signoff sim of comparator_dc on the
+  schematic gives a gain of 14.3, 16.4 and 12.0 at tt, ss_cold and ff_hot, and 16.6, 13.9, 13.5,
+  11.0 and 13.8 at ss_cold_fast_passives, ss_hot, ss_hot_fast_passives, ff_hot_low_supply and
+  ff_cold_high_supply. The lowest is 10% above the row. The pair keeps 0.18 V at
+  ss_hot_fast_passives (level 0.698 V, tail 0.877 V) and 0.22 V at ss_hot, and tail_headroom_mv
+  is at least 157 mV. At tt, ss_cold and ff_hot comparator_timing, comparator_noise,
+  comparator_tail and comparator_offset meet their rows, and comparator_timing meets them at the
+  five crossings. The static current at tt falls from 1.49 to 1.34 uA, and the decision time at
+  ss_cold rises from 1.53 to 2.55 ns because the latch pair's gates sit lower. The offset
+  sigma over eight samples at tt is 1.20 mV. No mismatch draw of XMBN against XMBD was run
+  at the crossings, and offset, droop_hold and droop were not rerun.
 
 Logic flow
 ----------

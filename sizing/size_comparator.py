@@ -12,23 +12,22 @@ import tables  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 VCM = 0.45
-BIAS_A = 236e-9                       # generator output at tt, from bias_supply
 BIAS_CORNER_A = {"tt": 236e-9, "ss_cold": 217e-9, "ff_hot": 261e-9}   # from comparator_tail
 RHIGH_CORNER = {"tt": 1.0, "ss_cold": 1700 / 1360, "ff_hot": 1020 / 1360}
 TAIL_UNITS = 6
 
 # degenerated copy into the PMOS diode
-COPY_A = 213e-9                        # at tt, sets the output level
+COPY_A = 191e-9                        # at tt, from comparator_tail
 WIDLAR_RATIO = 32                      # XMBN against XMBD, both 4 um long
 DIODE_W_UM = 1.0
-SOURCE_BENDS = 6
+SOURCE_SEGMENTS = 8                    # of the load's own length, so that XRS tracks the loads
 TAIL_A = TAIL_UNITS * COPY_A
 
 PAIR_W_UM, PAIR_L_UM = 24.0, 1.0
 TAIL_UNIT_W_UM, TAIL_UNIT_L_UM = 8.0, 8.0
 TABLE_L_UM = 4.0                       # longest length in the tables
 LATCH_W_UM, LATCH_L_UM = 1.0, 0.26
-OUTPUT_CM_V = 0.57                     # preamp output level at tt
+OUTPUT_CM_V = 0.51                     # preamp output level at tt
 
 # input balance, from droop_hold at tt without the balance capacitor
 VTOP_DROOP_MV, VCMH_DROOP_MV = 8.0, 21.6
@@ -68,6 +67,13 @@ def rhigh_length_um(resistance, bends=RHIGH_BENDS):
     return (leff - bend) / (bends + 1)
 
 
+def rhigh_resistance(segment_um, bends):
+    """Resistance of a bent rhigh of the chosen width, the inverse of rhigh_length_um."""
+    weff = RHIGH_W_UM - 0.04
+    leff = segment_um * (bends + 1) + (2 / 1.85 * weff + 0.18) * bends
+    return leff * RHIGH_SHEET / (weff - 0.04) + RHIGH_HEAD_OHM
+
+
 # DEGENERATED COPY
 def copy_current(corner, source_ohm):
     """Current of XMBN whose VGS plus its source drop equals the diode's VGS, by bisection."""
@@ -85,15 +91,19 @@ def copy_current(corner, source_ohm):
 
 
 def degenerated_copy(load):
-    """Source resistor for COPY_A at tt, then the copy, output level and gain at each corner.
+    """Source resistor of whole load segments, then the copy, output level and gain at each corner.
 
     The copy carries about n UT ln(K Iin / Iout) / R, so the IR drop on the loads follows UT
     rather than the generator's VGS."""
-    diode = at_density("tt", "nmos", TABLE_L_UM, BIAS_A / DIODE_W_UM)["vgs"]
-    copy = at_density("tt", "nmos", TABLE_L_UM, COPY_A / (WIDLAR_RATIO * DIODE_W_UM))["vgs"]
-    source_ohm = (diode - copy) / COPY_A
-    print(f"source resistor {source_ohm / 1e3:.0f} kohm ({(diode - copy) * 1e3:.0f} mV at tt): rhigh "
-          f"w={RHIGH_W_UM} um, b={SOURCE_BENDS}, l={rhigh_length_um(source_ohm, SOURCE_BENDS):.2f} um per segment")
+    segment = rhigh_length_um(load)
+    source_ohm = rhigh_resistance(segment, SOURCE_SEGMENTS - 1)
+    copy = copy_current("tt", source_ohm)
+    n_ut = 1 / at_density("tt", "nmos", TABLE_L_UM, copy / (WIDLAR_RATIO * DIODE_W_UM))["gm_id"]
+    print(f"source resistor {source_ohm / 1e3:.0f} kohm: rhigh w={RHIGH_W_UM} um, b={SOURCE_SEGMENTS - 1}, "
+          f"l={segment:.2f} um per segment, {copy * 1e9:.0f} nA and {copy * source_ohm * 1e3:.0f} mV at tt "
+          f"(comparator_tail {COPY_A * 1e9:.0f} nA)")
+    # the copy follows the feed only through the logarithm
+    print(f"d ln I / d ln Iin = n UT / (I R + n UT) = {n_ut / (copy * source_ohm + n_ut):.2f} at tt")
     print("corner   copy    output level  gain at level")
     for corner in CORNERS:
         scale = RHIGH_CORNER[corner]
