@@ -300,3 +300,62 @@ applied mutations to scratch copies of the model. Each case below was shown that
      - Minor
      - The comment names the AND gates that hold them.
      - none needed
+
+Review of the degenerated tail copy
+-----------------------------------
+
+The comparator's copy of the generator's current into its tail mirror was degenerated so that the
+preamplifier gain holds at the crossings of the specification's ranges. A reviewer who had no
+part in the change read it against the specification and worked cases through it, with single
+signoff sim runs and plain ngspice decks built from the same cells and corner libraries (those
+decks reproduced signoff sim's comparator_dc at ff_hot exactly). Each case below was shown that
+way, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At ss, 85 C, 1.08 V with fast passives, a crossing that the crossings configuration did
+       not run, the gain was 7.75: the output level rose to 0.780 V with the tail at 0.883 V.
+       With the degenerated copy the level is highest where the generator's current is high and
+       the temperature is high, not slow and cold. At ss_hot the level sat about 20 mV below the
+       same edge.
+     - Threatens a row
+     - The crossing is now in the crossings configuration (ss_hot_fast_passives). XRS is eight
+       of the load's segments instead of seven, which lowers the level by about 10%. The gain
+       is 13.5 there and at least 11.0 at every locked corner and crossing.
+     - comparator_dc at the locked corners in CI, and at the five crossings in make crossings
+   * - T2
+     - The tail now follows the generator's current only through a logarithm,
+       d ln I_tail / d ln Iin = n UT / (I R + n UT), about 0.2 at tt, so most of the comparator's
+       current is set inside the comparator. The review table and the notes did not say so.
+     - Documentation
+     - This entry, and the sentence in the comparator's notes. The supply rejection that the
+       generator gives still reaches the tail: the copy's input is the generator's current, and
+       the cascode holds the copy's drain.
+     - comparator_tail at every corner; droop and droop_hold at every corner
+   * - T3
+     - comparator_tail took the comparator's supply current less the diode's, which still
+       counted the latch's and the inverters' leakage: 0.92% against 0.75% in the tail branch
+       alone at ff_hot.
+     - Misreported figure (on the safe side)
+     - The bench sums the six tail units' drain currents, read from the devices.
+     - comparator_tail at every corner, and its unit tests
+   * - T4
+     - The sizing script printed a source resistor of 648 kohm with its own segment length,
+       while the netlist drew 624 kohm in the load's segments.
+     - Documentation
+     - The script sets XRS as a whole number of the load's segments, as the netlist does.
+     - none needed
+
+The reviewer also checked, and found no fault in, the start-up of the tail after en (99% or more
+of its final current at the first decision, 5 us after en, at every corner and crossing run), the
+mismatch of XMBN against XMBD (about 1.2% sigma of tail current, against about 5.5% for the 1:1
+copy), and the device-current probe (within 12 pA of a series source). No mismatch draw of XMBN
+against XMBD was run at the crossings with the eight-segment XRS.
