@@ -27,6 +27,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * LOGIC
 .include benches/logic.inc
 
+
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

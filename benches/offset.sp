@@ -38,6 +38,11 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * A 1 Tohm shunt on every node, because without it the operating point at ss_cold ends with
 * every node NaN. It moves vtop - vcmh by under 1 uV over a decision.
 .option rshunt=1e12
+* A current tolerance of 10 pA instead of the default 1 pA, because at ff_hot the fourth trial
+* stopped with "timestep too small" on vref 0.6 ns into the latch edge, wherever that edge was
+* moved; 10 pA is under a thousandth of the smallest current that the deck depends on (the Vcm
+* divider's 100 nA), and the offset read is unchanged at the trials that ran either way.
+.option abstol=1e-11
 
 .control
 set num_threads=1

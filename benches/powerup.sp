@@ -27,6 +27,11 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * LOGIC
 .include benches/logic.inc
 
+* A current tolerance of 10 pA instead of 1 pA, because the run with vin at the centre of code
+* 254 stopped at ss_cold on "timestep too small" at 7.06 us, with no node named, after vref got
+* its wire load. The same run with 10 pA gives code 254, as it does without that wire.
+.option abstol=1e-11
+
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

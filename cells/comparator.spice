@@ -1,22 +1,12 @@
 .subckt comparator vdd vss vtop vcmh ibias clk dp dn
 
 * BIAS MIRROR
-* The copy into the PMOS diode is degenerated. XMBN is 32 times XMBD and its source sits on XRS,
-* so it carries about n UT ln(32 Iin/Iout) / R rather than the generator's VGS / R. The IR drop on
-* the loads then follows UT across process, which keeps the gain above 10 where the generator's VGS
-* is low and the pair saturated where it is high. The cascode holds XMBN's drain when vdd moves.
+* The copy into the PMOS diode is cascoded, so its drain sits at the level of its diode's drain
+* whatever vdd does. An NMOS copy without it moves 2.6% over 1.08 to 1.32 V.
 XMBCD ibias ibias bd vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u      ; cascode bias, ibias at two VGS
 XMBD bd bd vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; receiving diode of the 240 nA feed
-XMBN1 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u             ; eight units, 32 times XMBD, weak inversion
-XMBN2 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBN3 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBN4 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBN5 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBN6 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBN7 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMBN8 bm bd bs vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XRS bs vss vss rhigh w=0.5u l=26.9u b=7                                                      ; eight load segments, as seven left the pair 0.10 V of drain room at ss_hot_fast_passives
-XMBC pbias ibias bm vss sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u      ; wide, leaves XMBN 0.15 V at ff_hot_low_supply
+XMBN bm bd vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; 1:1 copy into the PMOS diode
+XMBC pbias ibias bm vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMBP pbias pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; diode of the tail mirror, gm/ID near 20
 
 * PREAMPLIFIER TAIL
@@ -33,7 +23,7 @@ XMT6 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16
 * The pair's well goes to vdd: the body effect lifts the tail, which leaves the pair room to saturate.
 XMIT outa vtop tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u    ; weak inversion, gm/ID 29 at tt
 XMIC outb vcmh tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XRA outa vss vss rhigh w=0.5u l=26.9u b=9                                                   ; 890 kohm, output level 0.51 V at tt
+XRA outa vss vss rhigh w=0.5u l=26.9u b=9                                                   ; 890 kohm, output level 0.63 V at tt
 XRB outb vss vss rhigh w=0.5u l=26.9u b=9
 XCWA outa vss cparasitic c=2f                                                                ; wire to the latch
 XCWB outb vss cparasitic c=2f

@@ -175,16 +175,15 @@ code 254 at all four crossings, and every comparator decision and latch-memory c
 These rows missed in that run. The last one has since been met, and the other two stand in the
 list of open items:
 
-- Preamplifier gain, at three crossings. The preamplifier's output level was its share of the
-  generator's VGS/R current times an rhigh load. Slow and cold with fast passives the current
-  was 406 nA, against 217 nA at ss_cold, and the output sat at 0.879 V with the tail at
-  0.941 V, so the pair left saturation and the gain fell to 5.6. Slow and hot the output sat
-  80 mV under the tail (gain 4.9). Fast and hot at 1.08 V with slow passives the current was
-  111 nA and the output sat at 0.33 V (gain 8.2). The comparator's copy of the generator's
-  current is now degenerated, so that it follows n UT rather than VGS. Single signoff sim runs
-  of comparator_dc then give gains of 18.0, 12.0, 13.0 and 15.2 at the four crossings in the
-  order of the table, and the other comparator rows hold there (figures in the comparator's
-  block notes). The table above is from the run before that change.
+- Preamplifier gain, at three crossings (crossing_preamp_gain). The preamplifier's output level
+  is its share of the generator's VGS/R current times an rhigh load. Slow and cold with fast
+  passives the current is 406 nA, against 217 nA at ss_cold, and the output sits at 0.879 V with
+  the tail at 0.941 V, so the pair leaves saturation and the gain falls to 5.6. Slow and hot the
+  output sits 80 mV under the tail (gain 4.9). Fast and hot at 1.08 V with slow passives the
+  current is 111 nA and the output sits at 0.33 V (gain 8.2). At ss_hot_fast_passives, added
+  after the run of the table, a design review read 0.87 in plain ngspice. Two attempts with a
+  degenerated copy of the generator's current met the gain at every locked corner and crossing,
+  but were not kept (see the design notes), so the item stays open.
 - The Vcm buffer at fast, hot and 1.08 V with slow passives (crossing_vcm_buffer). The buffer's
   bias is a copy of the generator's current, 111 nA there against 236 nA at tt, and its class-AB
   boost and the wake-up stage scale with it. vcm_step reads 28 mV and vcm_wake 17.1 mV against

@@ -119,13 +119,8 @@ Top level and logic
   powerup deck now sets abstol to 10 pA, and its twelve runs (four levels at tt, ss_cold and
   ff_hot, signoff sim) give every first word exactly. Every other deck of that whole run
   finished, and they keep the default tolerance, so that their figures stay those of that run.
-- The next whole run, with those two decks at 10 pA, met every row. The comparator's degenerated
-  tail copy (under Comparator below) then stopped the droop deck at tt at vref in the same way,
-  3.27 us into its first conversion. Three stops in three decks, each gone at 10 pA and each
-  moved by any small change of the netlist, are not a current of the circuit, so every deck of
-  the converter and of the crossings now runs with abstol at 10 pA, and the three decks no
-  longer set it themselves. 10 pA is under a thousandth of the smallest current that a row
-  depends on (the Vcm divider's 100 nA, and the 76 nA of the power-down row).
+- The next whole run, with those two decks at 10 pA, met every row and caught every planted
+  fault.
 
 Logic
 -----
@@ -374,36 +369,35 @@ Comparator
   buffer still sharpens them) let it finish. With them the eight samples at tt give a sigma of
   1.35 mV, and ss_cold and ff_hot run.
 - At three crossings the preamplifier gain missed 10 (5.6 at ss_cold_fast_passives, 4.9 at
-  ss_hot and 8.2 at ff_hot_low_supply). The 1:1 copy made the output level 3 (RL/R1) times the
+  ss_hot and 8.2 at ff_hot_low_supply). The 1:1 copy makes the output level 3 (RL/R1) times the
   generator's VGS, which ran from 0.33 to 0.88 V, a spread of 2.7 to 1. A gain of 10 needs about
   0.42 V fast and hot, and the pair leaves saturation above about 0.74 V at ss_hot, so no load
-  size fits. The copy into the tail's PMOS diode is now degenerated: XMBN is 32 times XMBD, with
-  624 kohm of rhigh (seven of the load's segments) in its source and an 8/1 um cascode. Its
-  current follows n UT rather than VGS, and the output level runs from 0.45 to 0.72 V. signoff
-  sim of comparator_dc on the schematic gives a gain of 15.5, 18.0 and 12.8 at tt, ss_cold and
-  ff_hot, and 18.0, 13.0, 12.0 and 15.2 at ss_cold_fast_passives, ss_hot, ff_hot_low_supply and
-  ff_cold_high_supply. The other comparator rows hold at all seven, with the figures in the
-  block notes. The static current at tt falls from 1.65 to 1.49 uA, while at ff_hot it rises from
-  1.87 to 2.42 uA, where no current row applies.
+  size fits. In a first attempt the copy into the tail's PMOS diode was degenerated: XMBN 32
+  times XMBD, with 624 kohm of rhigh (seven of the load's segments) in its source and an 8/1 um
+  cascode. Its current followed n UT rather than VGS, and the output level ran from 0.45 to
+  0.72 V at the four crossings then run. signoff sim of comparator_dc on the schematic gave a
+  gain of 15.5, 18.0 and 12.8 at tt, ss_cold and ff_hot, and 18.0, 13.0, 12.0 and 15.2 at
+  ss_cold_fast_passives, ss_hot, ff_hot_low_supply and ff_cold_high_supply, and the other
+  comparator rows held at all seven. The static current at tt fell from 1.65 to 1.49 uA, while
+  at ff_hot it rose from 1.87 to 2.42 uA, where no current row applies.
 - comparator_tail took the tail as the comparator's current less the generator's, which held
-  only while the copy into the PMOS diode was 1:1. The bench now subtracts the diode's own current,
-  read from the device. On the earlier cell it reads 1.15% at tt against 1.19%.
+  only while the copy into the PMOS diode was 1:1. For the degenerated copy the bench subtracted
+  the diode's own current, read from the device (1.15% at tt on the 1:1 cell against 1.19%).
 - With the degenerated copy the droop deck stopped at tt on "timestep too small" at vref, 3.27 us
   into the run, in the first conversion, while the earlier cell ran through. ss_cold and ff_hot ran
-  and read every code exactly. It is the stop that the offset deck met, and the droop deck now sets
-  abstol to 10 pA as that deck does. It then reads every code exactly at tt, ss_cold and ff_hot
-  (signoff sim on the schematic). droop_hold reads 0.21, 0.18 and 0.25 LSB at tt, ss_cold and
-  ff_hot, and the earlier cell reads 0.21 LSB at tt in today's deck, so the change leaves it as
-  it was.
+  and read every code exactly. It is the stop that the offset deck met, and with abstol at 10 pA, as
+  in that deck, the droop deck read every code exactly at tt, ss_cold and ff_hot (signoff sim on
+  the schematic). droop_hold read 0.21, 0.18 and 0.25 LSB at tt, ss_cold and ff_hot with the
+  degenerated copy, and 0.21 LSB at tt with the 1:1 copy in the same deck.
 - comparator_tail, taking the comparator's supply current less the diode's, still counted the
   latch's and the inverters' leakage in the tail (0.92% against 0.75% in the tail branch alone at
-  ff_hot, found in the review of the degenerated copy). The bench now sums the six tail units'
-  drain currents, read from the devices, and reads 0.91%, 1.26% and 0.74% at tt, ss_cold and
-  ff_hot (signoff sim on the schematic).
+  ff_hot with the degenerated copy, found in the review of that copy). The bench now sums the six
+  tail units' drain currents, read from the devices. With the 1:1 copy that the cell keeps it
+  reads 1.13%, 1.74% and 0.94% at tt, ss_cold and ff_hot (signoff sim on the schematic).
 - At ss_hot_fast_passives (ss, 85 C, 1.08 V, fast passives) the gain was 7.75. The generator
   gives the most current there and XRS is lowest, so the output level rose to 0.780 V with the
   tail at 0.883 V, and the pair had about 0.10 V of drain-source voltage. At ss_hot the level sat
-  about 20 mV below the same edge. XRS is now eight of the load's segments instead of seven
+  about 20 mV below the same edge. In a second attempt XRS was eight of the load's segments instead of seven
   (b=7, about 712 kohm), which lowers RL/RS by 12.5% and the level by about 10%, because the
   copy's current rises a little as its IR drop falls. signoff sim of comparator_dc on the
   schematic gives a gain of 14.3, 16.4 and 12.0 at tt, ss_cold and ff_hot, and 16.6, 13.9, 13.5,
@@ -416,6 +410,17 @@ Comparator
   ss_cold rises from 1.53 to 2.55 ns because the latch pair's gates sit lower. The offset
   sigma over eight samples at tt is 1.20 mV. No mismatch draw of XMBN against XMBD was run
   at the crossings, and offset, droop_hold and droop were not rerun.
+- The degenerated copy was not kept. The whole CI run with it (eight segments of XRS, and every
+  deck at abstol 10 pA) stopped the levels and powerup decks at ff_hot at 2.318 us on "timestep
+  too small", where the Vcm buffer's wake-up stage releases after a step of 100 ns, and one
+  mismatch sample of the levels deck at tt on a time reversal in the Icarus shim of d_cosim. The
+  power-down row read 188 nA at tt and 85 C against 76 nA with the 1:1 copy. That cause was not
+  run down; the copy's 32 um of XMBN and the six-fold tail mirror behind it are the likely
+  path with en low. Steps of at most 50 ns, or abstol at 100 pA, let the ff_hot levels deck of
+  that run finish with every code exact (plain ngspice on a copy of the run), but no time was
+  left for another whole run. The cell keeps the cascoded 1:1 copy, the decks keep the
+  tolerances of the last run that met every row, and the gain at the crossings stays open with
+  these two attempts recorded.
 
 Logic flow
 ----------

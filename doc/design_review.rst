@@ -327,31 +327,34 @@ way, on the schematic.
        the temperature is high, not slow and cold. At ss_hot the level sat about 20 mV below the
        same edge.
      - Threatens a row
-     - The crossing is now in the crossings configuration (ss_hot_fast_passives). XRS is eight
-       of the load's segments instead of seven, which lowers the level by about 10%. The gain
-       is 13.5 there and at least 11.0 at every locked corner and crossing.
-     - comparator_dc at the locked corners in CI, and at the five crossings in make crossings
+     - The crossing is now in the crossings configuration (ss_hot_fast_passives). XRS of eight
+       of the load's segments lowered the level by about 10% and gave a gain of 13.5 there and
+       at least 11.0 at every locked corner and crossing, but the degenerated copy was then
+       dropped (see below), and the 1:1 copy reads 0.87 there. The gain at the crossings is an
+       open item.
+     - comparator_dc at the five crossings in make crossings; crossing_preamp_gain in the open
+       items
    * - T2
      - The tail now follows the generator's current only through a logarithm,
        d ln I_tail / d ln Iin = n UT / (I R + n UT), about 0.2 at tt, so most of the comparator's
        current is set inside the comparator. The review table and the notes did not say so.
      - Documentation
-     - This entry, and the sentence in the comparator's notes. The supply rejection that the
-       generator gives still reaches the tail: the copy's input is the generator's current, and
-       the cascode holds the copy's drain.
+     - This entry. The degenerated copy was not kept, so the comparator takes the generator's
+       current 1:1 through its cascoded copy, as before.
      - comparator_tail at every corner; droop and droop_hold at every corner
    * - T3
      - comparator_tail took the comparator's supply current less the diode's, which still
        counted the latch's and the inverters' leakage: 0.92% against 0.75% in the tail branch
        alone at ff_hot.
      - Misreported figure (on the safe side)
-     - The bench sums the six tail units' drain currents, read from the devices.
+     - The bench sums the six tail units' drain currents, read from the devices. The fault was
+       there with the 1:1 copy too, and the bench is kept with it.
      - comparator_tail at every corner, and its unit tests
    * - T4
      - The sizing script printed a source resistor of 648 kohm with its own segment length,
        while the netlist drew 624 kohm in the load's segments.
      - Documentation
-     - The script sets XRS as a whole number of the load's segments, as the netlist does.
+     - None, because the degenerated copy was not kept and the script sizes the 1:1 copy.
      - none needed
 
 The reviewer also checked, and found no fault in, the start-up of the tail after en (99% or more
@@ -359,3 +362,8 @@ of its final current at the first decision, 5 us after en, at every corner and c
 mismatch of XMBN against XMBD (about 1.2% sigma of tail current, against about 5.5% for the 1:1
 copy), and the device-current probe (within 12 pA of a series source). No mismatch draw of XMBN
 against XMBD was run at the crossings with the eight-segment XRS.
+
+The degenerated copy was dropped after the review. Its whole CI run stopped the levels and
+powerup decks at ff_hot on "timestep too small" at the Vcm buffer's wake-up release, lost one
+mismatch sample of the levels deck to a time reversal in the Icarus shim, and read 188 nA in the
+power-down row at 85 C against 76 nA with the 1:1 copy. The design notes give the figures.

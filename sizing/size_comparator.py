@@ -12,22 +12,16 @@ import tables  # noqa: E402
 
 CORNERS = {"tt": 1.2, "ss_cold": 1.08, "ff_hot": 1.32}
 VCM = 0.45
-BIAS_CORNER_A = {"tt": 236e-9, "ss_cold": 217e-9, "ff_hot": 261e-9}   # from comparator_tail
-RHIGH_CORNER = {"tt": 1.0, "ss_cold": 1700 / 1360, "ff_hot": 1020 / 1360}
+BIAS_A = 236e-9                       # generator output at tt, from bias_supply
 TAIL_UNITS = 6
-
-# degenerated copy into the PMOS diode
-COPY_A = 191e-9                        # at tt, from comparator_tail
-WIDLAR_RATIO = 32                      # XMBN against XMBD, both 4 um long
-DIODE_W_UM = 1.0
-SOURCE_SEGMENTS = 8                    # of the load's own length, so that XRS tracks the loads
-TAIL_A = TAIL_UNITS * COPY_A
+MIRROR_GAIN = 1.0                     # the copy into the PMOS diode is cascoded
+TAIL_A = TAIL_UNITS * BIAS_A * MIRROR_GAIN
 
 PAIR_W_UM, PAIR_L_UM = 24.0, 1.0
 TAIL_UNIT_W_UM, TAIL_UNIT_L_UM = 8.0, 8.0
 TABLE_L_UM = 4.0                       # longest length in the tables
 LATCH_W_UM, LATCH_L_UM = 1.0, 0.26
-OUTPUT_CM_V = 0.51                     # preamp output level at tt
+OUTPUT_CM_V = 0.63                     # preamp output level at tt, raised so that ff_hot keeps a gain of 10
 
 # input balance, from droop_hold at tt without the balance capacitor
 VTOP_DROOP_MV, VCMH_DROOP_MV = 8.0, 21.6
@@ -58,66 +52,20 @@ def at_density(corner, device, length_um, density):
     }
 
 
-def rhigh_length_um(resistance, bends=RHIGH_BENDS):
+def rhigh_length_um(resistance):
     """Segment length of a bent rhigh of the chosen width for a target resistance."""
     weff = RHIGH_W_UM - 0.04
     # the model narrows weff once more by its xw of 0.04 um
     leff = (resistance - RHIGH_HEAD_OHM) * (weff - 0.04) / RHIGH_SHEET
-    bend = (2 / 1.85 * weff + 0.18) * bends
-    return (leff - bend) / (bends + 1)
-
-
-def rhigh_resistance(segment_um, bends):
-    """Resistance of a bent rhigh of the chosen width, the inverse of rhigh_length_um."""
-    weff = RHIGH_W_UM - 0.04
-    leff = segment_um * (bends + 1) + (2 / 1.85 * weff + 0.18) * bends
-    return leff * RHIGH_SHEET / (weff - 0.04) + RHIGH_HEAD_OHM
-
-
-# DEGENERATED COPY
-def copy_current(corner, source_ohm):
-    """Current of XMBN whose VGS plus its source drop equals the diode's VGS, by bisection."""
-    diode = at_density(corner, "nmos", TABLE_L_UM, BIAS_CORNER_A[corner] / DIODE_W_UM)["vgs"]
-    width = WIDLAR_RATIO * DIODE_W_UM
-    low, high = 0.2 * BIAS_CORNER_A[corner], 4 * BIAS_CORNER_A[corner]
-    for _ in range(60):
-        current = math.sqrt(low * high)
-        copy = at_density(corner, "nmos", TABLE_L_UM, current / width)["vgs"]
-        if copy + current * source_ohm > diode:
-            high = current
-        else:
-            low = current
-    return current
-
-
-def degenerated_copy(load):
-    """Source resistor of whole load segments, then the copy, output level and gain at each corner.
-
-    The copy carries about n UT ln(K Iin / Iout) / R, so the IR drop on the loads follows UT
-    rather than the generator's VGS."""
-    segment = rhigh_length_um(load)
-    source_ohm = rhigh_resistance(segment, SOURCE_SEGMENTS - 1)
-    copy = copy_current("tt", source_ohm)
-    n_ut = 1 / at_density("tt", "nmos", TABLE_L_UM, copy / (WIDLAR_RATIO * DIODE_W_UM))["gm_id"]
-    print(f"source resistor {source_ohm / 1e3:.0f} kohm: rhigh w={RHIGH_W_UM} um, b={SOURCE_SEGMENTS - 1}, "
-          f"l={segment:.2f} um per segment, {copy * 1e9:.0f} nA and {copy * source_ohm * 1e3:.0f} mV at tt "
-          f"(comparator_tail {COPY_A * 1e9:.0f} nA)")
-    # the copy follows the feed only through the logarithm
-    print(f"d ln I / d ln Iin = n UT / (I R + n UT) = {n_ut / (copy * source_ohm + n_ut):.2f} at tt")
-    print("corner   copy    output level  gain at level")
-    for corner in CORNERS:
-        scale = RHIGH_CORNER[corner]
-        current = copy_current(corner, source_ohm * scale)
-        level = TAIL_UNITS / 2 * current * load * scale
-        gm_id = at_density(corner, "pmos", PAIR_L_UM, TAIL_UNITS / 2 * current / PAIR_W_UM)["gm_id"]
-        print(f"{corner:8s} {current * 1e9:4.0f} nA  {level:.3f} V       {gm_id * level:.1f}")
+    bend = (2 / 1.85 * weff + 0.18) * RHIGH_BENDS
+    return (leff - bend) / (RHIGH_BENDS + 1)
 
 
 # PREAMPLIFIER
 def preamplifier():
     side = TAIL_A / 2
     load = OUTPUT_CM_V / side
-    branch = COPY_A
+    branch = BIAS_A * MIRROR_GAIN
     print(f"tail {TAIL_A * 1e6:.2f} uA ({TAIL_UNITS} units of {branch * 1e9:.0f} nA), "
           f"preamplifier total {(TAIL_A + branch) * 1e6:.2f} uA")
     print(f"load {load / 1e3:.0f} kohm: rhigh w={RHIGH_W_UM} um, b={RHIGH_BENDS}, "
@@ -127,7 +75,7 @@ def preamplifier():
         pair = at_density(corner, "pmos", PAIR_L_UM, side / PAIR_W_UM)
         # the tail unit is looked up at the table's longest length with the same current per square
         tail = at_density(corner, "pmos", TABLE_L_UM,
-                          COPY_A / TAIL_UNIT_W_UM * TAIL_UNIT_L_UM / TABLE_L_UM)
+                          BIAS_A * MIRROR_GAIN / TAIL_UNIT_W_UM * TAIL_UNIT_L_UM / TABLE_L_UM)
         source = VCM + pair["vgs"]
         headroom = vdd - source
         # saturation needs about 4 UT beyond weak inversion; 2/(gm/ID) covers both regions.
@@ -137,7 +85,6 @@ def preamplifier():
         print(f"{corner:8s} {pair['gm_id']:5.1f}  {pair['vgs']:.3f}  {source:.3f}   "
               f"{headroom:.3f} (needs {2 / tail['gm_id']:.3f})  {source - saturation:.3f}      "
               f"{pair['gm_id'] * OUTPUT_CM_V:.1f}")
-    degenerated_copy(load)
     return side
 
 

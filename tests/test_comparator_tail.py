@@ -53,8 +53,8 @@ def test_the_diode_current_does_not_enter():
 
 def test_recorded_run():
     change, mean = tail.tail_change(tail.read_points((CASES / "comparator_tail_tt.log").read_text()))
-    assert change == pytest.approx(0.912, abs=0.01)
-    assert mean == pytest.approx(1.2782e-6, rel=1e-3)
+    assert change == pytest.approx(1.133, abs=0.01)
+    assert mean == pytest.approx(1.4125e-6, rel=1e-3)
 
 
 # BAD INPUT

@@ -6,8 +6,8 @@ Design
 
 The comparator is a resistively loaded PMOS preamplifier followed by an NMOS StrongARM
 latch and an SR latch of kit NOR gates. The preamplifier pair (W = 24 um, L = 1 um) runs in
-weak inversion at about 0.57 uA a side, with a gm/ID near 29 V^-1 at tt. Its rhigh loads
-(890 kohm each) set the output level near 0.51 V at tt. A PMOS latch pair would have had no
+weak inversion at about 0.7 uA a side, with a gm/ID near 29 V^-1 at tt. Its rhigh loads
+(890 kohm each) set the output level near 0.63 V at tt. A PMOS latch pair would have had no
 gate drive left at 1.08 V with its gates at that level, so the latch is NMOS.
 
 ==========  =======  =======  ======  ========  ==========================================
@@ -15,44 +15,19 @@ Device      Drain    Gate     Source  W/L (um)  Role
 ==========  =======  =======  ======  ========  ==========================================
 XMBCD       ibias    ibias    bd      1/4       upper diode, sets the cascode gate
 XMBD        bd       bd       vss     1/4       receiving diode
-XMBN1..8    bm       bd       bs      4/4       degenerated copy, 32 times XMBD
-XRS         bs       vss      vss     0.5/26.9  source resistor, 8 segments (712 kohm)
-XMBC        pbias    ibias    bm      8/1       cascode of the copy
+XMBN        bm       bd       vss     1/4       1:1 copy
+XMBC        pbias    ibias    bm      1/4       cascode of the copy
 XMBP        pbias    pbias    vdd     8/8       diode of the tail mirror
-XMT1..XMT6  tail     pbias    vdd     8/8       tail units, 1.15 uA in all at tt
+XMT1..XMT6  tail     pbias    vdd     8/8       tail units, 1.41 uA in all at tt
 XMIT        outa     vtop     tail    24/1      pair, well on vdd
 XMIC        outb     vcmh     tail    24/1      pair, well on vdd
 ==========  =======  =======  ======  ========  ==========================================
 
 The generator sources its output into a stack of two NMOS diodes (XMBCD on XMBD), so
-ibias sits at two VGS (0.57 V at tt). XMBN copies XMBD into the PMOS diode XMBP through the
-cascode XMBC, whose gate is the top of the stack, so the copy does not move when vdd moves the
-drain of XMBC. The tail is six repeated PMOS units of 8/8 um copied 1:1 from XMBP.
-
-The copy is degenerated. XMBN is eight 4/4 um units, 32 times XMBD, and its source sits on
-XRS, eight segments of the load's own length. XMBN runs in weak inversion, and its current
-satisfies I R = n UT ln(32 Iin / I), about 191 nA and 0.14 V at tt. The tail therefore follows
-the generator's current only as d ln I_tail / d ln Iin = n UT / (I R + n UT), about 0.19 at tt
-by the sizing script. The preamplifier's output level is three times that current times the
-load, so it follows n UT and the ratio of the two rhigh values, not the generator's VGS:
-
-- The gain is about (gm/ID) times the output level. Weak inversion gives gm/ID near 1/(n UT),
-  so the gain changes little across process and temperature.
-- A 1:1 copy gave an output level of 3 (RL/R1) VGS, which ran from 0.33 V (fast, hot, 1.08 V,
-  slow passives) to 0.88 V (slow, cold, 1.08 V, fast passives). Fast and hot, the gain needs
-  at least 0.42 V. At ss_hot the pair leaves saturation above about 0.74 V. No load fits a
-  spread of 2.7 to 1 into that window of 1.7 to 1, so the copy had to change.
-- The feed's own spread enters only through the logarithm. Iin runs from 111 to 406 nA over the
-  corners and the crossings other than ss_hot_fast_passives, and the output level runs from
-  0.40 to 0.70 V over all eight.
-- The level is highest slow and hot with fast passives, where the generator gives the most
-  current and XRS is lowest. Seven segments put it at 0.78 V there, 0.10 V below the tail, and
-  the gain fell to 7.75. Eight segments lower RL/RS by 12.5% and the level by about 10%, which
-  leaves the pair 0.18 V at that crossing and costs gain fast and hot with slow passives
-  (11.0 at ff_hot_low_supply, the lowest of the eight).
-
-XMBC is 8/1 um, so that its VGS leaves XMBN 0.15 V of drain-source voltage at fast, hot,
-1.08 V with slow passives, where ibias is lowest (0.32 V). The units are long because their drain swings with vdd
+ibias sits at two VGS (0.57 V at tt). XMBN copies XMBD into the PMOS diode XMBP through the cascode XMBC,
+whose gate is the top of the stack. XMBN's drain is then held at the level of XMBD's drain,
+and the copy does not move when vdd moves the drain of XMBC. The tail is six repeated PMOS
+units of 8/8 um copied 1:1 from XMBP. The units are long because their drain swings with vdd
 and their diode's drain does not.
 
 The pair's well is tied to vdd. The body effect lifts the tail node, which leaves the pair
@@ -80,7 +55,8 @@ We made the following choices:
   onto it when clk rises and falls. The output time constant is then about 40 ns at tt.
 - Each StrongARM output drives one kit inverter, and the inverters set the NOR latch.
 - Every comparator bench is fed from the bias_vgsr cell, as the converter is. The output level
-  runs from 0.48 V at ss_cold to 0.54 V at ff_hot.
+  is then a ratio of rhigh values times the generator's VGS, so it runs from 0.46 V at ff_hot
+  to 0.79 V at ss_cold, and the loads are sized for the gain at ff_hot.
 
 Supply droop
 ------------
@@ -129,54 +105,28 @@ the feed. The benches feed vtop through 10 kohm with 1.6 pF and vcmh through 10 
 =========================  =====  =======  =======  =================
 Figure                     tt     ss_cold  ff_hot   Bench
 =========================  =====  =======  =======  =================
-preamp_gain                14.3   16.4     12.0     comparator_dc
-supply_ua (clk low)        1.34   0.91     2.17     comparator_dc
-tail_headroom_mv           332    172      499      comparator_dc
-output_level_v             0.51   0.48     0.54     comparator_dc
-tail_change_pct            0.90   1.22     0.92     comparator_tail
-tail_ua                    1.15   0.78     1.86     comparator_tail
-decision_ns                0.82   2.55     0.58     comparator_timing
+preamp_gain                16.6   20.8     10.7     comparator_dc
+supply_ua (clk low)        1.65   1.50     1.87     comparator_dc
+tail_headroom_mv           325    158      505      comparator_dc
+output_level_v             0.63   0.79     0.46     comparator_dc
+tail_change_pct            1.19   1.79     1.20     comparator_tail
+tail_ua                    1.41   1.29     1.60     comparator_tail
+decision_ns                0.54   1.22     0.76     comparator_timing
 wrong_decisions            0      0        0        comparator_timing
 memory_errors              0      0        0        comparator_timing
-kickback_small_vtop_mv     0.14   0.09     0.17     comparator_timing
-kickback_small_vcmh_mv     0.14   0.09     0.19     comparator_timing
-kickback_mv (any input)    0.88   0.62     1.18     comparator_timing
-noise_uv_rms               107    89       131      comparator_noise
+kickback_small_vtop_mv     0.18   0.26     0.15     comparator_timing
+kickback_small_vcmh_mv     0.18   0.25     0.17     comparator_timing
+kickback_mv (any input)    0.87   0.64     1.04     comparator_timing
+noise_uv_rms               99     79       139      comparator_noise
 offset_mv (nominal)        0.00   0.00     0.00     comparator_offset
-offset_mv (sigma, 8)       1.20                     comparator_offset
-hysteresis_mv              0.004  0.003    0.004    comparator_offset
-offset_abs_lsb             0.02   0.02     0.01     offset
-hold_shift_lsb             0.21   0.18     0.25     droop_hold
+hysteresis_mv              0.004  0.004    0.004    comparator_offset
+hold_shift_lsb             0.09   0.04     0.11     droop_hold
 code_error_lsb             0      0        0        droop
 =========================  =====  =======  =======  =================
 
-The last three rows are from the cell with seven segments in XRS. offset, droop_hold and droop
-were not rerun with eight.
-
-The crossings of the specification's ranges (comparator_dc and comparator_timing in the
-configuration of the crossings) give:
-
-=========================  =====================  ======  ====================  =================  ===================
-Figure                     ss_cold_fast_passives  ss_hot  ss_hot_fast_passives  ff_hot_low_supply  ff_cold_high_supply
-=========================  =====================  ======  ====================  =================  ===================
-preamp_gain                16.6                   13.9    13.5                  11.0               13.8
-supply_ua (clk low)        1.66                   1.94    2.79                  1.11               0.95
-tail_headroom_mv           157                    217     203                   319                458
-output_level_v             0.53                   0.65    0.70                  0.46               0.40
-decision_ns                1.76                   0.87    0.84                  0.74               1.34
-wrong_decisions            0                      0       0                     0                  0
-memory_errors              0                      0       0                     0                  0
-kickback_small_vcmh_mv     0.13                   0.16    0.19                  0.12               0.13
-=========================  =====================  ======  ====================  =================  ===================
-
-comparator_tail, comparator_noise and comparator_offset are not in that configuration and were
-not run at the crossings with eight segments in XRS. With seven, and those benches added for the
-runs, tail_change_pct read at most 1.68%, noise_uv_rms at most 125 uV and hysteresis_mv at most
-0.004 mV over the first four crossings.
-
 supply_ua is the comparator's own current. The generator's current is counted in its own block.
 The tail current is the comparator's supply current less the PMOS diode's current, which the
-bench reads from the device. comparator_tail steps vdd from 1.08 to
+cascoded 1:1 copy holds equal to the generator's output. comparator_tail steps vdd from 1.08 to
 1.32 V in 20 mV steps, with one decision and the latch in reset at each step, because a DC sweep
 leaves the SR latch at its metastable point.
 
@@ -249,22 +199,15 @@ Design notes
   the clk buffer was added, while the nominal offset stayed under 0.01 mV. A new instance with
   kit transistors most likely changes the order of the mismatch draws, so each bench change
   gives a different set of eight samples.
-- At three crossings of the specification's ranges the gain missed 10: 5.6 at ss, -20 C and
-  1.08 V with fast passives, 4.9 at ss, 85 C and 1.08 V, and 8.2 at ff, 85 C and 1.08 V with
-  slow passives. With the 1:1 copy the output level followed the generator's VGS, so it came
-  within 60 mV of the tail where VGS is high and fell to 0.33 V where it is low. The copy into
-  the PMOS diode is now degenerated (see Design), and the gain runs from 12.0 to 18.0 over the
-  locked corners and the crossings.
-- With seven segments in XRS the gain at ss_hot_fast_passives was 7.75, with the level 0.10 V
-  below the tail. XRS is now eight segments, and the gain runs from 11.0 to 16.6 over the locked
-  corners and the five crossings.
 
 Open points
 -----------
 
-- The degenerated copy raises the comparator's current at ff_hot from 1.87 to 2.17 uA, because
-  its current follows UT and the fast passives lower XRS. No current row applies there, but the
-  power at ff_hot grows by about 0.4 uW. levels, power and the model were not rerun with it.
+- At crossings of the specification's ranges the gain misses 10, because the output level
+  follows the generator's VGS (see the design notes and doc/crossings.rst). A degenerated copy
+  that met it everywhere was tried and not kept.
+- comparator_offset_sigma is not measured: samples 7 and 8 at tt stop on "timestep too small".
+  The six samples that finish give a sigma of 1.46 mV (from -2.10 to 1.60 mV), against 2 mV.
 - comparator_dc, comparator_timing and comparator_noise still drive clk from an ideal source
   with 2 ns edges. The timing figures with the buffered clk are not measured.
 - Latch noise is not simulated. Its share, divided by the preamplifier gain, is expected to be
