@@ -178,9 +178,8 @@ power comes from the routed flow and is added to the analog power in the power r
 
 The figures in the table come from these runs:
 
-1. the whole CI run of 22 December 2026 at commit 808603f
-2. the whole CI run of 22 December 2026 at commit 808603f, configuration of the drawn cdac
-3. one signoff sim of the power bench at tt on 22 December 2026 at commit fd9340e
+1. the whole CI run of 22 December 2026 at commit 5c20dcf
+2. the whole CI run of 22 December 2026 at commit 5c20dcf, configuration of the drawn cdac
 
 .. list-table::
    :header-rows: 1
@@ -212,23 +211,23 @@ The figures in the table come from these runs:
      - met
    * - Worst code error at 16 DC levels, mismatch seeds
      - at most 3
-     -
+     - 1
      - LSB
-     -
-     -
-     -
-     - not measured
+     - tt sample 4
+     - schematic, extracted cdac
+     - 1
+     - met
    * - Code-128 threshold, test mode against conversions
      - at most 0.5
-     - 0.0039062
+     - 0
      - LSB
-     - tt sample 2
+     - tt sample 1
      - schematic, extracted cdac
      - 1
      - met
    * - MSB settling to a quarter LSB, extracted DAC
      - at most 200
-     - 150.44
+     - 150.46
      - ns
      - ss_cold temp=-20
      - schematic, extracted cdac
@@ -244,7 +243,7 @@ The figures in the table come from these runs:
      - met
    * - Bias current within 5% of final after enable
      - at most 1500
-     - 738.9
+     - 722.41
      - ns
      - ss_cold
      - schematic
@@ -252,7 +251,7 @@ The figures in the table come from these runs:
      - met
    * - Phase margin of the bias generator loop
      - at least 45
-     - 56.734
+     - 48.953
      - deg
      - ss_cold
      - schematic
@@ -260,15 +259,15 @@ The figures in the table come from these runs:
      - met
    * - Analog power on transistors plus logic power from the flow, 100 kS/s
      - at most 10
-     - 7.4683
+     - 7.5865
      - uW
      - tt
      - schematic, extracted cdac
-     - 3
+     - 1
      - met
    * - Power-down supply current at 85 C
      - at most 100
-     - 72.349
+     - 75.962
      - nA
      - tt temp=85
      - schematic, extracted cdac
@@ -276,28 +275,28 @@ The figures in the table come from these runs:
      - met (stretch)
    * - SNDR near Nyquist on the model
      - at least 46
-     -
+     - 49.806
      - dB
-     -
-     -
-     -
-     - not measured
+     - ff_hot
+     - model
+     - 1
+     - met
    * - SNDR near Nyquist on the model
      - at least 48
-     -
+     - 49.806
      - dB
-     -
-     -
-     -
-     - not measured (stretch)
+     - ff_hot
+     - model
+     - 1
+     - met (stretch)
    * - Model codes against transistor codes at 16 levels
      - at most 1
-     -
+     - 0
      - LSB
-     -
-     -
-     -
-     - not measured
+     - tt
+     - model
+     - 1
+     - met
    * - Self-checking logic bench failures
      - at most 0
      - 0
@@ -396,7 +395,7 @@ The figures in the table come from these runs:
      - met
    * - Preamplifier tail current change over 1.08 to 1.32 V
      - at most 3
-     - 1.788
+     - 1.7431
      - %
      - ss_cold
      - schematic
@@ -412,15 +411,15 @@ The figures in the table come from these runs:
      - met
    * - Comparator input offset, sigma over mismatch seeds
      - at most 2
-     -
+     - 1.3533
      - mV
-     -
-     -
-     -
-     - not measured
+     - tt, sigma of 8 samples
+     - schematic
+     - 1
+     - met
    * - Threshold difference between rising and falling input ramps
      - at most 0.8
-     - 0.0039728
+     - 0.0036339
      - mV
      - ss_cold
      - schematic
@@ -444,7 +443,7 @@ The figures in the table come from these runs:
      - met
    * - Vcm error 1 us after a full-scale step on the array
      - at most 10
-     - 8.3771
+     - 8.3876
      - mV
      - ss_cold
      - schematic, extracted cdac
@@ -452,7 +451,7 @@ The figures in the table come from these runs:
      - met
    * - Vcm error at the end of the first sampling phase after en rises
      - at most 10
-     - 9.4497
+     - 9.4371
      - mV
      - tt
      - schematic, extracted cdac
@@ -460,7 +459,7 @@ The figures in the table come from these runs:
      - met
    * - Settled Vcm against 0.45 x vref after en rises
      - at most 10
-     - 5.3539
+     - 5.3547
      - mV
      - ff_hot
      - schematic, extracted cdac
@@ -500,9 +499,9 @@ The figures in the table come from these runs:
      - met
    * - Code error of the first word after power-up with the input present, every corner
      - at most 3
-     - 1
+     - 0
      - LSB
-     - ff_hot vin_level=0.994141
+     - tt vin_level=0.064453
      - schematic, extracted cdac
      - 1
      - met
@@ -516,7 +515,7 @@ The figures in the table come from these runs:
      - met
    * - Shift of vtop against vcmh for a 1.32 to 1.08 V supply step after sampling
      - at most 1
-     - 0.25729
+     - 0.25796
      - LSB
      - ff_hot
      - schematic, extracted cdac

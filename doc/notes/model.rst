@@ -124,12 +124,8 @@ Results
 -------
 
 The figures below come from the model, with parameters from block runs on the extracted cdac
-and the schematic of every other block. Each column is one ``signoff sim`` of the model bench at
-that corner, with no mismatch and noise seed 1.
-
-The ss_cold column is from a run made after the droop_hold deck was changed to start from a
-supply ramp with en rising, because its operating point with en high did not converge at ss_cold
-and the deck had stopped there.
+and the schematic of every other block. Each column is the model bench at that corner in the
+whole CI run at commit 5c20dcf on 22 December 2026, with no mismatch and noise seed 1.
 
 =========================  =======  ========  =======
 Figure                     tt       ss_cold   ff_hot
@@ -141,15 +137,15 @@ dnl_lsb                    0.109    0.109     0.125
 agreement_lsb              0        0         0
 attenuation                0.791    0.800     0.805
 comparator_offset_lsb      0.029    0.025     0.044
-comparator_noise_lsb       0.032    0.026     0.044
-ktc_noise_lsb              0.033    0.030     0.037
+comparator_noise_lsb       0.032    0.025     0.044
+ktc_noise_lsb              0.033    0.029     0.037
 top_capacitance_pf         1.826    1.980     1.673
 vcmh_capacitance_pf        0.494    0.532     0.455
 tracking_spread_ns         0.18     1.73      0.34
-settle_tau_ns              4.38     22.2      4.88
-supply_coupling_mv_per_v   -2.71    -2.00     -3.37
-cpu_s                      683      699       646
-CPU of the levels run (s)  371      391       377
+settle_tau_ns              4.40     20.6      4.85
+supply_coupling_mv_per_v   -2.71    -2.00     -3.38
+cpu_s                      771      749       742
+CPU of the levels run (s)  503      468       475
 =========================  =======  ========  =======
 
 The worst corner for SNDR is ff_hot, at 49.81 dB, where the comparator noise and its offset are
@@ -159,8 +155,9 @@ the transistors' at all 16 levels. The SNDR sits within 0.2 dB of the 49.92 dB o
 by at most 1.7 ns over the input range. INL and DNL are the same at tt and ss_cold because the
 thresholds follow the ratios of the extracted capacitors, and the ramp resolves 1/64 LSB.
 
-The bench took 646 to 699 s of CPU, beside other runs on the machine, of which the levels run
-took 371 to 391 s.
+The bench took 742 to 771 s of CPU in that run, beside the other benches of CI on the machine,
+of which the levels run took 468 to 503 s. The whole CI run before it, at commit a91c5da with the
+same cells, gave the same figures in every other row.
 
 Planted fault
 -------------
