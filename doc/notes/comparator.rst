@@ -109,8 +109,8 @@ preamp_gain                16.6   20.8     10.7     comparator_dc
 supply_ua (clk low)        1.65   1.50     1.87     comparator_dc
 tail_headroom_mv           325    158      505      comparator_dc
 output_level_v             0.63   0.79     0.46     comparator_dc
-tail_change_pct            1.19   1.79     1.20     comparator_tail
-tail_ua                    1.41   1.29     1.60     comparator_tail
+tail_change_pct            1.13   1.74     0.94     comparator_tail
+tail_ua                    1.41   1.29     1.58     comparator_tail
 decision_ns                0.54   1.22     0.76     comparator_timing
 wrong_decisions            0      0        0        comparator_timing
 memory_errors              0      0        0        comparator_timing
@@ -125,8 +125,10 @@ code_error_lsb             0      0        0        droop
 =========================  =====  =======  =======  =================
 
 supply_ua is the comparator's own current. The generator's current is counted in its own block.
-The tail current is the comparator's supply current less the PMOS diode's current, which the
-cascoded 1:1 copy holds equal to the generator's output. comparator_tail steps vdd from 1.08 to
+The tail current is the sum of the six tail units' drain currents, read from the devices, so
+that neither the PMOS diode nor the latch's leakage enters it. The two tail rows are from the
+whole CI run at commit 5c20dcf; the bench read 1.19%, 1.79% and 1.20% when it still took the
+supply current less the diode's. comparator_tail steps vdd from 1.08 to
 1.32 V in 20 mV steps, with one decision and the latch in reset at each step, because a DC sweep
 leaves the SR latch at its metastable point.
 
@@ -206,8 +208,9 @@ Open points
 - At crossings of the specification's ranges the gain misses 10, because the output level
   follows the generator's VGS (see the design notes and doc/crossings.rst). A degenerated copy
   that met it everywhere was tried and not kept.
-- comparator_offset_sigma is not measured: samples 7 and 8 at tt stop on "timestep too small".
-  The six samples that finish give a sigma of 1.46 mV (from -2.10 to 1.60 mV), against 2 mV.
+- comparator_offset_sigma runs all eight samples at tt since the ramp bench got its shunt and
+  5 ns clock edges, and reads 1.35 mV against 2 mV in the whole CI run at commit 5c20dcf. The
+  device behind the earlier stops was not found.
 - comparator_dc, comparator_timing and comparator_noise still drive clk from an ideal source
   with 2 ns edges. The timing figures with the buffered clk are not measured.
 - Latch noise is not simulated. Its share, divided by the preamplifier gain, is expected to be
