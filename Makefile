@@ -92,7 +92,7 @@ signoff: python logic layout
 # Run once outside CI. The table in doc/crossings.rst is rewritten from the run, misses too,
 # and the target fails when a row is missed.
 crossings: python logic layout
-	status=0; signoff run crossings/crossings.toml || status=$$?; \
+	status=0; signoff run signoff/crossings.toml || status=$$?; \
 	$(PYTHON) crossings/report.py && exit $$status
 
 # DATASHEET

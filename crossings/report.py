@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIG = ROOT / "crossings" / "crossings.toml"
+CONFIG = ROOT / "signoff" / "crossings.toml"
 VALUES = ROOT / "build" / "signoff" / "crossings" / "spec" / "values.csv"
 BEGIN = ".. crossings table begins"
 END = ".. crossings table ends"
