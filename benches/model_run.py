@@ -154,7 +154,10 @@ def transistor_codes():
 
 
 # FIGURES
-def main():
+def main(arguments):
+    blocks_only = arguments == ["--blocks"]
+    if arguments and not blocks_only:
+        raise BenchError(f"unknown arguments {' '.join(arguments)}; the only one is --blocks")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VREF",
                  "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CAP", "PDK_ROOT"):
         if not os.environ.get(name):
@@ -166,7 +169,7 @@ def main():
     path = Path(os.environ["SIGNOFF_DIR"]) / "model_parameters.json"
     path.write_text(parameters.to_json())
     parameters = sar_model.load_parameters(path)
-    transistor = transistor_codes()
+    transistor = None if blocks_only else transistor_codes()
 
     # Sine near Nyquist with noise, and the static linearity without
     vin, slope, frequency = sar_model.coherent_sine(parameters, SINE_SAMPLES, SINE_CYCLES)
@@ -177,7 +180,9 @@ def main():
     # The transistors are noiseless in a transient, so the model's codes here carry no noise.
     centres = (np.array(levels_post.LEVELS) + 0.5) * parameters.vref / sar_model.CODES
     model_codes = sar_model.convert(parameters, centres)
-    agreement = max(abs(int(a) - int(b)) for a, b in zip(model_codes, transistor))
+    agreement = None
+    if transistor is not None:
+        agreement = max(abs(int(a) - int(b)) for a, b in zip(model_codes, transistor))
 
     lsb = parameters.lsb
     spread = np.ptp(np.asarray(parameters.track_delays_s), axis=1).max()
@@ -199,6 +204,8 @@ def main():
             ("agreement_lsb", agreement),
             ("noise_seed", seed),
             ("cpu_s", children_cpu())]:
+        if name == "agreement_lsb" and blocks_only:
+            continue
         measure.print_figure(name, value)
     record = {"corner": os.environ["SIGNOFF_CORNER"], "vref": parameters.vref, "bits": sar_model.BITS,
               "sample_rate_hz": sar_model.SAMPLE_RATE, "input_hz": frequency, "noise_seed": seed,
@@ -206,12 +213,15 @@ def main():
               "transitions_v": [float(level) for level in sar_model.transitions(parameters)]}
     (Path(os.environ["SIGNOFF_DIR"]) / "model_record.json").write_text(json.dumps(record))
     print("model codes      " + " ".join(str(int(code)) for code in model_codes))
-    print("transistor codes " + " ".join(str(int(code)) for code in transistor))
+    if transistor is None:
+        print("note: block runs alone; the 16 levels on transistors are not run, so no agreement is given")
+    else:
+        print("transistor codes " + " ".join(str(int(code)) for code in transistor))
     print("note: " + sar_model.NOISE_NOTE)
 
 
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except (BenchError, ModelError, measure.MeasureError, OSError, ValueError) as error:
         sys.exit(f"model: {error}")
