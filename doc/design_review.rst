@@ -212,7 +212,7 @@ both phases.
      - Severity
      - Fix
      - Covered by
-   * - W1
+   * - B1
      - The power deck stopped at tt on "timestep too small" at vref, 9 ns into the first MSB
        trial, with the trapezoidal rule. It ran at ss_cold and ff_hot, and at tt after almost any
        small change of a cell. Every co-simulated deck shares the rule.
@@ -222,14 +222,14 @@ both phases.
        with gear, and every one but testmode also with a 1 Tohm shunt on every node. With gear, each levels run took 290 to 330 s
        of CPU in a whole CI run.
      - power at tt; levels, testmode and powerup in CI
-   * - W2
+   * - B2
      - The levels deck took 351 s of CPU at tt and 353 s at ss_cold with the machine at a load of
        8 to 17 on 8 cores, against its 300 s budget (220 s near a load of 3).
      - Threatens the CI aim on a shared machine
      - CI prints the levels deck's time with its own wall time and the machine's load, and the
        README names the load beside the figure.
      - levels cpu_s and the load line in CI
-   * - W3
+   * - B3
      - The README said that no layout was extracted and printed the power of the first landing.
      - Misreported figure
      - The results table is taken from the last whole run, with the extracted cdac.

@@ -87,6 +87,13 @@ error, a stopped step or an aborted run, and when a figure that a fit needs is m
 
 ``make model CORNER=ss_cold`` runs the bench at one corner.
 
+The bench model_blocks runs the same script with ``--blocks``. It makes the block runs and the
+model's figures but not the 16 levels, so it gives no agreement_lsb, and it takes about a third
+of the model bench's CPU (250 s at tt against about 770 s). Its rows hold the model's SNDR to the
+46 dB of the specification and its INL and DNL to 0.5 LSB, a limit of the project's own. The
+planted array fault is aimed at model_blocks_sndr, because a fault reruns its row at every
+corner and the levels on transistors add nothing to what the fault moves.
+
 The 16 levels are run on transistors in the bench itself, with the logic in d_cosim, because
 benches share no results. The model converts the same code centres without noise, since the
 transistors make none in a transient, and agreement_lsb is the worst difference between the
@@ -168,7 +175,10 @@ show it. In one run of the model bench at tt on a patched copy of the project, t
 40.89 dB of SNDR, a DNL of 2.12 LSB and an INL of 2.64 LSB. The transistors' codes at the 16
 levels moved by up to 2 (220 became 222, 170 became 172), and the model's codes followed them
 exactly, so model_sndr fails because the model sees the changed array and not because the
-bench breaks.
+bench breaks. The fault is now aimed at model_blocks_sndr. In one run of the
+model_blocks bench at ff_hot on a patched copy (signoff sim, schematic blocks with the extracted
+cdac) the model read 40.88 dB of SNDR, an INL of 2.65 LSB and a DNL of 2.14 LSB, so all three rows
+of the bench miss.
 
 What the model leaves out
 -------------------------
