@@ -48,6 +48,17 @@ XMTAIL6 t5 ibias_vcm t6 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd
 XMTAIL7 t6 ibias_vcm t7 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTAIL8 t7 ibias_vcm vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* TAIL BOOST
+* At ff, 85 C and 1.08 V with high-resistance rhigh the generator gives half its typical current,
+* and the output devices sit deep in weak inversion. This stack, gated from the divider's
+* 0.15 x vref tap, adds its weak-inversion current to the tail where the generator's current is
+* lowest, so every copy of the load follows it. It gives about 30 nA at fast and hot corners,
+* 4 nA at tt and nothing at slow and cold corners, and it is off with the divider in power-down.
+XMTB1 tail r17 tb1 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTB2 tb1 r17 tb2 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTB3 tb2 r17 tb3 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTB4 tb3 r17 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * INPUT STAGE
 * Zero-volt probe for the loop-break of the stability testbench only; it carries no signal.
 VPROBE vcm_fb vcm 0
@@ -91,22 +102,25 @@ XCS s vss cap_cmim w=7.5u l=7.5u    $ 84 fF, holds the release about 0.4 us past
 * WAKE-UP STAGE
 XMST stail ibias_vcm st1 vss sg13_lv_nmos w=6u l=4u ng=6 as=2.04p ad=2.04p ps=12.68u pd=12.68u    $ six diode fingers, 1.4 uA
 XMSTS st1 run vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ under 10 mV at 1.4 uA
-XMSIN vcm vcm stail vss sg13_lv_nmos w=3.5u l=4u as=1.19p ad=1.19p ps=7.68u pd=7.68u    $ 4 um, its drain sits 0.3 V below that of XMSIR
-XMSFL sf vcm stail vss sg13_lv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ an eighth of the vcm side
+XMSIN vcm vcm stail vss sg13_lv_nmos w=3.5u l=8u as=1.19p ad=1.19p ps=7.68u pd=7.68u    $ 8 um, its drain sits up to 0.5 V below that of XMSIR
+XMSFL sf vcm stail vss sg13_lv_nmos w=0.5u l=8u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ an eighth of the vcm side
 * The flag reaches s through a diode, so that with s latched low vcm has no path through the
 * input device and the flag into the keeper.
 XMSFD s s sg vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ diode
 * The flag acts only while top_rst is low. A full-scale first sample throws vcm far above ref,
 * and a release at that moment left vcm 17 mV off at the end of the sampling phase at tt.
 XMSFG sg top_rst_b sf vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMSIR sd rg stail vss sg13_lv_nmos w=4u l=4u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ width of the whole vcm side
+XMSIR sd rg stail vss sg13_lv_nmos w=4u l=8u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ width of the whole vcm side
 * The pair sees ref through a gate that opens with run, before the tail stops. Its channel
 * charge then goes into rg and not into the divider, where it would take microseconds to leave.
 XMSRN rg run ref vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ least size, least charge into ref
 XMSRP rg sb ref vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMSRC rg done vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ holds the pair off once released
-XMSPD sd sd vs vdd sg13_lv_pmos w=4u l=2u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ 2 um, for the mirror's offset
-XMSPO vcm sd vs vdd sg13_lv_pmos w=3.5u l=2u ng=4 as=1.19p ad=1.19p ps=7.68u pd=7.68u    $ 7/8 of the diode, as XMSIN of the pair
+XMSPD sd sd vs vdd sg13_lv_pmos w=4u l=6u ng=4 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ 6 um, for the mirror's offset
+* The output copy is 13/16 of the diode against 7/8 for XMSIN of the pair. The skew takes out
+* the mean of the offset that the drain voltage difference leaves, so the stage lands within
+* about 7 mV of ref at every corner and crossing.
+XMSPO vcm sd vs vdd sg13_lv_pmos w=3.25u l=6u ng=4 as=1.1p ad=1.1p ps=7.18u pd=7.18u
 XMSHD vs done vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ supply of the stage, off but for the wake-up
 XMVOFF vcm en_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u    $ vcm starts below ref at every wake-up
 
@@ -115,6 +129,12 @@ XMVOFF vcm en_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u
 * level that a takes when the loop is balanced.
 XMCP c c vdd vdd sg13_lv_pmos w=16u l=0.5u ng=32 as=5.44p ad=5.44p ps=32.7u pd=32.7u
 XMCN c ibias_vcm cn vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ two diode copies, 480 nA against 440 nA from the Miller capacitor
+* Sixteen copies of the tail boost, so that c keeps the load's current density where the boost
+* acts. Without them the wake-up stage held vcm 20 mV low at ff, 85 C and 1.08 V.
+XMCB1 c r17 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB2 c r17 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB3 c r17 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB4 c r17 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCS cn run vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ switch
 XMCTN a run c vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ gate of a to c
 XMCTP a sb c vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ small, a passes vdd in a rising step
