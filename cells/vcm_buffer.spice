@@ -52,8 +52,8 @@ XMTAIL8 t7 ibias_vcm vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u p
 * At ff, 85 C and 1.08 V with high-resistance rhigh the generator gives half its typical current,
 * and the output devices sit deep in weak inversion. This stack, gated from the divider's
 * 0.15 x vref tap, adds its weak-inversion current to the tail where the generator's current is
-* lowest, so every copy of the load follows it. It gives about 30 nA at fast and hot corners,
-* 4 nA at tt and nothing at slow and cold corners, and it is off with the divider in power-down.
+* lowest, and every copy of the load follows the tail. It gives 27 nA at ff and 85 C, 3 nA at tt
+* and 0.1 nA at ss and -20 C, and it is off with the divider in power-down.
 XMTB1 tail r17 tb1 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTB2 tb1 r17 tb2 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTB3 tb2 r17 tb3 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u

@@ -172,7 +172,7 @@ Findings
 
 Every crossing converts. The first word after power-up is exact at mid-scale and at the centre of
 code 254 at all four crossings, and every comparator decision and latch-memory case is right.
-These rows missed in that run. The last one has since been met, and the other two stand in the
+These rows missed in that run. The last two have since been met, and the first stands in the
 list of open items:
 
 - Preamplifier gain, at three crossings (crossing_preamp_gain). The preamplifier's output level
@@ -191,7 +191,10 @@ list of open items:
   sampled offset has no value at any crossing in the table. Its run logs give 0.018 LSB at the
   other three crossings. Fast and cold at 1.32 V, vcm_wake reads 11.5 mV. Three attempts at the
   buffer are recorded in the design notes. The best met vcm_recovery at every corner and crossing
-  (worst 8.9 mV) but read 10.15 mV in vcm_wake at ff_hot, so the cell is unchanged.
+  (worst 8.9 mV) but read 10.15 mV in vcm_wake at ff_hot. A fourth design, with a tail boost
+  gated from the divider and a wake-up stage of lower offset (attempt 7 in the design notes),
+  has since met every Vcm row at every corner and crossing in single runs of signoff sim, and
+  the offset bench reads 0.014 LSB at this crossing. The table above is from the run before it.
 - Bias start-up at fast, hot and 1.08 V with slow passives. The current settled within 5% 1.81 us
   after en, against 1.5 us, in the run of the table. The generator's compensation capacitor was
   then cut from 0.66 to 0.49 pF (the third attempt in the design notes), and a single run of

@@ -296,6 +296,46 @@ ff_cold_high_supply    7.8     2.4     5.1     5.3     11.5    25.9    none    8
   ff_hot_low_supply but 0.585 uA at tt, and sixteen units gave 0.463 uA and 13.2 mV.
 - vcm_loop and the offset bench were not run, because no attempt met the Vcm rows everywhere.
 
+- We then fitted the step figures to the class-AB recovery of an output stage in weak inversion,
+  where the error after a time t is -n UT ln(1 - exp(-t/tau)) with tau = C n UT / Iq. tau was
+  0.48 us at tt and 1.45 us at ff_hot_low_supply. The 10 mV row needs tau under about 0.66 us
+  there, so the output current had to rise at least twofold at that crossing alone. Every
+  current derived from rhigh falls there with the generator's, so four further attempts took
+  the extra current from the threshold voltage instead. Attempts 4 to 6 were run directly in
+  ngspice on the configuration's netlists with the variant cell at ff_hot_low_supply, on the
+  schematic blocks with the extracted cdac.
+- Attempt 4 added a feed into ibias_vcm, a 1/4 um NMOS on the divider's 0.2 x vref tap into a
+  PMOS diode and a 1:1 copy. A fixed gate below the threshold gives a weak-inversion current
+  that rises with ff and with temperature. vcm_step read 0.94 mV, but the buffer drew 1.20 uA
+  there and vcm_wake read 21.7 mV. The wake-up stage, fed from the same diode, balanced on a
+  ref that was still 15 mV below its level, released before the first sampling phase, and the
+  slow main loop was left 30 mV low through that phase. Attempt 5 moved the gate to the
+  0.15 x vref tap with a 1:2 copy. vcm_step read 1.77 mV, buffer_ua 0.96 uA and vcm_wake
+  21.3 mV, for the same reason.
+- Attempt 6 left ibias_vcm alone and put the extra current into the main tail only, as a stack
+  of four 1/4 um NMOS devices on the 0.15 x vref tap (27 nA at ff and 85 C, 3 nA at tt, 0.1 nA
+  at ss and -20 C). Every load copy follows the tail, and the wake-up stage keeps its own
+  timing. The stage's pair went from 4 to 8 um and its mirror from 2 to 6 um, with the output
+  copy cut from 7/8 to 13/16 of the diode, which brought its DC offset from 3.9 to 12.0 mV over
+  the corners and crossings to -3.3 to 7.2 mV. vcm_step read 4.1 mV and buffer_ua 0.43 uA at
+  ff_hot_low_supply, and vcm_wake 4.7 mV at ff_cold_high_supply, but 18.0 mV at
+  ff_hot_low_supply. The hold node c still had the density of the unboosted load, so a sat
+  50 mV high, the sink's surplus current pulled against the stage, and the stage held vcm
+  20 mV below ref through the sampling phase.
+- Attempt 7 gave the hold sixteen copies of the boost stack beside its two diode copies, so c
+  keeps the load's density. A direct run read vcm_wake 0.34 mV at ff_hot_low_supply, and
+  signoff sim then met every Vcm row at the three corners and five crossings (worst
+  vcm_recovery 8.4 mV at ss_cold, vcm_wake 7.3 mV at ss_hot_fast_passives, vcm_level 4.5 mV at
+  ff_hot_low_supply, phase margins at least 83.3 degrees, buffer_ua 0.277 uA at tt). This cell
+  is kept. The offset bench now starts with Vcm at 0.445 V at ff_hot_low_supply and reads
+  0.014 LSB there. At ss_cold and ss_cold_fast_passives vcm_wake_mv is 0.18 and 0.05 mV, and the
+  bench lists it as printed in mV, because the stage holds vcm within a fraction of a mV of the
+  level that the buffer settles to. The figures are in the notes on the Vcm buffer.
+- With attempt 7 the levels bench at tt reads code_error_lsb 0 with cpu_s 512 on a machine with
+  a load near 6 on 8 cores. Two direct runs of the same deck side by side, one with the earlier
+  cell, took 538 s and 548 s of analysis time, so the cell adds about 2% to the deck's cost and
+  the rest of the rise over the 429 s of a quiet machine is the load.
+
 DAC
 ---
 

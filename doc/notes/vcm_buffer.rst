@@ -12,7 +12,7 @@ Port       Direction  Function
 vdd, vss   supply
 vref       input      reference, top of the divider
 en         input      high for operation, low for power-down with vcm at vss
-ibias_vcm  input      bias current from the bias generator (250 nA)
+ibias_vcm  input      bias current from the bias generator (236 nA at tt)
 top_rst    input      the sink's gate floats on its capacitor while high
 vcm        output     0.45 x vref
 =========  =========  ==================================================
@@ -29,7 +29,8 @@ would follow its bias, so we kept the resistors.
 The buffer is a two-stage amplifier in unity gain:
 
 - An NMOS pair (tail of eight diode copies in series, an eighth of
-  ibias_vcm) with a PMOS mirror drives node a.
+  ibias_vcm, and a boost stack gated from the divider) with a PMOS mirror
+  drives node a.
 - The output source (PMOS, ten load fingers) sits on a, with a 1 pF Miller
   capacitor to vcm.
 - The output sink (NMOS, five fingers) is biased from a one-finger copy fed by
@@ -50,6 +51,61 @@ is low.
 In power-down the diode and the sink bias are clamped to vss, a is pulled to
 vdd and vcm is pulled to vss.
 
+Bias over the generator's spread
+--------------------------------
+
+ibias_vcm is a copy of the generator's VGS/R current. Over the corners and
+crossings it spans 111 to 514 nA (DC operating points of the generator with
+its output into a diode). It is lowest at ff, 85 C and 1.08 V with wcs
+passives (ff_hot_low_supply), where the VGS is small and rhigh is high. Every
+current of the buffer used to follow it, and there the output devices ran at
+about 70 nA with n UT near 40 mV.
+
+The recovery after a step is set by the output devices. With the gate moved
+by the step, the error decays as
+
+.. math::
+
+   \Delta(t) = -n U_T \ln\left(1 - e^{-t/\tau}\right), \qquad
+   \tau = \frac{C\, n U_T}{I_q}
+
+so a 10 mV error after 1 us at n UT = 40 mV needs tau below about 0.66 us.
+Fitted to the vcm_step figures of the earlier cell (4.5 and 28.0 mV, with
+n UT taken as 34 and 40 mV), tau was 0.48 us at tt and 1.45 us at
+ff_hot_low_supply, so the quiescent current there had to rise at least
+twofold without raising it at tt, where the current row is set.
+
+The tail therefore has a second branch, a stack of four 1/4 um NMOS devices
+gated from the divider's tap at 0.15 x vref. A fixed gate voltage below the
+threshold gives a weak-inversion current that rises steeply as the threshold
+falls with ff and with temperature, the opposite of the generator's current.
+Every copy of the load (output source, sink bias) follows the tail, so the
+output stage follows the sum.
+
+=====================  ==========  ==========  ==========
+Corner                 ibias_vcm   Boost       Tail
+=====================  ==========  ==========  ==========
+tt                     236         2.8         32.3
+ss_cold                218         0.1         27.4
+ff_hot                 262         27.4        60.1
+ss_cold_fast_passives  408         0.1         51.1
+ff_hot_low_supply      111         27.4        41.3
+ss_hot                 345         4.2         47.3
+ss_hot_fast_passives   514         4.2         68.4
+ff_cold_high_supply    159         2.5         22.4
+=====================  ==========  ==========  ==========
+
+Currents are in nA, from DC operating points in plain ngspice (the generator
+with its outputs into diodes, and the stack alone with its drain at 0.2 V).
+The tail column adds an eighth of ibias_vcm to the boost. The divider's tap
+draws no current, and the stack is off with the divider in power-down.
+
+The hold of the wake-up circuit (node c) must carry the load's current
+density, so it has sixteen copies of the boost stack beside its two diode
+copies. Without them c sat 50 mV above the working level of a at
+ff_hot_low_supply, and the wake-up stage held vcm 20 mV below ref against the
+surplus current of the sink.
+
 Wake-up
 -------
 
@@ -66,11 +122,14 @@ A wake-up circuit runs from en rising until vcm first reaches ref:
 - s is precharged high while en is low. run (s and en) drives every switch
   of the circuit, so no branch conducts in power-down.
 - a is held at c, a diode of 32 load fingers on two copies of the bias
-  diode. c has the current density of the load, so a sits at its working
-  level and the Miller capacitor gets its working charge while vcm rises.
+  diode and sixteen copies of the tail boost. c has the current density of
+  the load, so a sits at its working level and the Miller capacitor gets its
+  working charge while vcm rises.
 - An auxiliary five-transistor stage (tail of six diode fingers, about
-  1.4 uA) drives vcm to ref with a crossover near 0.9 MHz. It sees ref through
-  a transmission gate (node rg).
+  1.4 uA) drives vcm to ref. It sees ref through a transmission gate (node
+  rg). Its pair is 8 um long and its PMOS mirror 6 um, and its output copy is
+  13/16 of the mirror's diode against 7/8 for the pair, which is explained
+  below.
 - A flag device, an eighth of the stage's vcm side, discharges s through a
   diode once the stage balances. The 84 fF on s holds the release about
   0.4 us past the balance, so the stage and the hold have settled. The keeper
@@ -85,6 +144,33 @@ after it, so the pair's channel charge stays off the divider. The stage's
 supply head, its tail and the hold's sink are then off, and the circuit draws
 only leakage. vcm is clamped to vss in power-down, so it always starts below
 ref and the flag cannot release the stage before vcm has risen.
+
+The stage holds vcm through the first sampling phase at most corners, so its
+own offset goes straight into vcm_wake_mv. It is systematic. The pair's vcm
+side has its drain at vcm, and the ref side at sd, one VSG below vdd (0.49 to
+0.98 V), while the mirror's output device sees the larger source-drain
+voltage. Both push vcm up, most at 1.32 V. Lengthening the pair to 8 um and
+the mirror to 6 um roughly halved the offset, and the output copy was then cut
+from 7/8 to 13/16 of the diode to take out the mean.
+
+=====================  ==========  ============  =======
+Corner                 First cut   8 and 6 um    Final
+=====================  ==========  ============  =======
+tt                     9.2         6.3           3.4
+ss_cold                6.3         4.7           2.2
+ff_hot                 11.3        6.2           1.8
+ss_cold_fast_passives  5.2         3.5           0.6
+ff_hot_low_supply      7.4         3.4           -1.9
+ss_hot                 5.2         2.1           -1.7
+ss_hot_fast_passives   3.9         0.8           -3.3
+ff_cold_high_supply    12.0        9.3           7.2
+=====================  ==========  ============  =======
+
+The table gives vcm - ref in mV from DC operating points in plain ngspice of
+the generator and the buffer with s held high, top_rst high and 1 pF on vcm.
+The first cut had the pair at 4 um and the mirror at 2 um, and the middle
+column has no tail boost yet. A 12/16 copy moved
+the range to -8.0 to +5.0 mV, too far at ss_hot_fast_passives.
 
 vcm_wake wakes the real bias generator (with the comparator's receiving
 diode on ibias) and the buffer, loaded by the sampler and the cdac cell with
@@ -161,30 +247,54 @@ The phase margins hold. While top_rst is low, the margin at ss_cold went from
 Results on the schematic
 ------------------------
 
-The figures come from signoff sim of each bench at each corner with the
-buffer in its own cell. Every bench loads it with the sampler and the cdac
-cell. vcm_step and vcm_loop feed ibias_vcm from a 250 nA bench source, and
-vcm_wake from the bias generator.
+The figures come from signoff sim of each bench at each corner and crossing,
+one run each, on the schematic blocks with the extracted cdac. Every bench
+loads the buffer with the sampler and the cdac cell and feeds ibias_vcm from
+the bias generator. vcm_step and vcm_loop also carry the comparator on vtop
+and vcmh.
 
-========================================  =======  =======  =======  =========
-Figure (bench)                            tt       ss_cold  ff_hot   Row
-========================================  =======  =======  =======  =========
-vcm_error_mv (vcm_step)                   3.8      5.6      5.2      <= 10
-vcm_wake_mv (vcm_wake)                    9.4      5.4      7.6      <= 10
-vcm_level_error_mv (vcm_wake)             1.5      0.8      5.4      <= 10
-vcm_wake_us (vcm_wake)                    2.9      7.4      5.0
-phase_margin_high_deg (vcm_loop)          84.0     83.4     84.1     >= 45
-phase_margin_low_deg (vcm_loop)           102.2    95.6     103.1    >= 45
-buffer_ua (vcm_step)                      0.27     0.23     0.33     <= 0.5
-divider_ua from vref (vcm_step)           0.091    0.066    0.139
-vcm_v (vcm_step)                          0.448    0.449    0.444
-powerdown_na, vdd and vref (vcm_step)     0.7      0.2      29.8
-========================================  =======  =======  =======  =========
+=====================  ======  ======  ======  ======  ======  ======  ======  ======
+Corner                 Step    Wake    Level   Wake    PM      PM      Buffer  Pd
+                       (mV)    (mV)    (mV)    (us)    high    low     (uA)    (nA)
+=====================  ======  ======  ======  ======  ======  ======  ======  ======
+tt                     2.9     2.19    1.6     3.3     84.1    109.8   0.277   0.8
+ss_cold                8.4     0.18    0.8     4.6     83.3    108.5   0.199   0.3
+ff_hot                 1.6     3.31    4.4     3.1     84.7    110.8   0.607   28.4
+ss_cold_fast_passives  5.9     0.05    1.5     3.3     83.3    108.7   0.371   0.3
+ff_hot_low_supply      4.1     0.34    4.5     5.6     85.2    110.1   0.430   27.1
+ss_hot                 4.7     3.43    2.2     6.3     84.8    109.3   0.398   1.5
+ss_hot_fast_passives   7.6     7.34    2.8     4.8     84.6    109.4   0.567   1.5
+ff_cold_high_supply    5.8     6.10    0.9     6.7     83.6    110.4   0.198   1.5
+=====================  ======  ======  ======  ======  ======  ======  ======  ======
+
+Step is vcm_error_mv (vcm_step), Wake, Level and the wake time are
+vcm_wake_mv, vcm_level_error_mv and vcm_wake_us (vcm_wake), PM is the phase
+margin in degrees with top_rst high and low (vcm_loop), and Buffer and Pd are
+buffer_ua and powerdown_na (vcm_step). The rows hold Step, Wake and Level to
+10 mV and both margins to 45 degrees at every corner and crossing, and Buffer
+to 0.5 uA at tt, where the budget is set. At ff_hot the buffer now draws
+0.61 uA against 0.33 uA before the boost. Vcm sits at 0.445 to 0.449 V before
+the first step (vcm_v), and the divider draws 0.066 to 0.139 uA from vref.
+
+At ss_cold and ss_cold_fast_passives the stage holds vcm through the first
+sampling phase and the buffer settles within 0.2 mV of that level, so the
+vcm_wake bench lists vcm_wake_mv as printed in mV. A dead buffer still fails
+on vcm_level_error_mv.
+
+The offset bench now starts with Vcm at 0.445 V at ff_hot_low_supply, where
+it stopped before on Vcm 62 mV high, and reads 0.014 LSB there and 0.010 LSB
+at ff_hot.
+
+With the cell in the whole converter (signoff sim, one run each, schematic
+blocks with the extracted cdac), the first word after power-up at 0.994141 V is
+exact at tt and ss_cold, the levels bench reads code_error_lsb 0 at tt, the
+power row reads 7.615 uW at tt (7.587 uW in the last whole run), and the
+power-down current at tt and 85 C reads 76.5 nA (76.0 nA).
 
 The buffer has a supply source of its own in vcm_step, so buffer_ua and
 powerdown_na hold the buffer and the divider alone. Before the split they
 also held the sampler's delay chain and drivers (0.24 uA and 169 nA at
-ff_hot). The buffer row holds at tt, where the budget is set.
+ff_hot).
 
 vcm_level_error_mv is the distance of the settled Vcm (at 20 us in vcm_wake)
 from 0.45 x vref. The bound of 10 mV is the vcm_recovery row's, because a
@@ -192,8 +302,8 @@ static error of Vcm is sampled on vtop and vcmh alike and is common mode at
 the comparator, as the recovery error is. The 0.1 LSB of Vcm disturbance in
 the code budget is the differential part, which this figure does not see. A
 buffer that never wakes reads 450 mV, and a divider one unit of twenty off
-reads at least 21 mV. The worst case is ff_hot, where leakage into the
-divider's 2.5 Mohm pulls the level down by about 5 mV.
+reads at least 21 mV. The worst cases are ff_hot and ff_hot_low_supply (4.4
+and 4.5 mV), where leakage into the divider's 2.5 Mohm pulls the level down.
 
 vcm_loop sweeps from 0.1 Hz, below the dominant pole near 40 Hz, so that the
 phase is taken from DC.
