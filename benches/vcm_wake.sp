@@ -35,11 +35,13 @@ xwire_vin vin 0 cparasitic c=30f
 
 .control
 set num_threads=1
-save v(vcm)
+save v(vcm) v(xdut.s)
 
 * FIRST CONVERSION
+* The wake-up hold must have let go by the end, or the loop is still open and Vcm only looks right.
 tran 2n 20u 0 5n
 wrdata vcm_wake.dat v(vcm)
+wrdata wake_hold.dat v(xdut.s)
 
 * ARRAY IDLE
 alter @vsample[pwl] = [ 0 0 20u 0 ]

@@ -11,6 +11,14 @@ import vcm_wake_post as wake  # noqa: E402
 LEVEL = 0.45
 
 
+@pytest.fixture(autouse=True)
+def released_hold(tmp_path, monkeypatch):
+    """A hold flag that falls at 6 us, as the cell's does, and the supply it is read against."""
+    time = np.linspace(0, 20e-6, 2001)
+    write_run(tmp_path / "wake_hold.dat", time, np.where(time < 6e-6, 1.2, 1e-6))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
 # KNOWN WAKE-UPS
 def write_run(path, time, vcm):
     rows = [f"{t:.9e} {v:.9e}" for t, v in zip(time, vcm)]
@@ -150,5 +158,51 @@ def test_a_missing_reference_fails(tmp_path, monkeypatch):
     with pytest.raises(measure.MeasureError):
         wake.main()
     monkeypatch.setenv("SIGNOFF_VREF", "1.0V")
+    with pytest.raises(measure.MeasureError):
+        wake.main()
+
+
+# WAKE-UP HOLD
+def hold_figure(tmp_path, monkeypatch, capsys, hold, vdd="1.2"):
+    time = np.linspace(0, 20e-6, 2001)
+    trace = rising(time, 1e-6, 0.2e-6)
+    write_run(tmp_path / "vcm_idle.dat", time, trace)
+    write_run(tmp_path / "vcm_wake.dat", time, trace)
+    write_run(tmp_path / "wake_hold.dat", time, hold(time))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    wake.main()
+    return figures(capsys)["wake_hold_unreleased"]
+
+
+def test_a_released_hold_reads_zero(tmp_path, monkeypatch, capsys):
+    assert hold_figure(tmp_path, monkeypatch, capsys, lambda t: np.where(t < 6e-6, 1.2, -2e-6)) == 0
+
+
+def test_a_hold_that_never_lets_go_reads_one(tmp_path, monkeypatch, capsys):
+    assert hold_figure(tmp_path, monkeypatch, capsys, lambda t: np.full_like(t, 1.19)) == 1
+
+
+def test_a_hold_that_falls_and_rises_again_reads_one(tmp_path, monkeypatch, capsys):
+    assert hold_figure(tmp_path, monkeypatch, capsys, lambda t: np.where((t > 6e-6) & (t < 15e-6), 0.0, 1.2)) == 1
+
+
+def test_the_hold_is_read_against_the_supply(tmp_path, monkeypatch, capsys):
+    assert hold_figure(tmp_path, monkeypatch, capsys, lambda t: np.full_like(t, 0.7), vdd="1.08") == 1
+    assert hold_figure(tmp_path, monkeypatch, capsys, lambda t: np.full_like(t, 0.7), vdd="1.5") == 0
+
+
+def test_a_missing_hold_record_or_supply_fails(tmp_path, monkeypatch):
+    time = np.linspace(0, 20e-6, 2001)
+    write_run(tmp_path / "vcm_idle.dat", time, rising(time, 1e-6, 0.2e-6))
+    write_run(tmp_path / "vcm_wake.dat", time, rising(time, 1e-6, 0.2e-6))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    monkeypatch.delenv("SIGNOFF_VDD")
+    with pytest.raises(measure.MeasureError):
+        wake.main()
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    (tmp_path / "wake_hold.dat").unlink()
     with pytest.raises(measure.MeasureError):
         wake.main()
