@@ -49,15 +49,15 @@ XMTAIL7 t6 ibias_vcm t7 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd
 XMTAIL8 t7 ibias_vcm vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * TAIL BOOST
-* At ff, 85 C and 1.08 V with high-resistance rhigh the generator gives half its typical current,
-* and the output devices sit deep in weak inversion. This stack, gated from the divider's
-* 0.15 x vref tap, adds its weak-inversion current to the tail where the generator's current is
-* lowest, and every copy of the load follows the tail. It gives 27 nA at ff and 85 C, 3 nA at tt
-* and 0.1 nA at ss and -20 C, and it is off with the divider in power-down.
-XMTB1 tail r17 tb1 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTB2 tb1 r17 tb2 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTB3 tb2 r17 tb3 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMTB4 tb3 r17 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* At ff and 1.08 V with high-resistance rhigh the generator gives half its typical current, and
+* the output devices sit deep in weak inversion. This stack, gated from the divider's 0.2 x vref
+* tap, adds its weak-inversion current to the tail where the generator's current is lowest, and
+* every copy of the load follows the tail. It is off with the divider in power-down. The 0.15 x
+* vref tap gave too little at ff and -20 C, where the step bench read 12.2 mV.
+XMTB1 tail r16 tb1 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTB2 tb1 r16 tb2 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTB3 tb2 r16 tb3 vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMTB4 tb3 r16 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * INPUT STAGE
 * Zero-volt probe for the loop-break of the stability testbench only; it carries no signal.
@@ -131,10 +131,10 @@ XMCP c c vdd vdd sg13_lv_pmos w=16u l=0.5u ng=32 as=5.44p ad=5.44p ps=32.7u pd=3
 XMCN c ibias_vcm cn vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ two diode copies, 480 nA against 440 nA from the Miller capacitor
 * Sixteen copies of the tail boost, so that c keeps the load's current density where the boost
 * acts. Without them the wake-up stage held vcm 20 mV low at ff, 85 C and 1.08 V.
-XMCB1 c r17 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB2 c r17 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB3 c r17 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMCB4 c r17 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB1 c r16 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB2 c r16 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB3 c r16 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMCB4 c r16 cn vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMCS cn run vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ switch
 XMCTN a run c vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ gate of a to c
 XMCTP a sb c vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u    $ small, a passes vdd in a rising step

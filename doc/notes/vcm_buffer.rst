@@ -76,7 +76,7 @@ ff_hot_low_supply, so the quiescent current there had to rise at least
 twofold without raising it at tt, where the current row is set.
 
 The tail therefore has a second branch, a stack of four 1/4 um NMOS devices
-gated from the divider's tap at 0.15 x vref. A fixed gate voltage below the
+gated from the divider's tap at 0.2 x vref. A fixed gate voltage below the
 threshold gives a weak-inversion current that rises steeply as the threshold
 falls with ff and with temperature, the opposite of the generator's current.
 Every copy of the load (output source, sink bias) follows the tail, so the
@@ -96,9 +96,17 @@ ff_cold_high_supply    159         2.5         22.4
 =====================  ==========  ==========  ==========
 
 Currents are in nA, from DC operating points in plain ngspice (the generator
-with its outputs into diodes, and the stack alone with its drain at 0.2 V).
-The tail column adds an eighth of ibias_vcm to the boost. The divider's tap
-draws no current, and the stack is off with the divider in power-down.
+with its outputs into diodes, and the stack alone with its drain at 0.2 V),
+for the stack on the 0.15 x vref tap that the cell first had. The tail column
+adds an eighth of ibias_vcm to the boost. The divider's tap draws no current,
+and the stack is off with the divider in power-down.
+
+At ff, -20 C and 1.08 V with wcs passives, a crossing that the configuration
+did not run then, the 0.15 x vref tap gave the stack only 2.5 nA, and
+vcm_step read 12.2 mV. The stack and its sixteen copies in the hold were
+moved to the 0.2 x vref tap, which raises the boost about fivefold at -20 C
+and about threefold at 85 C, and the crossing (ff_cold_low_supply) is now in
+the crossings configuration. The results below are from the 0.2 x vref tap.
 
 The hold of the wake-up circuit (node c) must carry the load's current
 density, so it has sixteen copies of the boost stack beside its two diode
@@ -257,14 +265,15 @@ and vcmh.
 Corner                 Step    Wake    Level   Wake    PM      PM      Buffer  Pd
                        (mV)    (mV)    (mV)    (us)    high    low     (uA)    (nA)
 =====================  ======  ======  ======  ======  ======  ======  ======  ======
-tt                     2.9     2.19    1.6     3.3     84.1    109.8   0.277   0.8
-ss_cold                8.4     0.18    0.8     4.6     83.3    108.5   0.199   0.3
-ff_hot                 1.6     3.31    4.4     3.1     84.7    110.8   0.607   28.4
-ss_cold_fast_passives  5.9     0.05    1.5     3.3     83.3    108.7   0.371   0.3
-ff_hot_low_supply      4.1     0.34    4.5     5.6     85.2    110.1   0.430   27.1
-ss_hot                 4.7     3.43    2.2     6.3     84.8    109.3   0.398   1.5
-ss_hot_fast_passives   7.6     7.34    2.8     4.8     84.6    109.4   0.567   1.5
-ff_cold_high_supply    5.8     6.10    0.9     6.7     83.6    110.4   0.198   1.5
+tt                     4.8     2.19    1.6     3.2     84.2    109.9   0.355   0.8
+ss_cold                7.9     0.53    0.8     4.6     83.3    108.5   0.204   0.3
+ff_hot                 4.1     1.80    4.0     2.6     84.7    111.4   0.955   28.6
+ss_cold_fast_passives  5.9     0.10    1.5     3.4     83.3    108.7   0.376   0.3
+ff_hot_low_supply      3.5     5.67    3.8     4.3     85.5    111.0   0.781   27.5
+ss_hot                 6.4     3.78    2.2     5.6     84.9    109.4   0.477   1.6
+ss_hot_fast_passives   7.8     6.30    2.8     4.5     84.6    109.5   0.644   1.6
+ff_cold_low_supply     3.0     0.01    0.8     4.4     84.2    110.4   0.251   0.9
+ff_cold_high_supply    4.2     5.68    1.1     6.2     83.9    110.7   0.297   1.5
 =====================  ======  ======  ======  ======  ======  ======  ======  ======
 
 Step is vcm_error_mv (vcm_step), Wake, Level and the wake time are
@@ -273,7 +282,10 @@ margin in degrees with top_rst high and low (vcm_loop), and Buffer and Pd are
 buffer_ua and powerdown_na (vcm_step). The rows hold Step, Wake and Level to
 10 mV and both margins to 45 degrees at every corner and crossing, and Buffer
 to 0.5 uA at tt, where the budget is set. At ff_hot the buffer now draws
-0.61 uA against 0.33 uA before the boost. Vcm sits at 0.445 to 0.449 V before
+0.95 uA against 0.33 uA before the boost. Every vcm_wake run also reads the
+wake-up hold (node s) at 20 us, and the vcm_wake_release row holds it released.
+A hold that never lets go keeps the stage driving vcm, and the Vcm rows alone
+then still pass. Vcm sits at 0.445 to 0.449 V before
 the first step (vcm_v), and the divider draws 0.066 to 0.139 uA from vref.
 
 At ss_cold and ss_cold_fast_passives the stage holds vcm through the first
@@ -285,8 +297,8 @@ The offset bench now starts with Vcm at 0.445 V at ff_hot_low_supply, where
 it stopped before on Vcm 62 mV high, and reads 0.014 LSB there and 0.010 LSB
 at ff_hot.
 
-With the cell in the whole converter (signoff sim, one run each, schematic
-blocks with the extracted cdac), the first word after power-up at 0.994141 V is
+With the cell on the 0.15 x vref tap in the whole converter (signoff sim, one
+run each, schematic blocks with the extracted cdac), the first word after power-up at 0.994141 V is
 exact at tt and ss_cold, the levels bench reads code_error_lsb 0 at tt, the
 power row reads 7.615 uW at tt (7.587 uW in the last whole run), and the
 power-down current at tt and 85 C reads 76.5 nA (76.0 nA).
