@@ -335,6 +335,16 @@ ff_cold_high_supply    7.8     2.4     5.1     5.3     11.5    25.9    none    8
   a load near 6 on 8 cores. Two direct runs of the same deck side by side, one with the earlier
   cell, took 538 s and 548 s of analysis time, so the cell adds about 2% to the deck's cost and
   the rest of the rise over the 429 s of a quiet machine is the load.
+- A design review of attempt 7 found vcm_recovery at 12.2 mV at ff, -20 C and 1.08 V with wcs
+  passives (and 12.0 mV at 1.32 V), a crossing that the configuration did not run. The
+  generator's current is low there and the boost on the 0.15 x vref tap gave only 2.5 nA. The
+  stack and its copies in the hold moved to the 0.2 x vref tap (attempt 8), and signoff sim then
+  met every Vcm row at the three corners and six crossings, ff_cold_low_supply among them (3.0 mV
+  there, worst vcm_recovery 7.9 mV at ss_cold, buffer_ua 0.355 uA at tt).
+- The same review showed that a wake-up hold that never lets go passes every Vcm row, because
+  the stage then holds vcm itself. The vcm_wake bench now reads the hold at 20 us
+  (vcm_wake_release), and the planted fault wake_hold_never_released ties the flag device's gate
+  to vss.
 
 DAC
 ---
