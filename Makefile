@@ -4,7 +4,7 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all python flow logic layout picture tables test unit logic-bench logic-report levels model bench signoff crossings datasheet results-table plots-bias plots-power plots-model clean
+.PHONY: all python flow logic layout picture tables test unit logic-bench logic-report levels levels-seeds model bench signoff crossings datasheet results-table plots-bias plots-power plots-model clean
 
 all: python logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow layout
 
@@ -94,6 +94,14 @@ signoff: python logic layout
 crossings: python logic layout
 	status=0; signoff run signoff/crossings.toml || status=$$?; \
 	$(PYTHON) crossings/report.py && exit $$status
+
+# LEVELS OVER MISMATCH AT SS_COLD
+# Run once outside CI. The record at the end of doc/crossings.rst is rewritten from the run, with
+# each seed's code error or the reason it stopped, and the target fails when a seed gives none.
+levels-seeds: python logic layout
+	rm -rf build/sim/levels_seeds
+	status=0; signoff sim $(CONFIG) levels --corner ss_cold --samples 8 -j 3 --out build/sim/levels_seeds || status=$$?; \
+	$(PYTHON) crossings/levels_seeds.py && exit $$status
 
 # DATASHEET
 # Every plot and the results table are redrawn from the run folders below, and a missing input

@@ -42,6 +42,11 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * LOGIC
 .include benches/logic.inc
 
+* A relative tolerance of 2e-4. At 1e-4 the Newton iterations met no convergence test at vref or
+* at the Vcm buffer's wake-up latch in some mismatch samples, and the run stopped on "timestep too
+* small" at any step. The 16 codes are the same at tt, ss_cold and ff_hot, with 14% fewer iterations.
+.option reltol=2e-4
+
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

@@ -43,5 +43,6 @@ let reference_ua = -reference_current*1e6
 echo "analog_uw = $&analog_power"
 echo "supply_ua = $&supply_ua"
 echo "reference_ua = $&reference_ua"
+rusage all
 .endc
 .end

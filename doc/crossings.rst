@@ -197,3 +197,16 @@ list of open items:
   then cut from 0.66 to 0.49 pF (the third attempt in the design notes), and a single run of
   bias_startup at that crossing reads 1381 ns. The table's bias rows are from the run before
   that change, and the crossings have not been run whole since.
+
+Levels over mismatch at ss_cold
+-------------------------------
+
+No row runs mismatch at ss_cold, so ``make levels-seeds`` runs the levels deck over the eight
+mismatch seeds of the locked configuration at ss_cold once, outside CI, with the schematic blocks
+and the extracted cdac. The table below is rewritten from that run. It gives each seed's worst
+code error over the 16 levels and its analysis time, or the reason that the run stopped, and the
+target fails when any seed gives no code error.
+
+.. levels seeds record begins
+
+.. levels seeds record ends
