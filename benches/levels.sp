@@ -40,6 +40,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
 
 * LOGIC
+.param edge_breakpoints=1
 .include benches/logic.inc
 
 * A relative tolerance of 2e-4. At 1e-4 the Newton iterations met no convergence test at vref or

@@ -26,10 +26,6 @@ acontrol [clk_d en_d dp_d dn_d]
 + level15_d level14_d level13_d level12_d level11_d level10_d level9_d level8_d
 + level7_d level6_d level5_d level4_d level3_d level2_d level1_d level0_d] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/testmode_cosim.vvp"] delay=10p
-* Each edge of clk_d and en_d is a breakpoint, as in the logic of the other decks, so that the
-* analog time never falls behind the time that the logic has reached.
-abridge_edges [clk_d en_d] [clk_edge en_edge] to_edge
-.model to_edge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 abridge_out [sample_d top_rst_d latch_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + valid_d decision_d
 + level15_d level14_d level13_d level12_d level11_d level10_d level9_d level8_d

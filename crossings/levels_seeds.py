@@ -64,7 +64,7 @@ def table(records):
              "   * - Seed", "     - Code error (LSB)", "     - Analysis time (s)"]
     for seed, (error, seconds, why) in records.items():
         if error is None:
-            lines += [f"   * - {seed}", f"     - stopped: {why}", "     - "]
+            lines += [f"   * - {seed}", f"     - stopped: {why}", "     - none"]
         else:
             lines += [f"   * - {seed}", f"     - {error:g}", f"     - {seconds:.0f}"]
     return "\n".join(lines) + "\n"

@@ -209,4 +209,45 @@ target fails when any seed gives no code error.
 
 .. levels seeds record begins
 
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Code error (LSB)
+     - Analysis time (s)
+   * - 1
+     - 0
+     - 411
+   * - 2
+     - 0
+     - 395
+   * - 3
+     - stopped: Timestep too small; time = 5.52186e-06, timestep = 1.25e-19: cause unrecorded.
+     - none
+   * - 4
+     - 1
+     - 383
+   * - 5
+     - 0
+     - 380
+   * - 6
+     - 0
+     - 373
+   * - 7
+     - 0
+     - 356
+   * - 8
+     - 1
+     - 359
+
 .. levels seeds record ends
+
+The table above is from one run of ``make levels-seeds`` with the levels deck at a relative
+tolerance of 2e-4 and the logic's edge bridge, on 8 cores shared with other runs. Seven seeds
+converted with at most 1 LSB of error. Seed 3 stopped at 5.52 us, as the MSB's bottom plate
+charged from vref at the end of the first sample, and ngspice named no node. In a run of the
+same seeds before those two changes, made in a design review, seeds 2, 6 and 7 stopped on "time
+reversal in Icarus Shim VPI" and seed 5 on "timestep too small" at 8.36 us, while seed 3
+converted. Direct runs of seeds 2 and 5 stopped in the same way. A stop on "timestep too small"
+moves to another seed or instant with any change of the time steps (the design notes give the
+cases), so the seed that stops here is listed among the open items.
