@@ -174,21 +174,23 @@ It now ends with ``rusage all``. The levels deck's Newton iterations fell from 1
 Mismatch seeds of the levels deck at ss_cold
 --------------------------------------------
 
-- Over eight mismatch seeds at ss_cold, seeds 2, 6 and 7 stopped on "time reversal in Icarus Shim
-  VPI", 1.5 ns after the rising clock edge that starts a sample, and seed 5 stopped on "timestep
+- In a design review's run of the levels deck over eight mismatch seeds at ss_cold, seeds 2, 6
+  and 7 stopped on "time reversal in Icarus Shim VPI", 1.5 ns after the rising clock edge that starts a sample, and seed 5 stopped on "timestep
   too small" at 8.36 us. A direct run of seed 2 reproduced the first: XSPICE accepted
   53.50151499 us after the logic had moved at 53.50151619 us. The logic answers a clock edge at
   the instant it arrives, 10 ps after the analog step in which clk_logic crossed, and d_cosim then
   cuts the next step back to 3.3 ps past that instant. The retried step was shortened again by its
-  truncation error and ended 1.2 ps before the edge, which the logic cannot undo. The decks now
-  pass clk_d and en_d to a bridge of their own, with nothing on its outputs. A bridge makes each
+  truncation error and ended 1.2 ps before the edge, which the logic cannot undo. The levels deck
+  now passes clk_d and en_d to a bridge of their own, with nothing on its outputs. A bridge makes each
   input edge a breakpoint, so an analog step ends at the edge and the logic answers after a time
   point that is already accepted. Seed 2 then ran through 54 us without the message. The bridge
   changed the levels deck's iterations by -0.5% on two conversions and -0.7% over the whole deck
-  at ff_hot. The testmode deck with the same bridge stopped at ss_cold at 7.08 us on "timestep too
-  small" at vref, so it keeps its deck as it was, without the bridge and with the risk of the
-  time reversal.
-- Seed 5 stopped as the Vcm buffer's wake-up latch released, 2.9 us into the first conversion, after
+  at ff_hot. With the same bridge, the testmode deck stopped at ss_cold at 7.08 us and the droop
+  deck at 6.68 us, both on "timestep too small" at vref, and the power deck's figure moved in its
+  fifth digit (7.5862 against 7.58647 uW at tt). Only the levels deck sets edge_breakpoints = 1,
+  and the other decks keep the risk of the time reversal. Without the bridge, the droop deck at tt
+  took exactly its former 62106 iterations, and the power deck gave its former 7.58647 uW.
+- In a direct run, seed 5 stopped as the Vcm buffer's wake-up latch released, 2.9 us into the first conversion, after
   the step had grown to 100 ns. Its node s fell slowly through the threshold of the inverter that
   drives the keeper (0.545 V, with sb rising from 0.29 to 0.41 V over the last steps), and ngspice
   named no node. A direct run with 10 pA of current tolerance went through, but the same tolerance
