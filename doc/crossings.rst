@@ -4,7 +4,7 @@ Crossings
 The locked corners pair slow devices with cold, low supply and slow passives, and fast devices
 with hot, high supply and fast passives. The specification's ranges also allow the crossings
 below, and each block's shortest bench is run once at each of them, outside CI, by
-``make crossings`` (configuration ``crossings/crossings.toml``, kind models, on the schematic
+``make crossings`` (configuration ``signoff/crossings.toml``, kind models, on the schematic
 unless a row says otherwise).
 
 .. list-table::
