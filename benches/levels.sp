@@ -43,9 +43,9 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .param edge_breakpoints=1
 .include benches/logic.inc
 
-* A relative tolerance of 2e-4. At 1e-4 the Newton iterations met no convergence test at vref or
-* at the Vcm buffer's wake-up latch in some mismatch samples, and the run stopped on "timestep too
-* small" at any step. The 16 codes are the same at tt, ss_cold and ff_hot, with 14% fewer iterations.
+* A relative tolerance of 2e-4. At 1e-4 some mismatch samples at ss_cold stopped on "timestep too
+* small" at vref, or as the Vcm buffer's wake-up latch released. The 16 codes are the same at tt,
+* ss_cold and ff_hot, and the deck takes 15% fewer Newton iterations.
 .option reltol=2e-4
 
 .control
