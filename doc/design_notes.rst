@@ -127,22 +127,21 @@ Run time of the co-simulated decks
 
 CI must finish within 40 minutes on 8 cores and still pass on a loaded machine, so each long deck
 should use at most a third of its bench's time-out on a quiet machine. We measured each one with
-``signoff sim`` at tt, ss_cold and ff_hot on the schematic blocks with the extracted cdac. The
-first column was taken with only these runs on the machine (load near 3), and the second beside
-other helpers' simulations (load 7 to 10), where a Newton iteration of the levels deck took up to
-twice as long. The quiet-machine figure after the change is therefore also given as the iteration
-count times the quiet time per iteration of the first run.
+``signoff sim`` at tt, ss_cold and ff_hot on the schematic blocks with the extracted cdac, three
+runs at a time. The first column was taken with only these runs on the machine (load near 3),
+the second with the final decks at a load near 4, and the third beside other simulations (load 7
+to 10), where a Newton iteration of the levels deck took up to twice as long.
 
 ==========  ========  ==================  ==================  ==================  ======================
-Deck        A third   Before, quiet       After, loaded       After, quiet        Figures after
-            of the    (s at tt, ss_cold,  (s)                 estimate (s)
+Deck        A third   Before, load 3      After, load 4       After, load 7-10    Figures after
+            of the    (s at tt, ss_cold,  (s)                 (s)
             time-out  ff_hot)
 ==========  ========  ==================  ==================  ==================  ======================
-levels      400 s     409, 434, 416       387, 395, 393       348, 370, 348       the 16 codes at each
+levels      400 s     409, 434, 416       317, 330, 322       387, 395, 393       the 16 codes at each
                                                                                   corner unchanged
 testmode    400 s     334, 322, 332       deck unchanged                          unchanged
 droop       300 s     129, 134, 144       deck unchanged                          unchanged
-power       200 s     84, 84, 81 (wall)   91 at tt                                total_uw 7.58647 at tt
+power       200 s     84, 84, 81 (wall)   deck unchanged      91 at tt            total_uw 7.58647 at tt
 powerup     200 s     31 to 36 a level    deck unchanged                          unchanged
 offset      600 s     83, 87, 89          deck unchanged                          unchanged
 droop_hold  600 s     24, 27, 22          deck unchanged                          unchanged
@@ -151,7 +150,8 @@ droop_hold  600 s     24, 27, 22          deck unchanged                        
 The droop run at ff_hot before the change was taken at a load near 7. The power deck printed no
 CPU time before, so its column gives the wall time of each ``signoff sim``, extraction included.
 It now ends with ``rusage all``. The levels deck's Newton iterations fell from 180657, 187149 and
-185680 to 153719, 159552 and 155186, by 15% to 16%.
+185680 to 153719, 159552 and 155186, by 15% to 16%, and both runs of the final deck at each
+corner gave the same counts.
 
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
