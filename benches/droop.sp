@@ -25,7 +25,6 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
 
 * LOGIC
-.param edge_breakpoints=0
 .include benches/logic.inc
 
 

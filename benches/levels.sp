@@ -40,13 +40,7 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
 
 * LOGIC
-.param edge_breakpoints=1
 .include benches/logic.inc
-
-* A relative tolerance of 2e-4. At 1e-4 some mismatch samples at ss_cold stopped on "timestep too
-* small" at vref, or as the Vcm buffer's wake-up latch released. The 16 codes are the same at tt,
-* ss_cold and ff_hot, and the deck takes 15% fewer Newton iterations.
-.option reltol=2e-4
 
 .control
 set num_threads=1

@@ -23,17 +23,6 @@ acontrol [clk_d en_d test_d scan_in_d dp_d dn_d]
 + data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_ctrl.vvp"] delay=10p
 
-* The logic answers a clock or enable edge at the instant it arrives, and d_cosim then cuts the
-* analog step back to that instant. When the retried step came out shorter still, XSPICE accepted
-* a time before the one the logic had reached ("time reversal in Icarus Shim VPI"). This bridge
-* makes each edge of clk_d and en_d a breakpoint, so an analog step ends exactly there. A deck
-* turns it on with edge_breakpoints = 1. The droop deck stopped at ss_cold with it, so only the
-* levels deck uses it.
-.if (edge_breakpoints == 1)
-abridge_edges [clk_d en_d] [clk_edge en_edge] to_edge
-.model to_edge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
-.endif
-
 abridge_out [sample_d top_rst_d latch_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d]
 + [sample_in top_rst_in latch_in code7_in code6_in code5_in code4_in code3_in code2_in code1_in code0_in

@@ -242,12 +242,11 @@ target fails when any seed gives no code error.
 
 .. levels seeds record ends
 
-The table above is from one run of ``make levels-seeds`` with the levels deck at a relative
-tolerance of 2e-4 and the logic's edge bridge, on 8 cores shared with other runs. Seven seeds
-converted with at most 1 LSB of error. Seed 3 stopped at 5.52 us, as the MSB's bottom plate
-charged from vref at the end of the first sample, and ngspice named no node. In a run of the
-same seeds before those two changes, made in a design review, seeds 2, 6 and 7 stopped on "time
-reversal in Icarus Shim VPI" and seed 5 on "timestep too small" at 8.36 us, while seed 3
-converted. Direct runs of seeds 2 and 5 stopped in the same way. A stop on "timestep too small"
-moves to another seed or instant with any change of the time steps (the design notes give the
-cases), so the seed that stops here is listed among the open items.
+The table above is from one run of ``make levels-seeds`` on 8 cores shared with other runs, made
+while the levels deck ran at a relative tolerance of 2e-4 with a breakpoint at each of the
+logic's clock and enable edges. That pair was withdrawn, because mismatch sample 4 at tt then
+stopped on "timestep too small" (the design notes give the cases), so the table is not of the
+deck as it stands. With the deck as it stands, a design review's run of the same seeds stopped
+seeds 2, 6 and 7 on "time reversal in Icarus Shim VPI" and seed 5 on "timestep too small" at
+8.36 us, and the four other seeds read 0, 1, 1 and 1 LSB. Direct runs of seeds 2 and 5 stopped in
+the same way. The seeds are among the open items.

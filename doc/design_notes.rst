@@ -128,82 +128,76 @@ Run time of the co-simulated decks
 CI must finish within 40 minutes on 8 cores and still pass on a loaded machine, so each long deck
 should use at most a third of its bench's time-out on a quiet machine. We measured each one with
 ``signoff sim`` at tt, ss_cold and ff_hot on the schematic blocks with the extracted cdac, three
-runs at a time. The first column was taken with only these runs on the machine (load near 3),
-the second with the final decks at a load near 4, and the third beside other simulations (load 7
-to 10), where a Newton iteration of the levels deck took up to twice as long.
+runs at a time and with only these runs on the machine (load near 3). The droop run at ff_hot was
+taken at a load near 7. The power deck printed no CPU time, so its column gives the wall time of
+each ``signoff sim``, extraction included, and it now ends with ``rusage all``.
 
-==========  ========  ==================  ==================  ==================  ======================
-Deck        A third   Before, load 3      After, load 4       After, load 7-10    Figures after
-            of the    (s at tt, ss_cold,  (s)                 (s)
-            time-out  ff_hot)
-==========  ========  ==================  ==================  ==================  ======================
-levels      400 s     409, 434, 416       317, 330, 322       387, 395, 393       the 16 codes at each
-                                                                                  corner unchanged
-testmode    400 s     334, 322, 332       deck unchanged                          unchanged
-droop       300 s     129, 134, 144       deck unchanged                          unchanged
-power       200 s     84, 84, 81 (wall)   deck unchanged      91 at tt            total_uw 7.58647 at tt
-powerup     200 s     31 to 36 a level    deck unchanged                          unchanged
-offset      600 s     83, 87, 89          deck unchanged                          unchanged
-droop_hold  600 s     24, 27, 22          deck unchanged                          unchanged
-==========  ========  ==================  ==================  ==================  ======================
+==========  ==========  ========================  ====================================
+Deck        A third of  Analysis time (s at tt,   Figures
+            time-out    ss_cold, ff_hot)
+==========  ==========  ========================  ====================================
+levels      400 s       409, 434, 416             every code exact at each corner
+testmode    400 s       334, 322, 332             threshold difference 0 LSB
+droop       300 s       129, 134, 144             every code exact
+power       200 s       84, 84, 81 (wall)         total_uw 7.58647, 6.69365, 9.863
+powerup     200 s       31 to 36 for each level   every first word exact
+offset      600 s       83, 87, 89                offset under 0.022 LSB
+droop_hold  600 s       24, 27, 22                at most 0.258 LSB
+==========  ==========  ========================  ====================================
 
-The droop run at ff_hot before the change was taken at a load near 7. The power deck printed no
-CPU time before, so its column gives the wall time of each ``signoff sim``, extraction included.
-It now ends with ``rusage all``. The levels deck's Newton iterations fell from 180657, 187149 and
-185680 to 153719, 159552 and 155186, by 15% to 16%, and both runs of the final deck at each
-corner gave the same counts.
+The levels deck is the only one over its third. Its bench's time-out is now 25 minutes, with the
+times above beside it, until a cut below holds over the corners and seeds. The decks are
+otherwise as they were.
 
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
-  On the first two conversions a limit of 40 iterations a time point (itl4) left the count
-  unchanged, so none of the rejected points failed to converge.
 - We tried each change alone on the first two conversions at ss_cold (24.5 us) and counted Newton
   iterations, since CPU time on the shared machine did not repeat. Against 26832 iterations:
-  itl4 = 40 gave 26832, a d_cosim delay of 1 ns 27241, a current tolerance of 10 pA 27061,
-  bridge edges of 0.5 and 0.2 ns instead of 2 ns 25246 and 24595, and trtol = 14 22954. Over the
-  whole deck at ss_cold, trtol = 14 on an option line of its own after the logic, with the edge
-  bridge and 10 pA of current tolerance (below), took 185001 iterations against 187149. ngspice
-  logs that it sets trtol to 7 for XSPICE devices, and the change was not pursued. gear with
-  maxord = 3 gave the same count as order 2. The shorter bridge edges were not kept, because they
-  were not run over the corners and seeds.
-- A relative tolerance of 2e-4 instead of 1e-4 took 52257 iterations against 61075 over the first
-  five conversions at ss_cold (14% fewer) with the same five codes. It is used in the levels deck
-  alone, for the mismatch seeds (below) as much as for the time. The relative tolerance of 1e-3
-  broke the conversions earlier, as noted above.
+  itl4 = 40 gave 26832 (so no rejected point had failed to converge), a d_cosim delay of 1 ns
+  27241, a current tolerance of 10 pA 27061, bridge edges of 0.5 and 0.2 ns instead of 2 ns 25246
+  and 24595, and trtol = 14 22954. Over the whole deck at ss_cold, trtol = 14 on an option line of
+  its own, with the edge bridge and 10 pA (below), took 185001 iterations against 187149, and
+  ngspice logs that it sets trtol to 7 for XSPICE devices. gear with maxord = 3 gave the same count
+  as order 2. None of these was kept.
+- A relative tolerance of 2e-4 instead of 1e-4, with the edge bridge below, took 153719, 159552
+  and 155186 iterations at tt, ss_cold and ff_hot against 180657, 187149 and 185680, and 317, 330
+  and 322 s at a load near 4, with every code exact at each corner. Over the eight mismatch seeds
+  at tt, sample 4 then stopped at 49.0 us on "timestep too small" with no node named, while the
+  other seven converted with at most 1 LSB. Those seeds all converted with the deck as it was, and they are a
+  locked row, so the change was withdrawn.
 
 Mismatch seeds of the levels deck at ss_cold
 --------------------------------------------
 
 - In a design review's run of the levels deck over eight mismatch seeds at ss_cold, seeds 2, 6
-  and 7 stopped on "time reversal in Icarus Shim VPI", 1.5 ns after the rising clock edge that starts a sample, and seed 5 stopped on "timestep
-  too small" at 8.36 us. A direct run of seed 2 reproduced the first: XSPICE accepted
-  53.50151499 us after the logic had moved at 53.50151619 us. The logic answers a clock edge at
-  the instant it arrives, 10 ps after the analog step in which clk_logic crossed, and d_cosim then
-  cuts the next step back to 3.3 ps past that instant. The retried step was shortened again by its
-  truncation error and ended 1.2 ps before the edge, which the logic cannot undo. The levels deck
-  now passes clk_d and en_d to a bridge of their own, with nothing on its outputs. A bridge makes each
-  input edge a breakpoint, so an analog step ends at the edge and the logic answers after a time
-  point that is already accepted. Seed 2 then ran through 54 us without the message. The bridge
-  changed the levels deck's iterations by -0.5% on two conversions and -0.7% over the whole deck
-  at ff_hot. With the same bridge, the testmode deck stopped at ss_cold at 7.08 us and the droop
-  deck at 6.68 us, both on "timestep too small" at vref, and the power deck's figure moved in its
-  fifth digit (7.5862 against 7.58647 uW at tt). Only the levels deck sets edge_breakpoints = 1,
-  and the other decks keep the risk of the time reversal. Without the bridge, the droop deck at tt
-  took exactly its former 62106 iterations, and the power deck gave its former 7.58647 uW.
-- In a direct run, seed 5 stopped as the Vcm buffer's wake-up latch released, 2.9 us into the first conversion, after
-  the step had grown to 100 ns. Its node s fell slowly through the threshold of the inverter that
-  drives the keeper (0.545 V, with sb rising from 0.29 to 0.41 V over the last steps), and ngspice
-  named no node. A direct run with 10 pA of current tolerance went through, but the same tolerance
-  stopped the nominal deck at tt at 3.21 us on vref, so it is not used. 40 iterations a time point
-  did not help. With the edge bridge, seed 5 ran through its first conversion, and seed 1 stopped
-  instead at 25.52 us on vref, at the end of the third sample. A relative tolerance of 2e-4 took
-  seed 1 past 26 us, seed 5 past 9 us (without the bridge) and the nominal deck at tt past 6 us,
-  so the levels deck now runs with it. The slow release of the latch is in the Vcm buffer's cell.
-- With both changes, ``make levels-seeds`` converted seeds 1, 2 and 4 to 8 at ss_cold with at most
-  1 LSB of error, in 356 to 411 s of analysis time each beside other runs, and seed 3 stopped at
-  5.52 us on "timestep too small" with no node named, as the MSB's bottom plate charged from vref
-  at the end of the first sample. A direct run of seed 3 to 5.53 us, whose only differences were
-  its end time and its saved nodes, went through that instant. The stop is an open item.
+  and 7 stopped on "time reversal in Icarus Shim VPI", 1.5 ns after the rising clock edge that
+  starts a sample, and seed 5 stopped on "timestep too small" at 8.36 us. A direct run of seed 2
+  reproduced the first: XSPICE accepted 53.50151499 us after the logic had moved at
+  53.50151619 us. The logic answers a clock edge at the instant it arrives, 10 ps after the analog
+  step in which clk_logic crossed, and d_cosim then cuts the next step back to 3.3 ps past that
+  instant. The retried step was shortened again by its truncation error and ended 1.2 ps before
+  the edge, which the logic cannot undo.
+- A bridge on clk_d and en_d, with nothing on its outputs, makes each edge of the logic's clock and
+  enable a breakpoint, so an analog step ends at the edge and the logic answers after a time
+  point that is already accepted. Seed 2 then ran through 54 us without the message, and the
+  bridge changed the levels deck's iterations by -0.5% on two conversions and -0.7% over the
+  whole deck at ff_hot. With the same bridge, the testmode deck stopped at ss_cold at 7.08 us and
+  the droop deck at 6.68 us, both on "timestep too small" at vref, and the power deck's figure
+  moved in its fifth digit (7.5862 against 7.58647 uW at tt). With the bridge alone, seed 1 of
+  the levels deck stopped at 25.52 us on vref at the end of the third sample.
+- In a direct run, seed 5 stopped as the Vcm buffer's wake-up latch released, 2.9 us into the
+  first conversion, after the step had grown to 100 ns. Its node s fell slowly through the
+  threshold of the inverter that drives the keeper (0.545 V, with sb rising from 0.29 to 0.41 V
+  over the last steps), and ngspice named no node. 10 pA of current tolerance took it through,
+  but stopped the nominal deck at tt at 3.21 us on vref. 40 iterations a time point did not help.
+  A relative tolerance of 2e-4 took seed 1 past 26 us, seed 5 past 9 us and the nominal deck at
+  tt past 6 us.
+- With the bridge and 2e-4 together, ``make levels-seeds`` converted seeds 1, 2 and 4 to 8 at
+  ss_cold with at most 1 LSB of error, and seed 3 stopped at 5.52 us on "timestep too small" with
+  no node named, as the MSB's bottom plate charged from vref at the end of the first sample. With
+  the same pair, sample 4 at tt stopped (above), so the pair was withdrawn, and the levels deck
+  is as the design review ran it. Each change of the time steps moved the stops to other seeds
+  and instants, so the seeds at ss_cold are an open item.
 
 Logic
 -----

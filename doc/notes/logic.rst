@@ -101,13 +101,6 @@ bridges and still feeds the logic en and clk directly. The AND gates that hold t
 inside sar_adc, so every deck has them, and while en is high they pass the logic's lines as the
 buffers did.
 
-The levels deck also passes the logic's clock and enable to a bridge with nothing on its outputs
-(edge_breakpoints = 1). A bridge makes each edge at its input a breakpoint, so the analog step
-ends where the logic moves. Without it the analog time could fall behind the time that the logic
-had reached, which d_cosim cannot undo (the design notes give the case). The droop and testmode
-decks stopped at ss_cold on "timestep too small" at vref with the same bridge, so they and the
-power and powerup decks run without it.
-
 While en is high and vdd_logic is up, the switch adds one gate delay to the clock and to en, so
 the logic sees the same sequence. It differs from the d_cosim decks, where the logic draws no current, in two ways:
 
