@@ -163,8 +163,8 @@ otherwise as they were.
   and 155186 iterations at tt, ss_cold and ff_hot against 180657, 187149 and 185680, and 317, 330
   and 322 s at a load near 4, with every code exact at each corner. Over the eight mismatch seeds
   at tt, sample 4 then stopped at 49.0 us on "timestep too small" with no node named, while the
-  other seven converted with at most 1 LSB. Those seeds all converted with the deck as it was, and they are a
-  locked row, so the change was withdrawn.
+  other seven converted with at most 1 LSB. In a design review's run, all eight converted with
+  the deck as it was, and they are a locked row, so the change was withdrawn.
 
 Mismatch seeds of the levels deck at ss_cold
 --------------------------------------------
