@@ -4,7 +4,7 @@ Crossings
 The locked corners pair slow devices with cold, low supply and slow passives, and fast devices
 with hot, high supply and fast passives. The specification's ranges also allow the crossings
 below, and each block's shortest bench is run once at each of them, outside CI, by
-``make crossings`` (configuration ``crossings/crossings.toml``, kind models, on the schematic
+``make crossings`` (configuration ``signoff/crossings.toml``, kind models, on the schematic
 unless a row says otherwise).
 
 .. list-table::
@@ -200,3 +200,56 @@ list of open items:
   then cut from 0.66 to 0.49 pF (the third attempt in the design notes), and a single run of
   bias_startup at that crossing reads 1381 ns. The table's bias rows are from the run before
   that change, and the crossings have not been run whole since.
+
+Levels over mismatch at ss_cold
+-------------------------------
+
+No row runs mismatch at ss_cold, so ``make levels-seeds`` runs the levels deck over the eight
+mismatch seeds of the locked configuration at ss_cold once, outside CI, with the schematic blocks
+and the extracted cdac. The table below is rewritten from that run. It gives each seed's worst
+code error over the 16 levels and its analysis time, or the reason that the run stopped, and the
+target fails when any seed gives no code error.
+
+.. levels seeds record begins
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Code error (LSB)
+     - Analysis time (s)
+   * - 1
+     - 0
+     - 411
+   * - 2
+     - 0
+     - 395
+   * - 3
+     - stopped: Timestep too small; time = 5.52186e-06, timestep = 1.25e-19: cause unrecorded.
+     - none
+   * - 4
+     - 1
+     - 383
+   * - 5
+     - 0
+     - 380
+   * - 6
+     - 0
+     - 373
+   * - 7
+     - 0
+     - 356
+   * - 8
+     - 1
+     - 359
+
+.. levels seeds record ends
+
+The table above is from one run of ``make levels-seeds`` on 8 cores shared with other runs, made
+while the levels deck ran at a relative tolerance of 2e-4 with a breakpoint at each of the
+logic's clock and enable edges. That pair was withdrawn, because mismatch sample 4 at tt then
+stopped on "timestep too small" (the design notes give the cases), so the table is not of the
+deck as it stands. With the deck as it stands, a design review's run of the same seeds stopped
+seeds 2, 6 and 7 on "time reversal in Icarus Shim VPI" and seed 5 on "timestep too small" at
+8.36 us, and the four other seeds read 0, 1, 1 and 1 LSB. Direct runs of seeds 2 and 5 stopped in
+the same way. The seeds are among the open items.
