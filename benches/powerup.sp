@@ -27,6 +27,13 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * LOGIC
 .include benches/logic.inc
 
+* Each edge of the logic's clock and enable is made a breakpoint, so that an analog step ends
+* exactly where the logic answers it. Without it the deck stopped on "time reversal in Icarus Shim
+* VPI" at ss, 85 C and 1.08 V at every input level. The levels, testmode and droop decks do not
+* carry it, because there it made other runs stop on "timestep too small".
+abridge_edges [clk_d en_d] [clk_edge en_edge] to_edge
+.model to_edge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
+
 * A current tolerance of 10 pA instead of 1 pA, because the run with vin at the centre of code
 * 254 stopped at ss_cold on "timestep too small" at 7.06 us, with no node named, after vref got
 * its wire load. The same run with 10 pA gives code 254, as it does without that wire.
