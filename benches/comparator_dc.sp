@@ -50,7 +50,10 @@ let output_level = (above + above_ref) / 2
 echo "preamp_gain = $&preamp_gain"
 echo "supply_ua = $&supply_ua"
 let tail_headroom_mv = (supply_v - tail) * 1e3
+* The pair's own drain-source voltage, which collapses while the tail's still looks healthy.
+let pair_headroom_mv = (tail - output_level) * 1e3
 echo "output_level_v = $&output_level"
 echo "tail_headroom_mv = $&tail_headroom_mv"
+echo "pair_headroom_mv = $&pair_headroom_mv"
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Input-referred preamplifier noise from .noise, with a check that rhigh makes thermal noise."""
+"""Input-referred comparator noise from .noise, with a check that rhigh makes thermal noise."""
 
 import math
 import os
@@ -14,6 +14,7 @@ BOLTZMANN = 1.380649e-23
 LOW_HZ = 10.0
 HIGH_HZ = 1e9
 RESISTOR_TOLERANCE = 0.1
+LATCH_BALANCE_V = 1e-3
 
 
 def integrated_rms(frequency, density, low=LOW_HZ, high=HIGH_HZ):
@@ -38,6 +39,15 @@ def resistor_ratio(density, resistance, temperature_c):
     return float(density) / expected
 
 
+def referred_to_input(preamp_rms, latch_rms, gain):
+    """Preamplifier noise and the latch's own noise divided by the preamplifier gain, in quadrature."""
+    if gain <= 0:
+        raise MeasureError(f"preamplifier gain {gain:.3g} is not positive")
+    if preamp_rms < 0 or latch_rms < 0:
+        raise MeasureError("negative rms noise")
+    return math.hypot(preamp_rms, latch_rms / gain)
+
+
 def main():
     folder = run_folder()
     temperature = os.environ.get("SIGNOFF_TEMP")
@@ -55,9 +65,18 @@ def main():
     if abs(ratio - 1) > RESISTOR_TOLERANCE:
         raise MeasureError(f"rhigh noise is {ratio:.3g} of 4kTR; the noise figure would be wrong")
 
-    output = integrated_rms(spectrum[:, 0], spectrum[:, 1])
+    # The latch must sit at its balanced point, or its gain and noise mean nothing.
+    balance = read_wrdata(folder / "comparator_noise_latch_op.dat", columns=2)[0, 1]
+    if abs(balance) > LATCH_BALANCE_V:
+        raise MeasureError(f"latch settled {balance * 1e3:.3g} mV off its balanced point")
+    latch = read_wrdata(folder / "comparator_noise_latch.dat", columns=1)
+
+    preamp = integrated_rms(spectrum[:, 0], spectrum[:, 1]) / gain
+    latch_rms = integrated_rms(latch[:, 0], latch[:, 1])
     print_figure("noise_gain", gain)
-    print_figure("noise_uv_rms", output / gain * 1e6)
+    print_figure("preamp_noise_uv_rms", preamp * 1e6)
+    print_figure("latch_noise_uv_rms", latch_rms * 1e6)
+    print_figure("noise_uv_rms", referred_to_input(preamp, latch_rms, gain) * 1e6)
 
 
 if __name__ == "__main__":

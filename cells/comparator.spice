@@ -23,12 +23,16 @@ XMT6 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16
 * The pair's well goes to vdd: the body effect lifts the tail, which leaves the pair room to saturate.
 XMIT outa vtop tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u    ; weak inversion, gm/ID 29 at tt
 XMIC outb vcmh tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XRA outa vss vss rhigh w=0.5u l=26.9u b=9                                                   ; 890 kohm, output level 0.63 V at tt
-XRB outb vss vss rhigh w=0.5u l=26.9u b=9
+
+* LOADS
+* The loads meet at cm, which gates both sinks. Each sink then carries half the tail, so the
+* output level is the sinks' VGS and no longer the generator's VGS scaled by a resistor ratio.
+XRA outa cm vss rhigh w=0.5u l=53.8u b=9                                                    ; 1.76 Mohm, longest that keeps the 0.5 mV memory trial at ff_hot_low_supply
+XRB outb cm vss rhigh w=0.5u l=53.8u b=9
+XMSA outa cm vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u           ; gm/ID near 7, offset under 0.5 mV at the input
+XMSB outb cm vss vss sg13_lv_nmos w=1u l=16u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCWA outa vss cparasitic c=2f                                                                ; wire to the latch
 XCWB outb vss cparasitic c=2f
-XCKA outa vss cap_cmim w=4.5u l=4.5u                                                         ; 30 fF, soaks up the latch kick
-XCKB outb vss cap_cmim w=4.5u l=4.5u
 
 * INPUT BALANCE
 * vcmh is brought up to the capacitance of the top plate, so that charge reaching both inputs
@@ -38,7 +42,7 @@ XCBAL vcmh vss cap_cmim w=27.5u l=27.5u                                         
 
 * STRONGARM LATCH
 XMLT latchtail clk vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLA dia outa latchtail vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NMOS pair, its gates near 0.8 V at ss_cold
+XMLA dia outa latchtail vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u   ; NMOS pair, its gates at 0.32 to 0.64 V
 XMLB dib outb latchtail vss sg13_lv_nmos w=1u l=0.26u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNA xa xb dia vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNB xb xa dib vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
