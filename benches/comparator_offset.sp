@@ -37,6 +37,11 @@ xloadn qn dn vlogic 0 sg13g2_inv_1
 * A 1 Gohm shunt still left one of eight samples stopped at ibias; 1 Tohm ran all eight.
 .option rshunt=1e12
 
+* At ff_hot_low_supply the latch's decisions near its threshold came out non-monotonic in the
+* input with reltol at 1e-4, while every latch node sat within 1 uV of the same value before each
+* edge. reltol at 1e-5, 1e-6 or steps of 0.1 ns agree on one change a ramp, at about the same cost.
+.option reltol=1e-5
+
 .control
 set num_threads=1
 save v(clk) v(dp) v(dn) v(vtop) v(vcmh)

@@ -200,3 +200,59 @@ def test_noise_main_fails_without_files(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(MeasureError):
         noise.main()
+
+
+def test_latch_noise_is_divided_by_the_gain():
+    assert noise.referred_to_input(100e-6, 300e-6, 10.0) == pytest.approx(math.hypot(100e-6, 30e-6))
+    assert noise.referred_to_input(300e-6, 100e-6, 10.0) == pytest.approx(math.hypot(300e-6, 10e-6))
+    with pytest.raises(MeasureError):
+        noise.referred_to_input(100e-6, 300e-6, 0.0)
+    with pytest.raises(MeasureError):
+        noise.referred_to_input(-100e-6, 300e-6, 10.0)
+
+
+def write_noise_run(folder, latch_balance=0.0):
+    frequency = np.logspace(1, 9, 161)
+    resistance = 1.76e6
+    resistor = math.sqrt(4 * 1.380649e-23 * 300.15 * resistance)
+
+    def spectrum(name, density):
+        lines = [f"{f:.10e} {density:.10e}" for f in frequency]
+        (folder / name).write_text("\n".join(lines) + "\n")
+
+    spectrum("comparator_noise_spectrum.dat", 1e-6)
+    spectrum("comparator_noise_latch.dat", 40e-9)
+    (folder / "comparator_noise_gain.dat").write_text("10 20\n")
+    (folder / "comparator_noise_check.dat").write_text(f"1e3 {resistor:.10e}\n")
+    (folder / "comparator_noise_check_ohm.dat").write_text(f"0 {resistance:.10e}\n")
+    (folder / "comparator_noise_latch_op.dat").write_text(f"1.2 {latch_balance:.6e} 1.2 0.6\n")
+
+
+def test_noise_main_adds_the_latch(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_noise_run(tmp_path)
+    noise.main()
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    preamp = 1e-6 * math.sqrt(1e9 - 10) / 20
+    latch = 40e-9 * math.sqrt(1e9 - 10)
+    assert float(printed["preamp_noise_uv_rms"]) == pytest.approx(preamp * 1e6, rel=1e-4)
+    assert float(printed["latch_noise_uv_rms"]) == pytest.approx(latch * 1e6, rel=1e-4)
+    assert float(printed["noise_uv_rms"]) == pytest.approx(math.hypot(preamp, latch / 20) * 1e6, rel=1e-4)
+
+
+def test_noise_main_fails_off_the_balanced_latch(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_noise_run(tmp_path, latch_balance=0.3)
+    with pytest.raises(MeasureError):
+        noise.main()
+
+
+def test_noise_main_fails_without_the_latch_spectrum(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    write_noise_run(tmp_path)
+    (tmp_path / "comparator_noise_latch.dat").unlink()
+    with pytest.raises(MeasureError):
+        noise.main()
