@@ -44,6 +44,12 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * divider's 100 nA), and the offset read is unchanged at the trials that ran either way.
 .option abstol=1e-11
 
+* Each trial starts from an operating point with the top plate and vcmh floating. With the
+* preamplifier's sink loads, the second or a later one failed at ss_cold (NaN at vref after gmin
+* and source stepping), so the comparator's input and output nodes start near their levels.
+.nodeset v(xadc.vtop)=0.45 v(xadc.vcmh)=0.45 v(xadc.xcomparator.tail)=0.85
++ v(xadc.xcomparator.outa)=0.45 v(xadc.xcomparator.outb)=0.45 v(xadc.xcomparator.cm)=0.45
+
 .control
 set num_threads=1
 save v(dp) v(dn) v(vin) v(xadc.vtop) v(xadc.vcmh) v(xadc.vcm) v(xadc.xsampler.top) v(xadc.xsampler.track)

@@ -422,6 +422,54 @@ Comparator
   tolerances of the last run that met every row, and the gain at the crossings stays open with
   these two attempts recorded.
 
+- The output level still followed the generator's VGS after the two attempts above: at
+  ss_hot_fast_passives the pair kept 36 mV of drain-source voltage and the gain was 1.0, while
+  tail_headroom_mv passed at 174 mV (review of the second landing), because it holds vdd - tail
+  and not the pair's own voltage.
+  The loads now meet at a node cm that gates two NMOS sinks of 1/16 um, one on each output, so
+  that the level is the sinks' VGS at half the tail. signoff sim of comparator_dc on the
+  schematic gives a gain of 28.7, 39.8 and 18.8 at tt, ss_cold and ff_hot, and 39.3, 14.5, 28.4,
+  27.9 and 26.9 at ss_cold_fast_passives, ff_hot_low_supply, ss_hot, ss_hot_fast_passives and
+  ff_cold_high_supply, with the pair keeping at least 249 mV (ss_hot_fast_passives).
+  comparator_dc prints that voltage as pair_headroom_mv, and a row holds it to 150 mV at every
+  corner and crossing beside tail_headroom.
+- A first run of the sink loads with 0.5/4 um sinks, 40.3 um load segments and the 30 fF kick
+  capacitors read a gain of 10.6 at ff_hot_low_supply. The gm/ID table puts the sinks' VT
+  mismatch at about 1.7 mV of input offset sigma there, because their gm/ID is near half the
+  pair's. At 1/16 um the table gives about 0.5 mV, and the level at that crossing rises from
+  0.26 to 0.32 V, which the latch pair needs.
+- Longer loads raise the gain but slow the outputs' recovery from a full swing, and 53.8 um
+  segments with the kick capacitors failed a 0.3 mV trial after a 0.5 V opposite input at
+  ff_hot_low_supply (plain ngspice on copies of the comparator_timing netlist). Without the
+  kick capacitors the same loads decide 0.2 mV right, and the kick on vcmh near threshold is
+  0.11 to 0.21 mV at every corner and crossing (comparator_timing, limit 1 mV), so the
+  capacitors are gone and the segments are 53.8 um. The trim runs are tabled in the block notes.
+- comparator_noise left the latch out. The bench now freezes a second comparator as its latch
+  starts to integrate (clk high, the preamplifier outputs and xa, xb held by noiseless sources),
+  refers its .noise at dia - dib to outa, and adds it divided by the preamplifier gain. A first
+  version froze the latch at its balanced regenerative point, where its devices carry little
+  current, and read 14 mV at the latch input and 520 uV in all at ss_hot_fast_passives. That
+  state does not occur while the latch integrates, so the bench does not use it. The figure is
+  now at most 165 uV (ff_hot_low_supply) against the 400 uV row.
+- At ff_hot_low_supply, three of the eight mismatch samples of comparator_offset gave three
+  changes of decision in one ramp, and the post script refused them. The preamplifier's output
+  was monotonic in the input, and every latch node was within 1 uV of the same value before each
+  clk edge whatever the previous decision, while the latch decided -8.02 mV at its input one
+  way and -7.87 and -8.62 mV the other. The decision near the latch's threshold was resolved
+  no better than about 1 mV by the solver at reltol 1e-4 with the latch pair's gates at 0.32 V.
+  With reltol at 1e-5 or 1e-6, or steps of at most 0.1 ns, a short ramp of that sample changed
+  once each way, at the same inputs in all three. The deck now sets reltol to 1e-5, at about the
+  same run time.
+  The eight samples then read an offset sigma of 1.28 mV at ff_hot_low_supply, the crossing
+  with the lowest gain, and 0.92 mV at tt (signoff sim on the schematic), against 2 mV.
+- With the sink loads, the offset bench stopped at ss_cold in its second trial, where the
+  operating point ended in NaN at vref after gmin and source stepping. Every trial starts from an
+  operating point with the top plate and vcmh floating. Nodesets on the comparator's vtop and
+  vcmh alone carried the run to the fifth trial, and a larger iteration limit did not help.
+  With nodesets on vtop, vcmh, the tail, both outputs and cm, all twelve trials run, and the
+  bench reads 0.021, 0.021 and 0.010 LSB at tt, ss_cold and ff_hot (signoff sim on the
+  schematic).
+
 Logic flow
 ----------
 
