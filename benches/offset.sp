@@ -44,6 +44,10 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * divider's 100 nA), and the offset read is unchanged at the trials that ran either way.
 .option abstol=1e-11
 
+* With the sink loads, ss_cold_fast_passives stopped on vref 0.6 ns into the latch edge in the
+* same way. reltol at 1e-5 lets it run; 100 pA of abstol did not.
+.option reltol=1e-5
+
 * Each trial starts from an operating point with the top plate and vcmh floating. With the
 * preamplifier's sink loads, the second or a later one failed at ss_cold (NaN at vref after gmin
 * and source stepping), so the comparator's input and output nodes start near their levels.

@@ -466,9 +466,12 @@ Comparator
   operating point ended in NaN at vref after gmin and source stepping. Every trial starts from an
   operating point with the top plate and vcmh floating. Nodesets on the comparator's vtop and
   vcmh alone carried the run to the fifth trial, and a larger iteration limit did not help.
-  With nodesets on vtop, vcmh, the tail, both outputs and cm, all twelve trials run, and the
-  bench reads 0.021, 0.021 and 0.010 LSB at tt, ss_cold and ff_hot (signoff sim on the
-  schematic).
+  With nodesets on vtop, vcmh, the tail, both outputs and cm, all twelve trials run at the
+  three corners. At ss_cold_fast_passives the bench then stopped on vref 0.6 ns into the latch
+  edge, where the cell before the change ran through (plain ngspice on a copy of the run).
+  abstol at 100 pA did not help, and reltol at 1e-5 did, at twice the run time (about 170 s).
+  The bench reads 0.021, 0.021 and 0.010 LSB at tt, ss_cold and ff_hot, and 0.021 and 0.010 LSB
+  at ss_cold_fast_passives and ff_hot_low_supply (signoff sim on the schematic).
 
 Logic flow
 ----------

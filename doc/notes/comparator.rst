@@ -240,14 +240,17 @@ offset_abs_lsb        0.021   0.021    0.010   0.5
 The levels bench read every one of its 16 codes exactly at all three corners. The power bench
 reads 7.59 uW at tt (4.60 uW analog, 2.98 uW logic), and the power-down bench 76.0 nA at tt and
 85 C. The offset bench now starts each trial's operating point with the comparator's nodes
-near their levels (see the design notes).
+near their levels and runs at reltol 1e-5 (see the design notes). offset_abs_lsb is from that
+last deck. At the crossings the same deck reads 0.021 LSB at ss_cold_fast_passives and 0.010 LSB
+at ff_hot_low_supply, and the deck without the reltol line read 0.021, 0.021 and 0.018 LSB at
+ss_hot, ss_hot_fast_passives and ff_cold_high_supply.
 
 Open points
 -----------
 
-- The converter benches (levels, offset, droop_hold, power, powerdown) and the model were not run
-  at the crossings, and the model bench was not rerun with the new noise figure, which is within
-  5% of the old one at tt, ss_cold and ff_hot.
+- The converter benches other than offset (levels, droop_hold, power, powerdown) and the model
+  were not run at the crossings. The model bench was not rerun with the new noise figure,
+  which is within 5% of the old one at tt, ss_cold and ff_hot.
 - comparator_dc, comparator_timing and comparator_noise still drive clk from an ideal source
   with 2 ns edges. The timing figures with the buffered clk are not measured.
 - The latch noise comes from a frozen state at the start of integration and a fixed 1 GHz band.
