@@ -47,5 +47,6 @@ set num_threads=1
 save v(clk) v(dp) v(dn) v(vtop) v(vcmh)
 tran 0.1n 161.5u 0 0.5n
 wrdata comparator_offset.dat v(clk) v(dp) v(dn) v(vtop) v(vcmh)
+rusage all
 .endc
 .end

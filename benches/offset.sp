@@ -152,6 +152,6 @@ if failed eq 0
     echo "injection_mv = $&injection"
   end
 end
-rusage totalcputime
+rusage all
 .endc
 .end

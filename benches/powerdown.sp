@@ -53,5 +53,6 @@ meas tran supply_current avg i(vdd) from=10u to=20u
 meas tran reference_current avg i(vref_source) from=10u to=20u
 let supply_na = -(supply_current + reference_current)*1e9
 echo "supply_na = $&supply_na"
+rusage all
 .endc
 .end
