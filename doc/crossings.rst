@@ -3,9 +3,12 @@ Crossings
 
 The locked corners pair slow devices with cold, low supply and slow passives, and fast devices
 with hot, high supply and fast passives. The specification's ranges also allow the crossings
-below, and each block's shortest bench is run once at each of them, outside CI, by
-``make crossings`` (configuration ``signoff/crossings.toml``, kind models, on the schematic
-unless a row says otherwise).
+below. The configuration ``signoff/crossings.toml`` (kind models, schematic blocks with the
+extracted cdac) runs each block's short benches at each of them, the first word after power-up at
+mid-scale, at the centre of code 254 and at the reference, and the comparator's offset over eight
+mismatch seeds at the crossing where the preamplifier's gain is lowest. CI runs it whole beside the
+locked configuration, so a figure with no value is a miss there and the record cannot go stale.
+``make crossings`` runs it alone and rewrites the table below.
 
 .. list-table::
    :header-rows: 1
@@ -35,6 +38,11 @@ unless a row says otherwise).
      - 1.08 V
      - 85 C
      - res, cap and hbt bcs
+   * - ff_cold_low_supply
+     - ff
+     - 1.08 V
+     - -20 C
+     - res, cap and hbt wcs
    * - ff_cold_high_supply
      - ff
      - 1.32 V

@@ -198,6 +198,10 @@ Mismatch seeds of the levels deck at ss_cold
   the same pair, sample 4 at tt stopped (above), so the pair was withdrawn, and the levels deck
   is as the design review ran it. Each change of the time steps moved the stops to other seeds
   and instants, so the seeds at ss_cold are an open item.
+- The crossings configuration's first run of the power-up deck stopped on the same "time
+  reversal" at ss_hot at every input level (6.0014 us, the first clock edge after en). With the
+  edge bridge the deck converted exactly at all three levels at the six crossings and at all four
+  levels at the three locked corners (signoff sim, one run each), so the power-up deck carries it.
 
 Logic
 -----

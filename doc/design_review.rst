@@ -367,3 +367,136 @@ The degenerated copy was dropped after the review. Its whole CI run stopped the 
 powerup decks at ff_hot on "timestep too small" at the Vcm buffer's wake-up release, lost one
 mismatch sample of the levels deck to a time reversal in the Icarus shim, and read 188 nA in the
 power-down row at 85 C against 76 nA with the 1:1 copy. The design notes give the figures.
+
+Review of the second landing
+----------------------------
+
+A reviewer who had no part in the design read the landed comparator, bias generator, Vcm buffer,
+sampler and their testbenches, and confirmed each case with operating points of the cells at the
+corners and crossings and with single bench runs. A clean-clone CI with an empty HOME, the open
+items and the crossings record were read or run beside it. The figures in the Fix column are
+from signoff sim runs on the schematic blocks with the extracted cdac, one run each, unless a
+whole run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The preamplifier's output level was its half of the tail current in an rhigh load, about
+       twice the generator's VGS, while the pair's ceiling is vcmh plus its own VSG. The level
+       ran from 0.33 to 0.88 V over the range, so at ss, 85 C, 1.08 V with fast passives the pair
+       kept 36 mV and the gain was 1.0 (5.9 slow and cold with fast passives, 5.0 slow and hot).
+     - Blocks the comparator over the specification's range
+     - The loads meet at a common node that gates two 1/16 um NMOS sinks on the outputs, so the
+       level is the sinks' VGS at half the tail current. The loads are 53.8 um segments and the
+       30 fF kick capacitors are gone, trimmed against the memory trial at ff_hot_low_supply.
+       The gain is at least 14.5 (ff_hot_low_supply) and the pair keeps at least 249 mV
+       (ss_hot_fast_passives) at the three corners and five crossings.
+     - preamp_gain and pair_headroom at every corner and crossing, comparator_timing at the
+       crossings, in CI
+   * - W2
+     - At the lowest gain the latch's offset (about 10.8 mV sigma for its 1/0.26 um pair) reached
+       the input almost undivided, 2.4 to 2.7 LSB, and no mismatch run was made at any crossing.
+     - Blocks code_error over mismatch at a legal crossing
+     - W1's fix. The comparator's offset sigma over eight seeds is 1.28 mV at ff_hot_low_supply,
+       the crossing with the lowest gain, and 0.92 mV at tt.
+     - comparator_offset_sigma over eight seeds at ff_hot_low_supply in the crossings
+       configuration, in CI
+   * - W3
+     - tail_headroom (vdd - tail) passed while the pair had collapsed, and comparator_noise left
+       the latch's noise out, which is harmless at a gain of 16 but not near 1.
+     - Misreported figures
+     - comparator_dc prints the tail less the output level, held to 150 mV by pair_headroom.
+       comparator_noise adds the latch's input-referred noise from .noise of a frozen latch,
+       divided by the preamplifier's gain, and says that it is an estimate that errs high.
+     - comparator_dc and comparator_noise at every corner and crossing, in CI
+   * - W4
+     - The crossings record had gone stale: bias start-up marked missed after a later fix, no
+       column for ss_hot_fast_passives, and no value of the sampled offset at any crossing.
+     - Misreported figures
+     - The crossings are a configuration in signoff/ that CI runs whole, with six crossings
+       (ff_cold_low_supply was added after a review of the Vcm buffer), the first word after
+       power-up at three levels and the comparator's offset over seeds. A figure with no value
+       fails there. The record is rewritten from a run of that configuration.
+     - signoff run signoff/crossings.toml in CI
+   * - W5
+     - CI took 3311 s on 8 cores. The planted array fault reran the whole model bench, 16 levels
+       on transistors included, at every corner, and the levels deck took 429 s of CPU at tt.
+     - Threatens every later landing
+     - The array fault is aimed at model_blocks, the model's block runs alone (about 250 s of CPU
+       a corner against about 770 s), with rows of its own for SNDR, INL and DNL. CI prints each
+       stage's time and the three longest ngspice runs of each configuration against their
+       time-outs. Cutting the levels deck's cost was tried one change at a time (design notes):
+       a relative tolerance of 2e-4 with a breakpoint at each logic edge cut it by about 22% with
+       every code unchanged at the three corners, but a tt mismatch sample then stopped, so the
+       deck is unchanged.
+     - the stage times and longest runs that .ci/run prints; README
+   * - W6
+     - On a machine with about four other simulations the levels deck did not finish within its
+       20 minutes at ss_cold and in four of eight mismatch samples, so two locked rows had no
+       value.
+     - Threatens CI on a busy machine
+     - The levels bench has 25 minutes, three times the deck's 409 to 434 s of CPU on a quiet
+       machine at the three corners. A time-out stays a failure.
+     - the longest runs against their time-outs, printed by .ci/run
+   * - W7
+     - The levels deck over eight seeds at ss_cold stopped in four seeds: three on "time reversal
+       in Icarus Shim VPI" about 1.5 ns after a clock edge, one on "timestep too small" at
+       8.36 us.
+     - Threatens every co-simulated row
+     - The reversal is the co-simulation's: d_cosim cuts a step back to the logic's answer to an
+       edge, and a retried step that comes out shorter is accepted 1.2 ps behind the logic. A
+       breakpoint at each logic edge ends it. The power-up deck carries it, after the same
+       reversal stopped every run at ss_hot. The levels, testmode and droop decks do not, because
+       there it made other runs stop. Seed 5 stops as the Vcm buffer's wake-up hold falls slowly
+       through its inverter's threshold in the first conversion, which is not mended yet.
+     - make levels-seeds and its record in the crossings notes; levels_seeds_ss_cold in the open
+       items, as a tool item for the reversal
+
+Review of the Vcm buffer's tail boost
+-------------------------------------
+
+The Vcm buffer's tail gained a stack of weak-inversion devices gated from the reference divider,
+so that it holds where the generator's current is lowest, and its wake-up stage was lengthened
+and skewed. A reviewer who had no part in the change read it against the specification and ran
+single signoff sim runs and plain ngspice decks in a clone, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - At ff, -20 C with wcs passives, a crossing that the configuration did not run,
+       vcm_recovery read 12.2 mV at 1.08 V and 12.0 mV at 1.32 V. The boost on the 0.15 x vref
+       tap gave only 2.5 nA there, and the generator's current is low.
+     - A project row missed at a legal point of the range
+     - The stack and its copies in the wake-up hold moved to the 0.2 x vref tap. vcm_recovery
+       reads 3.0 mV at ff_cold_low_supply and at most 7.9 mV (ss_cold) at every corner and
+       crossing, and buffer_ua is 0.355 uA at tt.
+     - vcm_recovery at ff_cold_low_supply, a crossing in CI
+   * - U2
+     - A wake-up hold that never lets go (the flag device's gate on vss) passed every Vcm row,
+       because the wake-up stage then holds vcm itself. Only power_total caught it, by 0.8 nW.
+     - A row passes while the block has failed
+     - vcm_wake reads the hold node at 20 us, and vcm_wake_release holds it released. The
+       planted fault wake_hold_never_released is caught by that row.
+     - vcm_wake_release at every corner and crossing; the planted fault
+   * - U3
+     - Over eight kit mismatch seeds (plain ngspice, the cell on the 0.15 x vref tap) vcm_wake read
+       13.6 mV at ff_cold_high_supply and 13.7 mV at ss_hot_fast_passives, and vcm_level 11.9 and
+       13.8 mV. The main pair and its loads give about 7 mV of input-referred sigma.
+     - Rows met only without mismatch. The error is common to vtop and vcmh at the comparator,
+       and no run has shown it in a code.
+     - None yet. Larger devices in the main pair and its loads would cut it.
+     - vcm_rows_mismatch in the open items
