@@ -1,18 +1,22 @@
 DAC MSB settling with the sampler, the Vcm buffer and the comparator attached
 
 * SUPPLIES AND BENCH SOURCES
-vdd vdd 0 {vdd}
-vref_source vref_source 0 {vref}
+* The supplies ramp from zero and the run skips the operating point, which did not converge at
+* ss_cold once the preamplifier had its sink loads (NaN from the rhigh loads' thermal nodes). The
+* trial starts 10 us after en, when the bias and the Vcm buffer have woken, and only the last
+* 3.5 us are kept, so the record is the one that an operating point would have given.
+vdd vdd 0 pwl(0 0 100n {vdd})
+vref_source vref_source 0 pwl(0 0 100n {vref})
 rref vref_source vref 20
-ven en 0 {vdd}
+ven en 0 pwl(0 0 200n 0 202n {vdd})
 
 * One frame as the logic drives it: two cycles of sampling from 0.5 us, then sample and top_rst
 * fall and the MSB code rises at 2.5 us. The latch clock stays low, so the preamplifier loads
 * vtop and vcmh as it does before the first decision.
-vsample sample_in 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0)
-vtop_rst top_rst_in 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0)
+vsample sample_in 0 pwl(0 0 10.5u 0 10.502u {vdd} 12.5u {vdd} 12.502u 0)
+vtop_rst top_rst_in 0 pwl(0 0 10.5u 0 10.502u {vdd} 12.5u {vdd} 12.502u 0)
 vlatch latch_in 0 0
-vcode7 code7_in 0 pwl(0 0 2.5u 0 2.502u {vdd})
+vcode7 code7_in 0 pwl(0 0 12.5u 0 12.502u {vdd})
 vcode6 code6_in 0 0
 vcode5 code5_in 0 0
 vcode4 code4_in 0 0
@@ -34,10 +38,11 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * The same 1 Tohm shunt as the offset bench, for the operating point at ss_cold.
 .option rshunt=1e12
 
+
 .control
 set num_threads=1
 save v(xadc.vtop) v(xadc.sample) v(xadc.bp7)
-tran 0.1n 3.5u
+tran 0.1n 13.5u 10u uic
 wrdata settle.dat v(xadc.vtop) v(xadc.sample)
 meas tran holdoff trig v(xadc.sample) val=0.5 fall=1 targ v(xadc.bp7) val=0.3 rise=1
 let holdoff_ns = holdoff * 1e9

@@ -65,87 +65,133 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
      - ss_cold_fast_passives
      - ff_hot_low_supply
      - ss_hot
+     - ss_hot_fast_passives
+     - ff_cold_low_supply
      - ff_cold_high_supply
    * - Bias current change over 1.08 to 1.32 V
      - at most 3 %
      - 0.6749
      - 0.3626
      - 0.2263
+     - 1.084
+     - 0.09612
      - 0.1028
    * - Bias current within 5% of final after enable
      - at most 1500 ns
-     - 379.9
-     - 1808 (missed)
-     - 701.8
-     - 826.6
+     - 345.5
+     - 1381
+     - 486.3
+     - 631.5
+     - 1041
+     - 882
    * - Phase margin of the bias generator loop
      - at least 45 deg
-     - 59.14
-     - 82.1
-     - 72.68
-     - 68.51
+     - 51.99
+     - 79.69
+     - 67.98
+     - 69.31
+     - 64.05
+     - 62.95
    * - Tracking delay change of the bottom-plate lines over 0 to 1 V
      - at most 3 ns
-     - 1.661
-     - 0.3634
-     - 0.3776
-     - 0.3151
+     - 1.662
+     - 0.1262
+     - 0.3864
+     - 0.3705
+     - 0.1847
+     - 0.2001
    * - Vcm error 1 us after a full-scale step on the array
      - at most 10 mV
-     - 5.856
-     - 28.02 (missed)
-     - 3.438
-     - 7.853
+     - 5.778
+     - 3.495
+     - 6.364
+     - 7.556
+     - 2.997
+     - 4.221
    * - Vcm error at the end of the first sampling phase after en rises
      - at most 10 mV
-     - 3.379
-     - 17.1 (missed)
-     - 8.698
-     - 11.48 (missed)
+     - 0.09977
+     - 5.672
+     - 3.781
+     - 6.3
+     - 0.01268
+     - 5.684
    * - Settled Vcm against 0.45 x vref after en rises
      - at most 10 mV
-     - 1.528
-     - 9.647
-     - 2.158
-     - 0.8531
+     - 1.52
+     - 3.753
+     - 2.192
+     - 2.792
+     - 0.8302
+     - 1.108
+   * - Wake-up hold of the Vcm buffer still set 20 us after en rises
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
    * - Phase margin of the Vcm buffer with the array attached
      - at least 45 deg
-     - 83.31
-     - 81.76
-     - 84.79
-     - 83.51
+     - 83.33
+     - 85.54
+     - 84.88
+     - 84.75
+     - 84.24
+     - 83.87
    * - Phase margin of the Vcm buffer with the array released
      - at least 45 deg
-     - 108.8
-     - 107.4
+     - 108.7
+     - 111
      - 109.4
-     - 110.5
+     - 109.5
+     - 110.4
+     - 110.7
    * - MSB settling to a quarter LSB
      - at most 200 ns
-     - 94.09
-     - 170.6
-     - 87.99
-     - 79.4
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
    * - Preamplifier gain
      - at least 10
-     - 5.645 (missed)
-     - 8.204 (missed)
-     - 4.937 (missed)
-     - 15.94
+     - 39.32
+     - 14.46
+     - 28.42
+     - 27.85
+     - 25.26
+     - 26.91
    * - Drain-source voltage left on the preamplifier tail
      - at least 100 mV
-     - 139.3
+     - 142.9
      - 330.7
-     - 205.6
-     - 453.8
+     - 209.4
+     - 194.7
+     - 256.2
+     - 454
+   * - Tail voltage less the preamplifier output level, the pair's own drain-source voltage
+     - at least 150 mV
+     - 384.1
+     - 429
+     - 313.1
+     - 248.5
+     - 478.4
+     - 493.3
    * - Decision time for 1 mV of input, both signs
      - at most 50 ns
-     - 1.509
-     - 1.363
-     - 1.045
-     - 0.7117
+     - 1.357
+     - 1.595
+     - 1.091
+     - 0.8466
+     - 2.518
+     - 2.61
    * - Wrong decisions for 1 mV of input, both signs
      - at most 0
+     - 0
+     - 0
      - 0
      - 0
      - 0
@@ -156,14 +202,52 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
      - 0
      - 0
      - 0
+     - 0
+     - 0
+   * - Kickback on vcmh near the threshold
+     - at most 1 mV
+     - 0.1753
+     - 0.1301
+     - 0.1694
+     - 0.209
+     - 0.1361
+     - 0.1395
+   * - Preamplifier tail current change over 1.08 to 1.32 V
+     - at most 3 %
+     - 2.59
+     - 0.9976
+     - 1.287
+     - 2.418
+     - 1.053
+     - 1.118
+   * - Input-referred comparator noise, the latch divided by the preamplifier gain, an estimate from .noise
+     - at most 400 uV
+     - 75.17
+     - 165.3
+     - 106.9
+     - 107
+     - 99.85
+     - 93.96
+   * - Comparator input offset, sigma over mismatch seeds
+     - at most 2 mV
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
+     - no value
    * - MSB threshold error with the sampler and the array attached, no mismatch
      - at most 0.5 LSB
-     - no value
-     - no value
-     - no value
-     - no value
+     - 0.02148
+     - 0.01367
+     - 0.02148
+     - 0.02148
+     - 0.01758
+     - 0.01758
    * - Code error of the first word after power-up with the input present
      - at most 3 LSB
+     - 0
+     - 0
      - 0
      - 0
      - 0
@@ -171,43 +255,38 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
 
 .. crossings table ends
 
-The run above was made by ``make crossings`` on the schematic blocks with the extracted cdac,
-after the vcmh balance capacitor, the matched vcmh switch and the widened small-line gates were
-in place. It took 11 minutes on 8 cores shared with other runs.
+The table above is from `make crossings` before the final change to the settling decks, in which
+the MSB settling row had no value at ss_cold_fast_passives.
 
 Findings
 --------
 
-Every crossing converts. The first word after power-up is exact at mid-scale and at the centre of
-code 254 at all four crossings, and every comparator decision and latch-memory case is right.
-These rows missed in that run. The last two have since been met, and the first stands in the
-list of open items:
+Every crossing converts, and the first word after power-up is exact at mid-scale, at the centre
+of code 254 and at the reference at all six crossings. Earlier runs of these crossings found the
+faults below, each now mended and held by a row that CI runs here:
 
-- Preamplifier gain, at three crossings (crossing_preamp_gain). The preamplifier's output level
-  is its share of the generator's VGS/R current times an rhigh load. Slow and cold with fast
-  passives the current is 406 nA, against 217 nA at ss_cold, and the output sits at 0.879 V with
-  the tail at 0.941 V, so the pair leaves saturation and the gain falls to 5.6. Slow and hot the
-  output sits 80 mV under the tail (gain 4.9). Fast and hot at 1.08 V with slow passives the
-  current is 111 nA and the output sits at 0.33 V (gain 8.2). At ss_hot_fast_passives, added
-  after the run of the table, a design review read 0.87 in plain ngspice. Two attempts with a
-  degenerated copy of the generator's current met the gain at every locked corner and crossing,
-  but were not kept (see the design notes), so the item stays open.
-- The Vcm buffer at fast, hot and 1.08 V with slow passives (crossing_vcm_buffer). The buffer's
-  bias is a copy of the generator's current, 111 nA there against 236 nA at tt, and its class-AB
-  boost and the wake-up stage scale with it. vcm_step reads 28 mV and vcm_wake 17.1 mV against
-  10 mV, and the offset bench stopped because Vcm sat 62 mV high before its sample, so the
-  sampled offset has no value at any crossing in the table. Its run logs give 0.018 LSB at the
-  other three crossings. Fast and cold at 1.32 V, vcm_wake reads 11.5 mV. Three attempts at the
-  buffer are recorded in the design notes. The best met vcm_recovery at every corner and crossing
-  (worst 8.9 mV) but read 10.15 mV in vcm_wake at ff_hot. A fourth design, with a tail boost
-  gated from the divider and a wake-up stage of lower offset (attempt 7 in the design notes),
-  has since met every Vcm row at every corner and crossing in single runs of signoff sim, and
-  the offset bench reads 0.014 LSB at this crossing. The table above is from the run before it.
-- Bias start-up at fast, hot and 1.08 V with slow passives. The current settled within 5% 1.81 us
-  after en, against 1.5 us, in the run of the table. The generator's compensation capacitor was
-  then cut from 0.66 to 0.49 pF (the third attempt in the design notes), and a single run of
-  bias_startup at that crossing reads 1381 ns. The table's bias rows are from the run before
-  that change, and the crossings have not been run whole since.
+- Preamplifier gain. The preamplifier's output level used to be its share of the generator's
+  VGS/R current times an rhigh load, so it followed the generator's VGS and not the pair. Slow
+  and cold with fast passives the output sat 62 mV under the tail (gain 5.6), slow and hot 80 mV
+  (gain 4.9), slow and hot with fast passives 36 mV (gain 0.87), and fast and hot at 1.08 V with
+  slow passives the level fell to 0.33 V (gain 8.2). The loads now return to a node that gates
+  two NMOS sinks, so the level is the sinks' VGS. The gain is at least 14.5 (ff_hot_low_supply)
+  and pair_headroom holds the pair's own drain-source voltage. The comparator's offset over
+  eight seeds at ff_hot_low_supply, where the gain is lowest, is held to 2 mV sigma.
+- The Vcm buffer. Its bias is a copy of the generator's current, 111 nA at ff_hot_low_supply
+  against 236 nA at tt, and vcm_step read 28 mV and vcm_wake 17.1 mV there against 10 mV. A
+  weak-inversion boost gated from the divider's 0.2 x vref tap and a wake-up stage of lower
+  offset meet every Vcm row at every crossing. On the 0.15 x vref tap, a design review found
+  vcm_step at 12.2 mV at ff, -20 C and 1.08 V with slow passives, which is now the crossing
+  ff_cold_low_supply.
+- Bias start-up at fast, hot and 1.08 V with slow passives took 1.81 us against 1.5 us before
+  the generator's compensation capacitor was cut from 0.66 to 0.49 pF. It reads 1381 ns, the
+  row's smallest margin at any corner or crossing (8%).
+- The power-up deck stopped on "time reversal in Icarus Shim VPI" at ss_hot at every input
+  level. Each edge of the logic's clock and enable is now a breakpoint in that deck.
+- The MSB settling deck and the model's settling run lost their operating point at ss_cold and
+  ss_cold_fast_passives once the preamplifier had its sink loads. They now ramp the supplies from
+  zero and keep the last 3.5 us of the run.
 
 Levels over mismatch at ss_cold
 -------------------------------

@@ -430,6 +430,15 @@ ff_cold_high_supply    7.8     2.4     5.1     5.3     11.5    25.9    none    8
 DAC
 ---
 
+- With the preamplifier's sink loads in place, the operating point of the MSB settling deck and
+  of the model's settling run failed at ss_cold (at -20 C) and at ss_cold_fast_passives: gmin and
+  source stepping failed, every node went to NaN, and ngspice named vref. The OSDI rhigh loads of
+  the preamplifier warned of voltages past their vmax on the way. Node sets on the comparator's
+  nodes and a relative tolerance of 1e-5 did not help. Both decks now ramp the supplies from zero
+  and skip the operating point, as the co-simulated decks do, start the trial 10 us after en
+  and keep only the last 3.5 us of the run, so the record has the old form and the same step
+  limit (0.1 ns and 1 ns).
+
 - When the sampler opens, its charge injection pulls vtop down by about 60 mV while the lines
   float for the hold-off. The charge on vtop is kept, so the step returns once the reference
   switches close and does not enter the settled value.
