@@ -28,6 +28,10 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .include benches/logic.inc
 
 
+* A current tolerance of 10 pA instead of 1 pA. With the preamplifier's sink loads and the Vcm
+* buffer's boost, the run at ss_cold stopped on "timestep too small" at vref at 6.85 us in a whole
+* CI run. With 10 pA every code is exact at tt, ss_cold and ff_hot.
+.option abstol=1e-11
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

@@ -439,6 +439,15 @@ DAC
   and keep only the last 3.5 us of the run, so the record has the old form and the same step
   limit (0.1 ns and 1 ns).
 
+- In the whole CI run at commit 064cf30 the droop deck stopped at ss_cold on "timestep too small"
+  at vref at 6.85 us, and four of the eight tt mismatch samples of the levels deck stopped (three
+  on the Icarus shim's "time reversal", one on "timestep too small" at vref at 3.34 us). The droop
+  deck now runs with a current tolerance of 10 pA, as the offset and power-up decks do, and reads
+  every code exactly at tt, ss_cold and ff_hot (signoff sim, one run each). A breakpoint at each
+  logic edge in the levels deck removed the reversals in the nine tt runs, but sample 4 then
+  stopped at vref at 45.5 us, so the levels deck is unchanged and code_error_mismatch is an open
+  item.
+
 - When the sampler opens, its charge injection pulls vtop down by about 60 mV while the lines
   float for the hold-off. The charge on vtop is kept, so the step returns once the reference
   switches close and does not enter the settled value.
