@@ -31,69 +31,82 @@ bisects a major carry's threshold in about 30 clocks without a histogram.
 
 ## Results
 
-The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote in the last whole
-`.ci/run` on a clean clone, at commit 5c20dcf (3311 s of wall time on 8 cores, with little other work on
-the machine). The cdac is simulated from its extracted layout in every bench, and
-every other block is a schematic of transistors, so signoff calls the status "on the schematic".
-Worst is the worst corner or mismatch sample, and Where names it. The logic acts through d_cosim
-in the transistor-level benches. The three rows named "on the model" come from the Python model
-in `model/`, whose parameters the model bench fits from block runs at the same corner; signoff
-calls their status "on the schematic" because those block runs are. The datasheet
-(doc/datasheet.rst) gives the same figures with the run of each.
+The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote in a whole `.ci/run`
+on a clean clone with an empty HOME, at commit 064cf30. The cdac is simulated from its extracted
+layout in every bench, and every other block is a schematic of transistors, so signoff calls the
+status "on the schematic". Worst is the worst corner or mismatch sample, and Where names it. The
+logic acts through d_cosim in the transistor-level benches. The rows named "on the model" come from
+the Python model in `model/`, whose parameters the model bench fits from block runs at the same
+corner; signoff calls their status "on the schematic" because those block runs are. The
+datasheet (doc/datasheet.rst) gives figures of the landing before, with the run of each.
 
 The power-down row is the whole macro on transistors at tt and 85 C with en low: the analog
 blocks, the hold gates on the lines into them, the logic's supply switch and the routed logic as
 a SPICE netlist of the kit's cells. The logic draws nothing in d_cosim, so the power row adds the
 routed flow's estimate of the logic's power to the analog power on transistors.
 
-CI runs over its 30-minute aim: in that run the spec stage took 1730 s and the planted faults
-1472 s, and the levels deck 429 s of CPU at tt. The model bench repeats the 16 levels on
-transistors and its block decks at each corner (742 to 771 s of CPU each), and the planted fault
-of the model runs that bench once more at each corner.
+Two rows have no value in that run. Four of the eight tt mismatch samples of the levels deck
+stopped, three on the Icarus shim's "time reversal" and one on "timestep too small" at vref
+(samples 1, 2, 6 and 8 read 0 LSB), and the row is an open item in `signoff/pending`. The droop
+deck stopped at ss_cold on "timestep too small" at vref. It now runs with a current tolerance of
+10 pA and reads every code exactly at tt, ss_cold and ff_hot in single runs; the whole run was not
+repeated after that change.
+
+CI runs over its 40-minute aim. In that run the converter's sign-off stage took 2446 s for its
+rows alone: the levels deck takes 436 to 465 s of CPU a run and runs eleven times, the model
+bench runs it three times more, and the comparator's offset runs (eight samples at tt, and eight
+at the lowest-gain crossing in the crossings configuration) take about 250 s each at a relative
+tolerance of 1e-5. Cutting the levels deck's cost was tried one change at a time (doc/design_notes.rst)
+and none was kept, because each moved a "timestep too small" stop to another run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Worst code error at 16 DC levels, typical | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Worst code error at 16 DC levels, every corner | at most 3 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Worst code error at 16 DC levels, mismatch seeds | at most 3 | 1 | LSB | tt sample 4 | 0 | 1 | met on the schematic |
-| Code-128 threshold, test mode against conversions | at most 0.5 | 0 | LSB | tt sample 1 | 0 | 0 | met on the schematic |
-| MSB settling to a quarter LSB, extracted DAC | at most 200 | 150.46 | ns | ss_cold temp=-20 | 99.858 | 150.46 | met on the schematic |
+| Worst code error at 16 DC levels, mismatch seeds | at most 3 |  | LSB |  |  |  | not measured (four of eight samples stopped, open) |
+| Code-128 threshold, test mode against conversions | at most 0.5 | 0.0078125 | LSB | tt sample 2 | 0 | 0.0078125 | met on the schematic |
+| MSB settling to a quarter LSB, extracted DAC | at most 200 | 51.46 | ns | ss_cold temp=-20 | 40.157 | 51.46 | met on the schematic |
 | Bias current change over 1.08 to 1.32 V | at most 3 | 0.22804 | % | ss_cold | 0.11732 | 0.22804 | met on the schematic |
 | Bias current within 5% of final after enable | at most 1500 | 722.41 | ns | ss_cold | 374.62 | 722.41 | met on the schematic |
 | Phase margin of the bias generator loop | at least 45 | 48.953 | deg | ss_cold | 48.953 | 77.093 | met on the schematic |
-| Analog power on transistors plus logic power from the flow, 100 kS/s | at most 10 | 7.5865 | uW | tt | 7.5865 | 7.5865 | met on the schematic |
-| Power-down supply current at 85 C | at most 100 | 75.962 | nA | tt temp=85 | 75.962 | 75.962 | met on the schematic (stretch) |
-| SNDR near Nyquist on the model | at least 46 | 49.806 | dB | ff_hot | 49.806 | 49.888 | met on the schematic |
-| SNDR near Nyquist on the model | at least 48 | 49.806 | dB | ff_hot | 49.806 | 49.888 | met on the schematic (stretch) |
+| Analog power on transistors plus logic power from the flow, 100 kS/s | at most 10 | 7.7066 | uW | tt | 7.7066 | 7.7066 | met on the schematic |
+| Power-down supply current at 85 C | at most 100 | 76.555 | nA | tt temp=85 | 76.555 | 76.555 | met on the schematic (stretch) |
+| SNDR near Nyquist on the model | at least 46 | 49.809 | dB | ff_hot | 49.809 | 49.888 | met on the schematic |
+| SNDR near Nyquist on the model | at least 48 | 49.809 | dB | ff_hot | 49.809 | 49.888 | met on the schematic (stretch) |
 | Model codes against transistor codes at 16 levels | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack, slow and fast, 5% derate | at least 0 | 99.581 | ns | tt | 99.581 | 99.581 | met |
 | Worst hold slack, slow and fast, 5% derate | at least 0 | 0.1379 | ns | tt | 0.1379 | 0.1379 | met |
 | Routing violations after detailed route | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Preamplifier gain | at least 10 | 10.701 |  | ff_hot | 10.701 | 20.759 | met on the schematic |
-| Comparator static current with the latch in reset | at most 2 | 1.6495 | uA | tt | 1.6495 | 1.6495 | met on the schematic |
-| Drain-source voltage left on the preamplifier tail | at least 100 | 158.27 | mV | ss_cold | 158.27 | 504.51 | met on the schematic |
-| Decision time for 1 mV of input, both signs | at most 50 | 1.224 | ns | ss_cold | 0.54128 | 1.224 | met on the schematic |
+| Preamplifier gain | at least 10 | 18.846 |  | ff_hot | 18.846 | 39.84 | met on the schematic |
+| Comparator static current with the latch in reset | at most 2 | 1.6496 | uA | tt | 1.6496 | 1.6496 | met on the schematic |
+| Drain-source voltage left on the preamplifier tail | at least 100 | 159.26 | mV | ss_cold | 159.26 | 504.57 | met on the schematic |
+| Tail voltage less the preamplifier output level, the pair's own drain-source voltage | at least 150 | 378.93 | mV | ff_hot | 378.93 | 445.85 | met on the schematic |
+| Decision time for 1 mV of input, both signs | at most 50 | 4.1707 | ns | ss_cold | 0.91882 | 4.1707 | met on the schematic |
 | Wrong decisions for 1 mV of input, both signs | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Wrong decisions for 0.5 mV after a large opposite input | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Kickback on vcmh near the threshold | at most 1 | 0.24808 | mV | ss_cold | 0.16943 | 0.24808 | met on the schematic |
-| Preamplifier tail current change over 1.08 to 1.32 V | at most 3 | 1.7431 | % | ss_cold | 0.93961 | 1.7431 | met on the schematic |
-| Input-referred preamplifier noise, an estimate from .noise | at most 400 | 139.12 | uV | ff_hot | 79.359 | 139.12 | met on the schematic |
-| Comparator input offset, sigma over mismatch seeds | at most 2 | 1.3533 | mV | tt, sigma of 8 samples | 1.3533 | 1.3533 | met on the schematic |
-| Threshold difference between rising and falling input ramps | at most 0.8 | 0.0036339 | mV | ss_cold | 0.0035018 | 0.0036339 | met on the schematic |
-| MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.021484 | LSB | tt | 0.0097656 | 0.021484 | met on the schematic |
-| Tracking delay change of the bottom-plate lines over 0 to 1 V | at most 3 | 1.7271 | ns | ss_cold | 0.18255 | 1.7271 | met on the schematic |
-| Vcm error 1 us after a full-scale step on the array | at most 10 | 8.3876 | mV | ss_cold | 4.4518 | 8.3876 | met on the schematic |
-| Vcm error at the end of the first sampling phase after en rises | at most 10 | 9.4371 | mV | tt | 5.4468 | 9.4371 | met on the schematic |
-| Settled Vcm against 0.45 x vref after en rises | at most 10 | 5.3547 | mV | ff_hot | 0.77792 | 5.3547 | met on the schematic |
-| Quiescent current of the Vcm buffer | at most 0.5 | 0.25184 | uA | tt | 0.25184 | 0.25184 | met on the schematic |
-| Phase margin of the Vcm buffer with the array attached | at least 45 | 83.341 | deg | ss_cold | 83.341 | 84.218 | met on the schematic |
-| Phase margin of the Vcm buffer with the array released | at least 45 | 108.59 | deg | ss_cold | 108.59 | 109.83 | met on the schematic |
+| Kickback on vcmh near the threshold | at most 1 | 0.20345 | mV | ff_hot | 0.10679 | 0.20345 | met on the schematic |
+| Preamplifier tail current change over 1.08 to 1.32 V | at most 3 | 1.7337 | % | ss_cold | 0.93961 | 1.7337 | met on the schematic |
+| Input-referred comparator noise, the latch divided by the preamplifier gain, an estimate from .noise | at most 400 | 133.69 | uV | ff_hot | 76.705 | 133.69 | met on the schematic |
+| Comparator input offset, sigma over mismatch seeds | at most 2 | 0.92018 | mV | tt, sigma of 8 samples | 0.92018 | 0.92018 | met on the schematic |
+| Threshold difference between rising and falling input ramps | at most 0.8 | 0.0040446 | mV | ss_cold | 0.0036927 | 0.0040446 | met on the schematic |
+| MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.021484 | LSB | tt | 0.013672 | 0.021484 | met on the schematic |
+| Tracking delay change of the bottom-plate lines over 0 to 1 V | at most 3 | 1.7332 | ns | ss_cold | 0.16613 | 1.7332 | met on the schematic |
+| Vcm error 1 us after a full-scale step on the array | at most 10 | 7.813 | mV | ss_cold | 4.1408 | 7.813 | met on the schematic |
+| Vcm error at the end of the first sampling phase after en rises | at most 10 | 2.1858 | mV | tt | 0.53136 | 2.1858 | met on the schematic |
+| Settled Vcm against 0.45 x vref after en rises | at most 10 | 3.9883 | mV | ff_hot | 0.80139 | 3.9883 | met on the schematic |
+| Wake-up hold of the Vcm buffer still set 20 us after en rises | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Quiescent current of the Vcm buffer | at most 0.5 | 0.35454 | uA | tt | 0.35454 | 0.35454 | met on the schematic |
+| Phase margin of the Vcm buffer with the array attached | at least 45 | 83.339 | deg | ss_cold | 83.339 | 84.706 | met on the schematic |
+| Phase margin of the Vcm buffer with the array released | at least 45 | 108.5 | deg | ss_cold | 108.5 | 111.44 | met on the schematic |
 | Code error of the first word after power-up with the input present, typical | at most 1.5 | 0 | LSB | tt vin_level=0.064453 | 0 | 0 | met on the schematic |
 | Code error of the first word after power-up with the input present, every corner | at most 3 | 0 | LSB | tt vin_level=0.064453 | 0 | 0 | met on the schematic |
-| Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Shift of vtop against vcmh for a 1.32 to 1.08 V supply step after sampling | at most 1 | 0.25796 | LSB | ff_hot | 0.1535 | 0.25796 | met on the schematic |
+| Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 |  | LSB |  |  |  | not measured (stopped at ss_cold, see below) |
+| Shift of vtop against vcmh for a 1.32 to 1.08 V supply step after sampling | at most 1 | 0.25439 | LSB | ff_hot | 0.16974 | 0.25439 | met on the schematic |
+| SNDR near Nyquist on the model, block runs alone | at least 46 | 49.809 | dB | ff_hot | 49.809 | 49.888 | met on the schematic |
+| Worst INL on the model, block runs alone | at most 0.5 | 0.082005 | LSB | tt | 0.082005 | 0.082005 | met on the schematic |
+| Worst DNL on the model, block runs alone | at most 0.5 | 0.12495 | LSB | ff_hot | 0.10932 | 0.12495 | met on the schematic |
 
 The drawn cdac alone (`signoff run signoff/cdac.toml`, DRC 0, LVS match, extracted):
 
