@@ -52,8 +52,9 @@ deck stopped at ss_cold on "timestep too small" at vref. It now runs with a curr
 10 pA and reads every code exactly at tt, ss_cold and ff_hot in single runs; the whole run was not
 repeated after that change.
 
-CI runs over its 40-minute aim. In that run the converter's sign-off stage took 2446 s for its
-rows alone: the levels deck takes 436 to 465 s of CPU a run and runs eleven times, the model
+CI runs over its 40-minute aim. In that run the build took 68 s, the unit tests 8 s, the
+converter's configuration 3586 s (2446 s for its rows and 1139 s for the five planted faults) and
+the drawn cdac's 27 s, on 8 cores with little other work. The levels deck takes 436 to 465 s of CPU a run and runs eleven times, the model
 bench runs it three times more, and the comparator's offset runs (eight samples at tt, and eight
 at the lowest-gain crossing in the crossings configuration) take about 250 s each at a relative
 tolerance of 1e-5. Cutting the levels deck's cost was tried one change at a time (doc/design_notes.rst)
