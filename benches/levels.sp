@@ -45,10 +45,9 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-* Steps are held to 100 ns. The trapezoidal rule stopped on "timestep too small" at ss_cold
-* when a fast event came after a longer step, as at the wake-up release of the Vcm buffer with
-* vin at full scale.
-tran 0.5u 164.5u 0 100n uic
+* Steps are held to 20 ns. The Vcm buffer's wake-up latch releases whenever its stage balances,
+* not at a clock edge, and a release inside a step of 100 ns stopped runs on "timestep too small".
+tran 0.5u 164.5u 0 20n uic
 linearize v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 wrdata levels.dat v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 rusage all

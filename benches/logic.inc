@@ -18,6 +18,13 @@ rlogic_leakage vdd_logic 0 44meg
 abridge_in [clk_logic en_logic test scan_in dp dn] [clk_d en_d test_d scan_in_d dp_d dn_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
+* Each edge of the logic's clock and enable is made a breakpoint, so that an analog step ends
+* exactly where the logic answers it. d_cosim cuts a step back to 3.3 ps past the instant that the
+* logic answered, and when the truncation error shortened that retried step again, XSPICE accepted
+* a time a few ps before the logic's, and the Icarus shim printed "time reversal".
+abridge_edges [clk_d en_d] [clk_edge en_edge] to_edge
+.model to_edge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
+
 acontrol [clk_d en_d test_d scan_in_d dp_d dn_d]
 + [sample_d top_rst_d latch_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d] control

@@ -29,10 +29,9 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save i(vdd) i(vref_source) v(vdd) v(vref_source)
-* Steps are held to 100 ns. The trapezoidal rule stopped on "timestep too small" at ss_cold
-* when a fast event came after a longer step, as at the wake-up release of the Vcm buffer with
-* vin at full scale.
-tran 0.5u 34u 0 100n uic
+* Steps are held to 20 ns. The Vcm buffer's wake-up latch releases whenever its stage balances,
+* not at a clock edge, and a release inside a step of 100 ns stopped runs on "timestep too small".
+tran 0.5u 34u 0 20n uic
 meas tran supply_current avg i(vdd) from=13.5u to=33.5u
 meas tran reference_current avg i(vref_source) from=13.5u to=33.5u
 meas tran supply_voltage avg v(vdd) from=13.5u to=33.5u

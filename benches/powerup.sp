@@ -27,13 +27,6 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * LOGIC
 .include benches/logic.inc
 
-* Each edge of the logic's clock and enable is made a breakpoint, so that an analog step ends
-* exactly where the logic answers it. Without it the deck stopped on "time reversal in Icarus Shim
-* VPI" at ss, 85 C and 1.08 V at every input level. The levels, testmode and droop decks do not
-* carry it, because there it made other runs stop on "timestep too small".
-abridge_edges [clk_d en_d] [clk_edge en_edge] to_edge
-.model to_edge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
-
 * A current tolerance of 10 pA instead of 1 pA, because the run with vin at the centre of code
 * 254 stopped at ss_cold on "timestep too small" at 7.06 us, with no node named, after vref got
 * its wire load. The same run with 10 pA gives code 254, as it does without that wire.
@@ -42,10 +35,9 @@ abridge_edges [clk_d en_d] [clk_edge en_edge] to_edge
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-* Steps are held to 100 ns. The trapezoidal rule stopped on "timestep too small" at ss_cold
-* when a fast event came after a longer step, as at the wake-up release of the Vcm buffer with
-* vin at full scale.
-tran 0.5u 14.5u 0 100n uic
+* Steps are held to 20 ns. The Vcm buffer's wake-up latch releases whenever its stage balances,
+* not at a clock edge, and a release inside a step of 100 ns stopped runs on "timestep too small".
+tran 0.5u 14.5u 0 20n uic
 linearize v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 wrdata powerup.dat v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 rusage all

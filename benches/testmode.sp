@@ -20,6 +20,9 @@ vclk clk 0 pulse(0 {vdd} 500n 2n 2n 498n 1u)
 .option trtol=7 xtrtol=7 method=gear
 abridge_in [clk en dp dn] [clk_d en_d dp_d dn_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
+* Each edge of the logic's clock and enable is a breakpoint, as in benches/logic.inc.
+abridge_edges [clk_d en_d] [clk_edge en_edge] to_edge
+.model to_edge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 acontrol [clk_d en_d dp_d dn_d]
 + [sample_d top_rst_d latch_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
 + valid_d decision_d
@@ -46,10 +49,9 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save v(valid) v(decision)
-* Steps are held to 100 ns. The trapezoidal rule stopped on "timestep too small" at ss_cold
-* when a fast event came after a longer step, as at the wake-up release of the Vcm buffer with
-* vin at full scale.
-tran 0.5u 187u 0 100n uic
+* Steps are held to 20 ns. The Vcm buffer's wake-up latch releases whenever its stage balances,
+* not at a clock edge, and a release inside a step of 100 ns stopped runs on "timestep too small".
+tran 0.5u 187u 0 20n uic
 rusage all
 .endc
 .end

@@ -7,6 +7,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
 RUNS = ROOT / "build" / "sim" / "levels_seeds" / "spec" / "levels"
 BEGIN = ".. levels seeds record begins"
 END = ".. levels seeds record ends"
@@ -22,13 +25,10 @@ class RecordError(RuntimeError):
 
 
 def figure(text, name, source):
-    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, flags=re.M)
-    if len(found) != 1:
-        raise RecordError(f"expected one {name} in {source}, found {len(found)}")
     try:
-        return float(found[0])
-    except ValueError as error:
-        raise RecordError(f"{name} in {source} is not a number: {found[0]!r}") from error
+        return measure.figure_in_text(text, name, source)
+    except measure.MeasureError as error:
+        raise RecordError(str(error)) from error
 
 
 def read_seed(folder):

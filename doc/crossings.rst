@@ -307,36 +307,34 @@ target fails when any seed gives no code error.
      - Analysis time (s)
    * - 1
      - 0
-     - 411
+     - 271
    * - 2
      - 0
-     - 395
+     - 278
    * - 3
-     - stopped: Timestep too small; time = 5.52186e-06, timestep = 1.25e-19: cause unrecorded.
-     - none
-   * - 4
      - 1
-     - 383
+     - 280
+   * - 4
+     - 0
+     - 275
    * - 5
      - 0
-     - 380
+     - 281
    * - 6
      - 0
-     - 373
+     - 302
    * - 7
      - 0
-     - 356
+     - 308
    * - 8
-     - 1
-     - 359
+     - 0
+     - 291
 
 .. levels seeds record ends
 
-The table above is from one run of ``make levels-seeds`` on 8 cores shared with other runs, made
-while the levels deck ran at a relative tolerance of 2e-4 with a breakpoint at each of the
-logic's clock and enable edges. That pair was withdrawn, because mismatch sample 4 at tt then
-stopped on "timestep too small" (the design notes give the cases), so the table is not of the
-deck as it stands. With the deck as it stands, a design review's run of the same seeds stopped
-seeds 2, 6 and 7 on "time reversal in Icarus Shim VPI" and seed 5 on "timestep too small" at
-8.36 us, and the four other seeds read 0, 1, 1 and 1 LSB. Direct runs of seeds 2 and 5 stopped in
-the same way. The seeds are among the open items.
+The table above is from one run of ``make levels-seeds`` on the deck as it stands (steps held to
+20 ns and a breakpoint at each edge of the logic's clock and enable), on 8 cores shared with a
+signoff sim of the levels deck over the tt samples. Every seed finished, with at most 1 LSB of
+error. An earlier design review's run of the same seeds, with steps of up to 100 ns and no edge
+breakpoints, stopped seeds 2, 6 and 7 on "time reversal in Icarus Shim VPI" and seed 5 on
+"timestep too small" at 8.36 us (the design notes give the cause).

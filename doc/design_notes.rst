@@ -145,9 +145,26 @@ offset      600 s       83, 87, 89                offset under 0.022 LSB
 droop_hold  600 s       24, 27, 22                at most 0.258 LSB
 ==========  ==========  ========================  ====================================
 
-The levels deck is the only one over its third. Its bench's time-out is now 25 minutes, with the
-times above beside it, until a cut below holds over the corners and seeds. The decks are
-otherwise as they were.
+The levels deck was the only one over its third. Its bench's time-out is now 25 minutes, a third
+of which is 500 s.
+
+With the step limit of 20 ns and a breakpoint at each logic edge (Mismatch seeds of the levels
+deck at ss_cold, below), the same decks were measured again with ``signoff sim`` at commit
+7830ed7 plus that change, six to eight runs at a time with only these runs on the machine:
+
+==========  ==========  ========================  ====================================
+Deck        A third of  Analysis time (s at tt,   Figures
+            time-out    ss_cold, ff_hot)
+==========  ==========  ========================  ====================================
+levels      500 s       271, 276, 274             every code exact at each corner
+testmode    400 s       228, 226, 225             threshold difference at most 0.0039 LSB
+droop       300 s       94, 103, 82               every code exact
+power       200 s       59, 65, 54                total_uw 7.7061, 6.7031, 10.653
+powerup     200 s       20 to 26 for each level   every first word exact
+==========  ==========  ========================  ====================================
+
+Every co-simulated deck is now under a third of its time-out. The power row holds at tt only,
+as the specification states; the ff_hot figure is given for the datasheet's spread.
 
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
@@ -202,6 +219,30 @@ Mismatch seeds of the levels deck at ss_cold
   reversal" at ss_hot at every input level (6.0014 us, the first clock edge after en). With the
   edge bridge the deck converted exactly at all three levels at the six crossings and at all four
   levels at the three locked corners (signoff sim, one run each), so the power-up deck carries it.
+- In the whole CI run at commit 064cf30, and again in a signoff sim of the levels deck over the
+  eight tt samples at commit 7830ed7, samples 3, 4 and 5 were voided on the shim's "time
+  reversal" (6 ps at 53.5 us in sample 3) and sample 7 stopped on "timestep too small" at vref at
+  3.34 us. The reversal is printed by the shim and does not end the run: samples 3, 4 and 5 ran
+  to 164.5 us and their words read 1, 0 and 0 LSB of error, but signoff voids a run whose log
+  holds an error. A plain ngspice run of sample 7's folder stopped at the same instant. The four
+  steps before it had grown to 80 and 100 ns while the Vcm buffer's wake-up node s fell from
+  0.87 to 0.67 V and sb began to rise, the wake-up latch releasing inside one long step, as in
+  seed 5 at ss_cold above. The step then fell to 1.25e-19 s without a converged point. vref is
+  the first node of the deck that no source holds, so ngspice names it when the Newton
+  iterations fail everywhere, which is the likely reason that it is named in stops that had
+  nothing to do with the reference.
+- The wake-up latch releases when its stage balances, not at a clock edge, so no breakpoint marks
+  it, and a step of 100 ns can hold the whole release. Every deck with the logic in d_cosim
+  (levels, testmode, droop, power and power-up) now holds its steps to 20 ns, and the edge
+  bridge moved into benches/logic.inc (and the testmode deck's own bridges), so every such deck
+  has a breakpoint at each edge of the logic's clock and enable. With both, signoff sim of the
+  levels deck converted the eight tt samples (0 to 1 LSB) and the eight ss_cold seeds (0 to 1
+  LSB), and every code was exact at tt, ss_cold and ff_hot, with no time reversal and no stop.
+  The testmode, droop, power and power-up decks met their rows at tt, ss_cold and ff_hot, and
+  the power-up deck at the six crossings (one run each). The CPU time of the levels deck stayed
+  at 262 to 308 s a run at five to eight runs at a time, the droop deck's fell from 134 to 103 s at
+  ss_cold, and the testmode deck's from 322 to 226 s, because fewer long steps are rejected.
+  ``make levels-seeds`` records the ss_cold seeds at the end of the crossings notes.
 
 Logic
 -----

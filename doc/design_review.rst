@@ -285,11 +285,13 @@ applied mutations to scratch copies of the model. Each case below was shown that
      - Threatens a row
      - Every deck with the logic in d_cosim takes the logic's clock and reset through the
        switch, with 44 Mohm on vdd_logic for the logic's leakage at 27 C. A planted fault gates
-       the header by en; code_error_typical catches it, because no word comes and each of the
-       16 levels counts as 256 LSB (CI's faults stage, and a run on a copy). The switch's drop under the
+       the header by en; code_error_typical caught it, because no word came and each of the
+       16 levels counted as 256 LSB (CI's faults stage, and a run on a copy). The fault is now
+       aimed at powerup_code_error_typical, whose missing first word counts as 256 LSB, a
+       shorter run than the levels deck's. The switch's drop under the
        logic's switching current is not in a committed bench, because the logic draws nothing
        in d_cosim.
-     - levels at every corner; fault header_gate_on_en
+     - levels at every corner; fault header_gate_on_en, caught by powerup_code_error_typical
    * - X5
      - power_total left out the switch's gate capacitors and clock gate.
      - Minor
@@ -451,13 +453,16 @@ whole run is named.
        8.36 us.
      - Threatens every co-simulated row
      - The reversal is the co-simulation's: d_cosim cuts a step back to the logic's answer to an
-       edge, and a retried step that comes out shorter is accepted 1.2 ps behind the logic. A
-       breakpoint at each logic edge ends it. The power-up deck carries it, after the same
-       reversal stopped every run at ss_hot. The levels, testmode and droop decks do not, because
-       there it made other runs stop. Seed 5 stops as the Vcm buffer's wake-up hold falls slowly
-       through its inverter's threshold in the first conversion, which is not mended yet.
-     - make levels-seeds and its record in the crossings notes; levels_seeds_ss_cold in the open
-       items, as a tool item for the reversal
+       edge, and a retried step that comes out shorter is accepted a few ps behind the logic. A
+       breakpoint at each edge of the logic's clock and enable ends it, and it is now in every
+       co-simulated deck. Seed 5 stopped as the Vcm buffer's wake-up latch released inside a
+       step of 100 ns, and the same release stopped tt sample 7 at 3.34 us. That release is not
+       tied to a clock edge, so every co-simulated deck now holds its steps to 20 ns. The levels
+       deck then converted all eight seeds at ss_cold and all eight samples at tt with at most
+       1 LSB of error (signoff sim), and the other co-simulated decks met their rows at the three
+       corners (design notes).
+     - code_error_mismatch over the eight tt samples, in CI; make levels-seeds and its record in
+       the crossings notes
 
 Review of the Vcm buffer's tail boost
 -------------------------------------

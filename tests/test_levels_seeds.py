@@ -61,7 +61,7 @@ def test_run_without_post_log_is_no_result(tmp_path):
 
 
 def test_garbled_post_log_fails(tmp_path):
-    with pytest.raises(levels_seeds.RecordError, match="not a number"):
+    with pytest.raises(levels_seeds.RecordError, match="code_error_lsb"):
         levels_seeds.read_runs(runs(tmp_path, [("run_finished.log", "post_garbled.log")]), seeds=1)
 
 

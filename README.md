@@ -147,9 +147,11 @@ make test
 
 `bash .ci/run` installs what the project uses, builds the logic and the cdac layout, runs the
 tests and then `signoff run` on every configuration in `signoff/`: the converter at its locked
-corners, the drawn cdac alone, and the crossings of the specification's ranges. It prints the
-list of open items, each stage's wall time, the three longest ngspice runs of each configuration
-against their time-outs, and its own wall time with the machine's load.
+corners, the drawn cdac alone, and the crossings of the specification's ranges. The three
+configurations run side by side, each into its own log, and the logs are printed one after
+another when all have ended. It prints the list of open items, each stage's wall time (and each
+configuration's own), the three longest ngspice runs of each configuration against their
+time-outs, and its own wall time with the machine's load. The verdict lines come last.
 `make bench BENCH=name CORNER=ss_cold` runs one bench at one corner while designing, and
 `make crossings` runs the crossings configuration alone and rewrites the table in
 doc/crossings.rst. `make levels-seeds` runs the levels deck over the eight
