@@ -62,22 +62,22 @@ XMTB4 tb3 r16 vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * INPUT STAGE
 * Zero-volt probe for the loop-break of the stability testbench only; it carries no signal.
 VPROBE vcm_fb vcm 0
-XMINF afb vcm_fb tail vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMINR a ref tail vss sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMLF afb afb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMLR a afb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMINF afb vcm_fb tail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ 8 um2, for the offset over mismatch
+XMINR a ref tail vss sg13_lv_nmos w=4u l=2u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMLF afb afb vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ 1 um2, the offset's largest share at 0.5/0.5 um
+XMLR a afb vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMAOFF a en vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * SINK BIAS
-XMPX1 vbs afb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ two copies of the load, 31 nA
-XMPX2 vbs afb vdd vdd sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPX1 vbs afb vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u    $ two copies of the load, 31 nA
+XMPX2 vbs afb vdd vdd sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMNX vbs vbs vss vss sg13_lv_nmos w=0.62u l=0.5u as=0.211p ad=0.211p ps=1.92u pd=1.92u    $ one of the sink's fingers
 
 * CLASS-AB OUTPUT
 * The Miller capacitor pulls a with every fast move of vcm. The sink's gate is tied to its bias
 * while top_rst is low and floats on its capacitor to vcm while it is high. Both output devices
 * then take the array's charge far above their quiescent current.
-XMPO vcm a vdd vdd sg13_lv_pmos w=5u l=0.5u ng=10 as=1.7p ad=1.7p ps=10.68u pd=10.68u    $ ten load fingers, so a sits at afb
+XMPO vcm a vdd vdd sg13_lv_pmos w=10u l=1u ng=10 as=3.4p ad=3.4p ps=20.68u pd=20.68u    $ ten load fingers, so a sits at afb
 XMNO vcm gn vss vss sg13_lv_nmos w=3.1u l=0.5u ng=5 as=1.05p ad=1.05p ps=6.88u pd=6.88u    $ weak inversion at 155 nA, tens of uA at full drive
 XCC a vcm cap_cmim w=26u l=26u    $ 1 pF
 XCQ gn vcm cap_cmim w=8u l=8u
@@ -127,7 +127,7 @@ XMVOFF vcm en_b vss vss sg13_lv_nmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u
 * A HOLD
 * 32 load fingers on two diode copies carry the current density of the load, so c sits at the
 * level that a takes when the loop is balanced.
-XMCP c c vdd vdd sg13_lv_pmos w=16u l=0.5u ng=32 as=5.44p ad=5.44p ps=32.7u pd=32.7u
+XMCP c c vdd vdd sg13_lv_pmos w=32u l=1u ng=32 as=10.88p ad=10.88p ps=65.4u pd=65.4u
 XMCN c ibias_vcm cn vss sg13_lv_nmos w=2u l=4u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u    $ two diode copies, 480 nA against 440 nA from the Miller capacitor
 * Sixteen copies of the tail boost, so that c keeps the load's current density where the boost
 * acts. Without them the wake-up stage held vcm 20 mV low at ff, 85 C and 1.08 V.

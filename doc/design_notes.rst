@@ -467,6 +467,22 @@ ff_cold_high_supply    7.8     2.4     5.1     5.3     11.5    25.9    none    8
   the stage then holds vcm itself. The vcm_wake bench now reads the hold at 20 us
   (vcm_wake_release), and the planted fault wake_hold_never_released ties the flag device's gate
   to vss.
+- Over the eight mismatch seeds at the two crossings where the review's seeds had read the
+  largest errors, signoff sim of the cell on the 0.2 x vref tap read vcm_level up to 13.2 mV at
+  ff_cold_high_supply (settled Vcm sigma 6.3 mV) and 11.0 mV at ss_hot_fast_passives, and
+  vcm_wake up to 11.1 mV at ss_hot_fast_passives, against 10 mV. vcm_recovery held (at most
+  8.1 mV). Four times the area of the main pair alone (4/2 against 2/1 um) cut the settled
+  sigma at ff_cold_high_supply to 5.8 mV (vcm_level up to 11.6 mV), four times the area of the
+  load's fingers alone (1/1 against 0.5/0.5 um, with the sink bias copies, the output source and
+  the hold diode, which must keep the load's finger) to 4.5 mV (8.5 mV), so the load's VT
+  mismatch was the larger share. Both together give 3.2 mV of sigma. The rows over the seeds are
+  then at most 6.8 mV (vcm_level) and 6.3 mV (vcm_wake) at ff_cold_high_supply, and 5.4 and
+  9.4 mV at ss_hot_fast_passives, with vcm_recovery at most 8.7 mV. Without mismatch every Vcm
+  row holds at the three corners and six crossings (signoff sim on the schematic: worst
+  vcm_recovery 8.18 mV at ss_hot_fast_passives, up from 7.56 mV, because the output source
+  carries four times its gate capacitance; vcm_wake 6.17 mV; vcm_level 3.86 mV at ff_hot; phase
+  margins at least 82.6 degrees; buffer_ua 0.350 uA at tt). The crossings configuration now runs
+  the three rows over the eight seeds at both crossings.
 
 DAC
 ---

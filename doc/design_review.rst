@@ -503,5 +503,10 @@ single signoff sim runs and plain ngspice decks in a clone, on the schematic.
        13.8 mV. The main pair and its loads give about 7 mV of input-referred sigma.
      - Rows met only without mismatch. The error is common to vtop and vcmh at the comparator,
        and no run has shown it in a code.
-     - None yet. Larger devices in the main pair and its loads would cut it.
-     - vcm_rows_mismatch in the open items
+     - The main pair went from 2/1 to 4/2 um and the load and its copies (sink bias, output
+       source, hold diode) from 0.5/0.5 to 1/1 um fingers, four times the area at the same W/L.
+       On the 0.2 x vref tap, signoff sim over the eight seeds read vcm_wake at most 6.3 mV and
+       vcm_level at most 6.8 mV at ff_cold_high_supply, and 9.4 and 5.4 mV at
+       ss_hot_fast_passives (9.8 and 13.2 mV, 11.1 and 11.0 mV before).
+     - vcm_recovery_mismatch, vcm_wake_mismatch and vcm_level_mismatch over eight seeds at both
+       crossings, in the crossings configuration in CI

@@ -31,7 +31,7 @@ The buffer is a two-stage amplifier in unity gain:
 - An NMOS pair (tail of eight diode copies in series, an eighth of
   ibias_vcm, and a boost stack gated from the divider) with a PMOS mirror
   drives node a.
-- The output source (PMOS, ten load fingers) sits on a, with a 1 pF Miller
+- The output source (PMOS, ten load fingers of 1/1 um) sits on a, with a 1 pF Miller
   capacitor to vcm.
 - The output sink (NMOS, five fingers) is biased from a one-finger copy fed by
   two copies of the load. Its gate is tied to that bias while top_rst is low
@@ -50,6 +50,21 @@ is low.
 
 In power-down the diode and the sink bias are clamped to vss, a is pulled to
 vdd and vcm is pulled to vss.
+
+Mismatch
+--------
+
+The buffer's VT mismatch moves Vcm as an input offset. The load's VT mismatch
+reaches the input scaled by gm(load)/gm(pair), and at 0.5/0.5 um it was the
+larger share. The main pair is 4/2 um and every finger of the load and of its
+copies (the sink bias copies, the output source and the hold diode) is 1/1 um,
+four times the area of the first sizes at the same W/L, so each keeps its
+inversion level and current and its VT sigma halves. Over eight mismatch
+seeds at ff_cold_high_supply the settled Vcm then has a sigma of 3.2 mV
+against 6.3 mV, and every Vcm row holds at every seed there and at
+ss_hot_fast_passives (design notes, Sampler and Vcm buffer; the crossings
+configuration runs them). The error is common to vtop and vcmh at the
+comparator.
 
 Bias over the generator's spread
 --------------------------------
