@@ -98,9 +98,11 @@ crossings: python logic layout
 # LEVELS OVER MISMATCH AT SS_COLD
 # Run once outside CI. The record at the end of doc/crossings.rst is rewritten from the run, with
 # each seed's code error or the reason it stopped, and the target fails when a seed gives none.
+# SEEDS_JOBS runs that many seeds at a time (one ngspice each).
+SEEDS_JOBS ?= 3
 levels-seeds: python logic layout
 	rm -rf build/sim/levels_seeds
-	status=0; signoff sim $(CONFIG) levels --corner ss_cold --samples 8 -j 3 --out build/sim/levels_seeds || status=$$?; \
+	status=0; signoff sim $(CONFIG) levels --corner ss_cold --samples 8 -j $(SEEDS_JOBS) --out build/sim/levels_seeds || status=$$?; \
 	$(PYTHON) crossings/levels_seeds.py && exit $$status
 
 # DATASHEET

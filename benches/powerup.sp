@@ -35,9 +35,10 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-* Steps are held to 20 ns. The Vcm buffer's wake-up latch releases whenever its stage balances,
-* not at a clock edge, and a release inside a step of 100 ns stopped runs on "timestep too small".
-tran 0.5u 14.5u 0 20n uic
+* Steps are held to 5 ns, as in the Vcm buffer's own wake-up bench. The buffer's wake-up latch
+* releases whenever its stage balances, not at a clock edge, and a release inside a step of 100 ns,
+* and once of 20 ns (the droop deck at ff_hot), stopped runs on "timestep too small".
+tran 0.5u 14.5u 0 5n uic
 linearize v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 wrdata powerup.dat v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
 rusage all

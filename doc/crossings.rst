@@ -6,7 +6,8 @@ with hot, high supply and fast passives. The specification's ranges also allow t
 below. The configuration ``signoff/crossings.toml`` (kind models, schematic blocks with the
 extracted cdac) runs each block's short benches at each of them, the first word after power-up at
 mid-scale, at the centre of code 254 and at the reference, and the comparator's offset over eight
-mismatch seeds at the crossing where the preamplifier's gain is lowest. CI runs it whole beside the
+mismatch seeds at the crossing where the preamplifier's gain is lowest, and the Vcm rows over
+eight mismatch seeds at ff_cold_high_supply and ss_hot_fast_passives. CI runs it whole beside the
 locked configuration, so a figure with no value is a miss there and the record cannot go stale.
 ``make crossings`` runs it alone and rewrites the table below.
 
@@ -279,6 +280,10 @@ faults below, each now mended and held by a row that CI runs here:
   offset meet every Vcm row at every crossing. On the 0.15 x vref tap, a design review found
   vcm_step at 12.2 mV at ff, -20 C and 1.08 V with slow passives, which is now the crossing
   ff_cold_low_supply.
+- The Vcm buffer over mismatch. Over eight seeds the settled Vcm had a sigma of 6.3 mV at
+  ff_cold_high_supply, and vcm_level read up to 13.2 mV there and vcm_wake up to 11.1 mV at
+  ss_hot_fast_passives. The main pair and the load's fingers now have four times their area,
+  and the rows over the seeds at both crossings run here.
 - Bias start-up at fast, hot and 1.08 V with slow passives took 1.81 us against 1.5 us before
   the generator's compensation capacitor was cut from 0.66 to 0.49 pF. It reads 1381 ns, the
   row's smallest margin at any corner or crossing (8%).
@@ -307,34 +312,34 @@ target fails when any seed gives no code error.
      - Analysis time (s)
    * - 1
      - 0
-     - 271
+     - 412
    * - 2
      - 0
-     - 278
+     - 406
    * - 3
      - 1
-     - 280
+     - 418
    * - 4
      - 0
-     - 275
+     - 426
    * - 5
      - 0
-     - 281
+     - 437
    * - 6
      - 0
-     - 302
+     - 454
    * - 7
      - 0
-     - 308
+     - 434
    * - 8
      - 0
-     - 291
+     - 422
 
 .. levels seeds record ends
 
-The table above is from one run of ``make levels-seeds`` on the deck as it stands (steps held to
-20 ns and a breakpoint at each edge of the logic's clock and enable), on 8 cores shared with a
-signoff sim of the levels deck over the tt samples. Every seed finished, with at most 1 LSB of
-error. An earlier design review's run of the same seeds, with steps of up to 100 ns and no edge
+The table above is from one run of ``make levels-seeds SEEDS_JOBS=5`` on the deck as it stands
+(steps held to 5 ns and a breakpoint at each edge of the logic's clock and enable), on 8 cores
+shared with single-corner runs of the other co-simulated decks. Every seed finished, with at most
+1 LSB of error. An earlier design review's run of the same seeds, with steps of up to 100 ns and no edge
 breakpoints, stopped seeds 2, 6 and 7 on "time reversal in Icarus Shim VPI" and seed 5 on
 "timestep too small" at 8.36 us (the design notes give the cause).

@@ -148,19 +148,21 @@ droop_hold  600 s       24, 27, 22                at most 0.258 LSB
 The levels deck was the only one over its third. Its bench's time-out is now 25 minutes, a third
 of which is 500 s.
 
-With the step limit of 20 ns and a breakpoint at each logic edge (Mismatch seeds of the levels
+With the step limit of 5 ns and a breakpoint at each logic edge (Mismatch seeds of the levels
 deck at ss_cold, below), the same decks were measured again with ``signoff sim`` at commit
-7830ed7 plus that change, six to eight runs at a time with only these runs on the machine:
+2d1fa95 with that limit, three to eight runs at a time with only these runs on the machine
+(the levels deck at ss_cold and ff_hot is in the whole CI run):
 
 ==========  ==========  ========================  ====================================
 Deck        A third of  Analysis time (s at tt,   Figures
             time-out    ss_cold, ff_hot)
 ==========  ==========  ========================  ====================================
-levels      500 s       271, 276, 274             every code exact at each corner
-testmode    400 s       228, 226, 225             threshold difference at most 0.0039 LSB
-droop       300 s       94, 103, 82               every code exact
-power       200 s       59, 65, 54                total_uw 7.7061, 6.7031, 10.653
-powerup     200 s       20 to 26 for each level   every first word exact
+levels      500 s       391, 373 to 394 over      every code exact at tt, at most 1 LSB
+                        the eight tt samples      over the samples
+testmode    400 s       354, 336, 342             threshold difference 0 LSB
+droop       300 s       132, 121, 132             every code exact
+power       200 s       85, 78, 84                total_uw 7.70, 6.70, 10.63
+powerup     200 s       29 to 38 for each level   every first word exact
 ==========  ==========  ========================  ====================================
 
 Every co-simulated deck is now under a third of its time-out. The power row holds at tt only,
@@ -233,15 +235,22 @@ Mismatch seeds of the levels deck at ss_cold
   nothing to do with the reference.
 - The wake-up latch releases when its stage balances, not at a clock edge, so no breakpoint marks
   it, and a step of 100 ns can hold the whole release. Every deck with the logic in d_cosim
-  (levels, testmode, droop, power and power-up) now holds its steps to 20 ns, and the edge
+  (levels, testmode, droop, power and power-up) first held its steps to 20 ns, and the edge
   bridge moved into benches/logic.inc (and the testmode deck's own bridges), so every such deck
   has a breakpoint at each edge of the logic's clock and enable. With both, signoff sim of the
   levels deck converted the eight tt samples (0 to 1 LSB) and the eight ss_cold seeds (0 to 1
-  LSB), and every code was exact at tt, ss_cold and ff_hot, with no time reversal and no stop.
-  The testmode, droop, power and power-up decks met their rows at tt, ss_cold and ff_hot, and
-  the power-up deck at the six crossings (one run each). The CPU time of the levels deck stayed
-  at 262 to 308 s a run at five to eight runs at a time, the droop deck's fell from 134 to 103 s at
-  ss_cold, and the testmode deck's from 322 to 226 s, because fewer long steps are rejected.
+  LSB), and every code was exact at tt, ss_cold and ff_hot, with no time reversal and no stop;
+  the other co-simulated decks met their rows at the three corners and the power-up deck at the
+  six crossings (one run each, commit 70961ad).
+- With the Vcm buffer's larger pair and load fingers (Sampler and Vcm buffer, below), the droop
+  deck stopped at ff_hot at 2.58 us on "timestep too small" at vref, again as s fell through
+  0.71 V with sb rising, inside steps of 20 ns. A plain ngspice run of that folder with steps of
+  10 ns or 5 ns ran through and read every code. The Vcm buffer's own wake-up bench holds its
+  steps to 5 ns and has not stopped in any run, so every co-simulated deck now holds its steps
+  to 5 ns. At commit 2d1fa95 with that limit, signoff sim converted the eight tt samples of the
+  levels deck with at most 1 LSB of error and every code exact at tt, and the testmode, droop,
+  power and power-up decks met their rows at tt, ss_cold and ff_hot. The levels deck takes 373
+  to 394 s of CPU a run against about 275 s at 20 ns, five to eight runs at a time.
   ``make levels-seeds`` records the ss_cold seeds at the end of the crossings notes.
 
 Logic

@@ -457,10 +457,12 @@ whole run is named.
        breakpoint at each edge of the logic's clock and enable ends it, and it is now in every
        co-simulated deck. Seed 5 stopped as the Vcm buffer's wake-up latch released inside a
        step of 100 ns, and the same release stopped tt sample 7 at 3.34 us. That release is not
-       tied to a clock edge, so every co-simulated deck now holds its steps to 20 ns. The levels
-       deck then converted all eight seeds at ss_cold and all eight samples at tt with at most
-       1 LSB of error (signoff sim), and the other co-simulated decks met their rows at the three
-       corners (design notes).
+       tied to a clock edge, so every co-simulated deck first held its steps to 20 ns, and the
+       levels deck then converted all eight seeds at ss_cold and all eight samples at tt with at
+       most 1 LSB of error (signoff sim). After the Vcm buffer's devices grew, the droop deck
+       stopped at the same release inside a 20 ns step at ff_hot, so the decks now hold their
+       steps to 5 ns, as the buffer's own wake-up bench does; the levels deck's tt samples and
+       the other co-simulated decks at the three corners then met their rows (design notes).
      - code_error_mismatch over the eight tt samples, in CI; make levels-seeds and its record in
        the crossings notes
 
