@@ -4,17 +4,24 @@ bandtag-sar offset: MSB threshold with the sampler and the array attached
 .csparam vref_value={vref}
 
 * SUPPLIES AND BENCH SOURCES
-vdd vdd 0 {vdd}
-vref_source vref_source 0 {vref}
+* Each trial ramps the supplies from zero, raises en at 1 us and skips the operating point, as the
+* co-simulated decks do. With the Vcm buffer's larger pair and load fingers the operating point
+* failed at ss_cold_fast_passives (gmin and source stepping and the transient op), with node sets
+* on the wake-up latch in either state. Each ramp is cut into 20 ns pieces as in the levels deck.
+vdd vdd 0 pwl(0 0 20n {0.05*vdd} 40n {0.1*vdd} 60n {0.15*vdd} 80n {0.2*vdd} 100n {0.25*vdd} 120n {0.3*vdd} 140n {0.35*vdd} 160n {0.4*vdd} 180n {0.45*vdd} 200n {0.5*vdd}
++ 220n {0.55*vdd} 240n {0.6*vdd} 260n {0.65*vdd} 280n {0.7*vdd} 300n {0.75*vdd} 320n {0.8*vdd} 340n {0.85*vdd} 360n {0.9*vdd} 380n {0.95*vdd} 400n {vdd})
+vref_source vref_source 0 pwl(0 0 20n {0.05*vref} 40n {0.1*vref} 60n {0.15*vref} 80n {0.2*vref} 100n {0.25*vref} 120n {0.3*vref} 140n {0.35*vref} 160n {0.4*vref} 180n {0.45*vref} 200n {0.5*vref}
++ 220n {0.55*vref} 240n {0.6*vref} 260n {0.65*vref} 280n {0.7*vref} 300n {0.75*vref} 320n {0.8*vref} 340n {0.85*vref} 360n {0.9*vref} 380n {0.95*vref} 400n {vref})
 rref vref_source vref 20
-ven en 0 {vdd}
+ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 
-* One frame as the logic drives it, with clock edges at 0.5, 1.5 and 2.5 us: two cycles of
-* sampling, then the MSB trial and the latch clock in the second half of that cycle.
-vsample sample_in 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0)
-vtop_rst top_rst_in 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.5u {vdd} 2.502u 0)
-vlatch latch_in 0 pwl(0 0 3u 0 3.002u {vdd} 3.5u {vdd} 3.502u 0)
-vcode7 code7_in 0 pwl(0 0 2.5u 0 2.502u {vdd})
+* One frame as the logic drives it, 11 us after en rises, when the bias and the Vcm buffer's
+* wake-up have settled at every corner and crossing: clock edges at 12.5, 13.5 and 14.5 us, two
+* cycles of sampling, then the MSB trial and the latch clock in the second half of that cycle.
+vsample sample_in 0 pwl(0 0 12.5u 0 12.502u {vdd} 14.5u {vdd} 14.502u 0)
+vtop_rst top_rst_in 0 pwl(0 0 12.5u 0 12.502u {vdd} 14.5u {vdd} 14.502u 0)
+vlatch latch_in 0 pwl(0 0 15u 0 15.002u {vdd} 15.5u {vdd} 15.502u 0)
+vcode7 code7_in 0 pwl(0 0 14.5u 0 14.502u {vdd})
 vcode6 code6_in 0 0
 vcode5 code5_in 0 0
 vcode4 code4_in 0 0
@@ -25,9 +32,13 @@ vcode0 code0_in 0 0
 
 * INPUT
 * The search moves only the small source on top of vref/2, so that the printed value of each
-* trial input keeps its resolution.
+* trial input keeps its resolution. The source steps to its trial value at 12 us, after the
+* wake-up and before sampling, so that every trial runs the same start-up to the same steps: with
+* the trial value there from zero, the start-up's steps moved with it, and one trial in twelve
+* stopped at the Vcm buffer's wake-up release (ff_hot, 2.6 us) or in the supply ramp (ss_cold,
+* 0.33 us), where the other eleven ran through.
 vmid vin_mid 0 {vref/2}
-vdelta vin_source vin_mid 0
+vdelta vin_source vin_mid pwl(0 0 12u 0 12.1u 0)
 rin vin_source vin 1k
 
 * CONVERTER
@@ -35,7 +46,7 @@ rin vin_source vin 1k
 xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
 
-* A 1 Tohm shunt on every node, because without it the operating point at ss_cold ends with
+* A 1 Tohm shunt on every node, because without it the operating point at ss_cold ended with
 * every node NaN. It moves vtop - vcmh by under 1 uV over a decision.
 .option rshunt=1e12
 * A current tolerance of 10 pA instead of the default 1 pA, because at ff_hot the fourth trial
@@ -44,15 +55,9 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 * divider's 100 nA), and the offset read is unchanged at the trials that ran either way.
 .option abstol=1e-11
 
-* With the sink loads, ss_cold_fast_passives stopped on vref 0.6 ns into the latch edge in the
-* same way. reltol at 1e-5 lets it run; 100 pA of abstol did not.
-.option reltol=1e-5
-
-* Each trial starts from an operating point with the top plate and vcmh floating. With the
-* preamplifier's sink loads, the second or a later one failed at ss_cold (NaN at vref after gmin
-* and source stepping), so the comparator's input and output nodes start near their levels.
-.nodeset v(xadc.vtop)=0.45 v(xadc.vcmh)=0.45 v(xadc.xcomparator.tail)=0.85
-+ v(xadc.xcomparator.outa)=0.45 v(xadc.xcomparator.outb)=0.45 v(xadc.xcomparator.cm)=0.45
+* No reltol line: the 1e-4 of the configurations' spice options stands. With the sink loads and each
+* trial started from an operating point, ss_cold_fast_passives stopped on vref 0.6 ns into the
+* latch edge and 1e-5 let it run. With the ramp from zero that line is no longer needed.
 
 .control
 set num_threads=1
@@ -75,15 +80,17 @@ let injection = 0
 repeat 12
   let trial = (low + high)/2
   let delta = trial*lsb
-  alter vdelta dc = $&delta
-  tran 50n 3.31u
+  alter @vdelta[pwl] = [ 0 0 12u 0 12.1u $&delta ]
+  * Steps are held to 5 ns, as in the co-simulated decks, for the Vcm buffer's wake-up release,
+  * and only the frame is kept.
+  tran 50n 15.31u 12u 5n uic
 
   let vcm_start = -1
   let dp_read = -1
   let dn_read = -1
-  meas tran vcm_start find v(xadc.vcm) at=0.49u
-  meas tran dp_read find v(dp) at=3.3u
-  meas tran dn_read find v(dn) at=3.3u
+  meas tran vcm_start find v(xadc.vcm) at=12.49u
+  meas tran dp_read find v(dp) at=15.3u
+  meas tran dn_read find v(dn) at=15.3u
 
   * A failed operating point leaves the bias or the Vcm buffer off, which shows in Vcm.
   if abs(vcm_start - vcm_level) gt 20m
@@ -108,7 +115,7 @@ repeat 12
     let track_time = -1
     meas tran top_time when v(xadc.xsampler.top)=low_level fall=1
     meas tran track_time when v(xadc.xsampler.track)=high_level fall=1
-    if (top_time lt 2.49u) | (track_time le top_time)
+    if (top_time lt 14.49u) | (track_time le top_time)
       echo "Error: top-plate switches not open before the sampler's gates"
       let failed = 1
       break
@@ -120,9 +127,9 @@ repeat 12
     let vtop_after = -1
     let vcmh_after = -1
     let vin_after = -1
-    meas tran vtop_before find v(xadc.vtop) at=2.49u
-    meas tran vcmh_before find v(xadc.vcmh) at=2.49u
-    meas tran vin_before find v(vin) at=2.49u
+    meas tran vtop_before find v(xadc.vtop) at=14.49u
+    meas tran vcmh_before find v(xadc.vcmh) at=14.49u
+    meas tran vin_before find v(vin) at=14.49u
     meas tran vtop_after find v(xadc.vtop) at=$&read_time
     meas tran vcmh_after find v(xadc.vcmh) at=$&read_time
     meas tran vin_after find v(vin) at=$&read_time

@@ -168,6 +168,14 @@ powerup     200 s       29 to 38 for each level   every first word exact
 Every co-simulated deck is now under a third of its time-out. The power row holds at tt only,
 as the specification states; the ff_hot figure is given for the datasheet's spread.
 
+The offset deck now ramps the supplies in each of its twelve trials (Sampler and Vcm buffer,
+below) and takes 309, 325 and 315 s of analysis time at tt, ss_cold and ff_hot, eight runs at a
+time, still under the third (600 s) of its 30-minute time-out. The model's block runs run it
+once a corner: ``signoff sim`` of model_blocks at tt, alone on the machine, took 600 s of CPU
+(offset 360 s, sampler_track 101 s, model_settle 77 s, droop_hold 37 s, cdac_weights 24 s), so
+that bench's time-out went from 20 to 35 minutes, and the model bench's, which adds the levels
+deck, from 40 to 60 minutes.
+
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
 - We tried each change alone on the first two conversions at ss_cold (24.5 us) and counted Newton
@@ -492,6 +500,21 @@ ff_cold_high_supply    7.8     2.4     5.1     5.3     11.5    25.9    none    8
   carries four times its gate capacitance; vcm_wake 6.17 mV; vcm_level 3.86 mV at ff_hot; phase
   margins at least 82.6 degrees; buffer_ua 0.350 uA at tt). The crossings configuration now runs
   the three rows over the eight seeds at both crossings.
+- With the larger pair and load fingers, the offset bench gave no value at
+  ss_cold_fast_passives in a whole CI run (crossings configuration): every trial started from an
+  operating point, and that point failed after gmin and source stepping and the transient
+  operating point, with node sets on the wake-up latch in either state. The bench now ramps the
+  supplies from zero in each trial, raises en at 1 us and samples at 12.5 us, with steps held to
+  5 ns, as the co-simulated decks start. At reltol 1e-5 the ninth trial at ss_cold then stopped
+  325 ns into the ramp, and at the run's own 1e-4 the eleventh at ff_hot stopped at 2.6 us, at
+  the wake-up release (a direct ngspice run of that trial alone: s falling through the
+  inverter's threshold and sb rising). The trials differed only in the input source, which had
+  its trial value from zero, so the start-up's steps moved by rounding with it while the other
+  trials ran through. The source now steps to its trial value at 12 us, so that all twelve trials
+  run the same start-up. signoff sim then read sampled_offset at the three corners (0.018, 0.018
+  and 0.010 LSB at tt, ss_cold and ff_hot) and the six crossings (at most 0.021 LSB, at
+  ss_cold_fast_passives), at 292 to 325 s of analysis time a run with eight runs side by side,
+  against about 170 s before.
 
 DAC
 ---

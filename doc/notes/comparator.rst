@@ -239,9 +239,9 @@ offset_abs_lsb        0.021   0.021    0.010   0.5
 
 The levels bench read every one of its 16 codes exactly at all three corners. The power bench
 reads 7.59 uW at tt (4.60 uW analog, 2.98 uW logic), and the power-down bench 76.0 nA at tt and
-85 C. The offset bench now starts each trial's operating point with the comparator's nodes
-near their levels and runs at reltol 1e-5 (see the design notes). offset_abs_lsb is from that
-last deck. At the crossings the same deck reads 0.021 LSB at ss_cold_fast_passives and 0.010 LSB
+85 C. The offset bench then started each trial's operating point with the comparator's nodes
+near their levels and ran at reltol 1e-5 (see the design notes), and offset_abs_lsb is from that
+deck. It now ramps the supplies in each trial instead (Sampled offset notes). At the crossings the same deck reads 0.021 LSB at ss_cold_fast_passives and 0.010 LSB
 at ff_hot_low_supply, and the deck without the reltol line read 0.021, 0.021 and 0.018 LSB at
 ss_hot, ss_hot_fast_passives and ff_cold_high_supply.
 

@@ -16,12 +16,16 @@ Each run of the bench repeats one test-mode frame 12 times:
 =========  ================================================
 Time (us)  Event
 =========  ================================================
-0          operating point with en high
-0.5        sample and top_rst rise
-2.5        sample and top_rst fall, code7 rises (MSB trial)
-3.0        latch clock rises
-3.3        dp and dn are read, run ends
+0 to 0.4   vdd and vref ramp up from zero (no operating point)
+1.0        en rises
+12.5       sample and top_rst rise
+14.5       sample and top_rst fall, code7 rises (MSB trial)
+15.0       latch clock rises
+15.3       dp and dn are read, run ends
 =========  ================================================
+
+Steps are held to 5 ns, as in the co-simulated decks, and only the frame from 12 us on is
+kept.
 
 The input is vref/2 plus a small source that the control loop alters before each frame. The
 search bisects that source over +-8 LSB in 12 frames, so the threshold is known to 1/256 LSB.
@@ -53,19 +57,26 @@ the threshold is not bracketed inside the window.
 Results
 -------
 
-All figures are from the schematic, from one run of the offset bench at each corner.
+All figures are from the schematic (the cdac extracted), from one run of the offset bench at each
+corner with ``signoff sim signoff/bandtag_sar.toml offset --samples 0``, with the deck that ramps
+the supplies in each trial. Eight runs went side by side.
 
 =======================  ======  =======  ======
 Figure                   tt      ss_cold  ff_hot
 =======================  ======  =======  ======
-offset_lsb               -0.029  -0.018   -0.041
-offset_mv                -0.114  -0.069   -0.160
-injection_mv             -0.048  -0.077   -0.051
-Vcm before sampling (V)  0.4465  0.4479   0.4409
-CPU time (s)             103     143      123
+offset_lsb               -0.018  -0.018   -0.010
+offset_mv                -0.069  -0.069   -0.038
+injection_mv             0.107   0.024    0.162
+Vcm before sampling (V)  0.4484  0.4493   0.4461
+Analysis time (s)        309     325      315
 =======================  ======  =======  ======
 
-Two mismatch samples at tt (seeds 1 and 2) gave:
+The same deck at the six crossings of the crossings configuration read offset_lsb from -0.021
+to 0.002 LSB (at most 0.021 LSB in magnitude, at ss_cold_fast_passives, ss_hot and
+ss_hot_fast_passives) and injection_mv from 0.053 to 0.146 mV.
+
+Two mismatch samples at tt (seeds 1 and 2), with an earlier deck that started each trial from
+the operating point and an earlier Vcm buffer, gave:
 
 =======================  ======  ======
 Figure                   seed 1  seed 2
@@ -80,17 +91,23 @@ With the quarter-size capacitor and switch on vcmh the two sides inject almost e
 the difference is under 0.1 mV at every corner. The systematic threshold error at tt is about
 0.03 LSB.
 
-Each frame costs about 570 time points, mostly at the sampling edge and at the MSB trial, and
-device evaluation takes 90% of the time. A run therefore takes about 100 s of CPU at tt.
+Each trial's start-up of 12 us costs about 2400 time points at the 5 ns step limit, and the
+frame itself about 570, mostly at the sampling edge and at the MSB trial. Device evaluation
+takes about 90% of the time, and a run takes about 300 s of analysis time.
 
 Problems met
 ------------
 
 - The first version started each frame from power-down, with en rising at 100 ns and
   sampling at 3 us. Vcm was still at 0.16 V when top_rst fell. The gate of the Vcm buffer's
-  output PMOS falls from vdd at about 30 mV/us, so Vcm needs about 35 us after en rises to
-  settle at tt. The bench now starts every frame from the operating point with en
-  high, and checks Vcm before sampling.
+  output PMOS fell from vdd at about 30 mV/us, so Vcm needed about 35 us after en rose to
+  settle at tt. The bench then started every frame from the operating point with en
+  high, and checks Vcm before sampling. That Vcm buffer has since gained its wake-up stage.
+- With the Vcm buffer's larger pair and load fingers, the operating point failed at
+  ss_cold_fast_passives (after gmin and source stepping and the transient operating point),
+  with node sets on the wake-up latch in either state. Each trial now ramps the supplies from
+  zero, raises en at 1 us and samples 11.5 us later, as the co-simulated decks start, and the
+  node sets on the comparator are gone.
 - The operating point at ss_cold failed (every node NaN after gmin and source stepping), with
   en high and with en low alike. It converged once the sampler was removed from the netlist,
   and it converges with a 1 Tohm shunt on every node (.option rshunt=1e12), which the bench
