@@ -42,7 +42,10 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 .control
 set num_threads=1
 save v(xadc.vtop) v(xadc.sample) v(xadc.bp7)
-tran 0.1n 13.5u 10u uic
+* Steps are held to 1 ns, not to the 0.1 ns print step that ngspice takes as the limit when none
+* is given: at 0.1 ns over 13.5 us the run took about 1770 s at ss_cold and 85 C in a loaded CI
+* run, and did not finish in 30 minutes at any of the six crossings.
+tran 0.1n 13.5u 10u 1n uic
 wrdata settle.dat v(xadc.vtop) v(xadc.sample)
 meas tran holdoff trig v(xadc.sample) val=0.5 fall=1 targ v(xadc.bp7) val=0.3 rise=1
 let holdoff_ns = holdoff * 1e9

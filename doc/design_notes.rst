@@ -527,6 +527,14 @@ DAC
   and skip the operating point, as the co-simulated decks do, start the trial 10 us after en
   and keep only the last 3.5 us of the run, so the record has the old form and the same step
   limit (0.1 ns and 1 ns).
+- That step limit was the print step, which ngspice also takes as the largest step when none is
+  given, so the MSB settling deck now ran 13.5 us at steps of at most 0.1 ns. In a whole CI run
+  at commit 057d658, with the three configurations side by side (load near 16 on 8 cores), it
+  took 1767 s at ss_cold and 85 C and had not finished within 30 minutes at any of the six
+  crossings, so dac_settling had no value in the crossings configuration. The deck now sets a
+  step limit of 1 ns, as the model's settling run has. signoff sim then read 52.0 and 40.3 ns at
+  ss_cold and -20 and 85 C (51.5 and 40.2 ns before) and 29.6 to 65.7 ns at the six crossings
+  (worst at ff_cold_low_supply), at 82 to 94 s a run with eight runs side by side.
 
 - In the whole CI run at commit 064cf30 the droop deck stopped at ss_cold on "timestep too small"
   at vref at 6.85 us, and four of the eight tt mismatch samples of the levels deck stopped (three
