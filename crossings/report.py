@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -37,7 +38,8 @@ def read_values(values_text):
     if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
         raise ReportError("values have no row, where and value columns")
     for line in reader:
-        corner = line["where"].split()[0]
+        # "ss_hot temp=85", "ff_cold sample 3" or "ff_hot_low_supply, sigma of 8 samples"
+        corner = re.split(r"[\s,]+", line["where"].strip())[0]
         try:
             value = float(line["value"])
         except (TypeError, ValueError) as error:
@@ -72,6 +74,10 @@ def table(rows, corners, values):
         lines += [f"   * - {spec.get('about', name)}", f"     - {limit_text(spec)}"]
         for corner in corners:
             figures = values.get((name, corner))
+            if "corners" in spec and corner not in spec["corners"]:
+                # A row that its configuration runs at named crossings only.
+                lines.append("     - not run here" if not figures else f"     - {worst(spec, figures):.4g}")
+                continue
             if not figures:
                 lines.append("     - no value")
                 missed.append((name, corner, None))

@@ -95,36 +95,36 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
      - 62.95
    * - Tracking delay change of the bottom-plate lines over 0 to 1 V
      - at most 3 ns
-     - 1.662
-     - 0.1262
-     - 0.3864
+     - 1.661
+     - 0.1263
+     - 0.3858
      - 0.3705
-     - 0.1847
-     - 0.2001
+     - 0.1889
+     - 0.2051
    * - Vcm error 1 us after a full-scale step on the array
      - at most 10 mV
-     - 5.778
-     - 3.495
-     - 6.364
-     - 7.556
-     - 2.997
-     - 4.221
+     - 6.159
+     - 4.398
+     - 6.587
+     - 8.184
+     - 2.981
+     - 4.272
    * - Vcm error at the end of the first sampling phase after en rises
      - at most 10 mV
-     - 0.09977
-     - 5.672
-     - 3.781
-     - 6.3
-     - 0.01268
-     - 5.684
+     - 0.1171
+     - 6.014
+     - 2.644
+     - 6.168
+     - 0.6592
+     - 5.472
    * - Settled Vcm against 0.45 x vref after en rises
      - at most 10 mV
-     - 1.52
-     - 3.753
-     - 2.192
-     - 2.792
-     - 0.8302
-     - 1.108
+     - 1.489
+     - 3.578
+     - 2.098
+     - 2.702
+     - 0.764
+     - 1.057
    * - Wake-up hold of the Vcm buffer still set 20 us after en rises
      - at most 0
      - 0
@@ -133,30 +133,54 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
      - 0
      - 0
      - 0
+   * - Vcm error 1 us after a full-scale step on the array, every mismatch seed
+     - at most 10 mV
+     - not run here
+     - not run here
+     - not run here
+     - 8.715
+     - not run here
+     - 4.782
+   * - Vcm error at the end of the first sampling phase after en rises, every mismatch seed
+     - at most 10 mV
+     - not run here
+     - not run here
+     - not run here
+     - 9.427
+     - not run here
+     - 6.302
+   * - Settled Vcm against 0.45 x vref after en rises, every mismatch seed
+     - at most 10 mV
+     - not run here
+     - not run here
+     - not run here
+     - 5.416
+     - not run here
+     - 6.764
    * - Phase margin of the Vcm buffer with the array attached
      - at least 45 deg
-     - 83.33
-     - 85.54
-     - 84.88
-     - 84.75
-     - 84.24
-     - 83.87
+     - 82.6
+     - 84.61
+     - 84.08
+     - 83.89
+     - 83.56
+     - 83.22
    * - Phase margin of the Vcm buffer with the array released
      - at least 45 deg
-     - 108.7
-     - 111
-     - 109.4
-     - 109.5
+     - 108.2
      - 110.4
-     - 110.7
+     - 109.1
+     - 109.2
+     - 109.6
+     - 109.8
    * - MSB settling to a quarter LSB
      - at most 200 ns
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
+     - 33.61
+     - 54.88
+     - 34.05
+     - 29.63
+     - 65.71
+     - 55.5
    * - Preamplifier gain
      - at least 10
      - 39.32
@@ -231,19 +255,19 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
      - 93.96
    * - Comparator input offset, sigma over mismatch seeds
      - at most 2 mV
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
-     - no value
+     - not run here
+     - 1.281
+     - not run here
+     - not run here
+     - not run here
+     - not run here
    * - MSB threshold error with the sampler and the array attached, no mismatch
      - at most 0.5 LSB
      - 0.02148
      - 0.01367
      - 0.02148
      - 0.02148
-     - 0.01758
+     - 0.001953
      - 0.01758
    * - Code error of the first word after power-up with the input present
      - at most 3 LSB
@@ -256,8 +280,11 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
 
 .. crossings table ends
 
-The table above is from `make crossings` before the final change to the settling decks, in which
-the MSB settling row had no value at ss_cold_fast_passives.
+The table above is from the crossings configuration in the whole CI run of 23 December 2026 at
+commit a1a3207, a clean clone with an empty HOME (schematic blocks with the extracted cdac), which
+ended SIGNOFF PASS for this configuration. A row that the configuration runs at named crossings
+only (the rows over mismatch seeds) reads "not run here" elsewhere; over the seeds the worst
+sample is given, and for the comparator's offset the sigma of the eight samples.
 
 Findings
 --------
@@ -291,7 +318,12 @@ faults below, each now mended and held by a row that CI runs here:
   level. Each edge of the logic's clock and enable is now a breakpoint in that deck.
 - The MSB settling deck and the model's settling run lost their operating point at ss_cold and
   ss_cold_fast_passives once the preamplifier had its sink loads. They now ramp the supplies from
-  zero and keep the last 3.5 us of the run.
+  zero and keep the last 3.5 us of the run. The settling deck then ran at its 0.1 ns print step
+  as its step limit, and in a whole CI run it did not finish within 30 minutes at any crossing.
+  It now holds its steps to 1 ns and reads 29.6 to 65.7 ns here.
+- The offset bench's operating point failed at ss_cold_fast_passives once the Vcm buffer's pair
+  and load fingers had grown. Each trial now ramps the supplies from zero, and its input takes the
+  trial value only just before sampling, so that all twelve trials run the same start-up.
 
 Levels over mismatch at ss_cold
 -------------------------------

@@ -432,7 +432,8 @@ whole run is named.
        on transistors included, at every corner, and the levels deck took 429 s of CPU at tt.
      - Threatens every later landing
      - The array fault is aimed at model_blocks, the model's block runs alone (about 250 s of CPU
-       a corner against about 770 s), with rows of its own for SNDR, INL and DNL. CI prints each
+       a corner against about 770 s when it was made; 600 s at tt since the offset deck ramps its
+       supplies in each trial), with rows of its own for SNDR, INL and DNL. CI prints each
        stage's time and the three longest ngspice runs of each configuration against their
        time-outs. Cutting the levels deck's cost was tried one change at a time (design notes):
        a relative tolerance of 2e-4 with a breakpoint at each logic edge cut it by about 22% with

@@ -66,3 +66,28 @@ def test_garbled_inputs_fail():
         report.read_rows("[[spec]]\nname = 'gain'\nfigure = 'dc.gain'\n")
     with pytest.raises(report.ReportError):
         report.replace_table("no markers\n", "new\n")
+
+
+SIGMA_CONFIG = CONFIG + """
+[[spec]]
+name = "offset_sigma"
+figure = "offset.offset_mv"
+max = 2
+unit = "mV"
+corners = ["fast"]
+"""
+
+
+def test_row_at_named_corners_only():
+    rows, corners = report.read_rows(SIGMA_CONFIG)
+    values = report.read_values(VALUES + 'offset_sigma,"fast, sigma of 8 samples",2.5,mV,schematic\n')
+    text, missed = report.table(rows, corners, values)
+    assert ("offset_sigma", "fast", 2.5) in missed
+    assert not any(name == "offset_sigma" and corner == "slow" for name, corner, _ in missed)
+    assert "not run here" in text and "2.5 (missed)" in text
+
+
+def test_row_at_named_corners_without_value_is_listed():
+    rows, corners = report.read_rows(SIGMA_CONFIG)
+    _, missed = report.table(rows, corners, report.read_values(VALUES))
+    assert ("offset_sigma", "fast", None) in missed
