@@ -176,6 +176,17 @@ once a corner: ``signoff sim`` of model_blocks at tt, alone on the machine, took
 that bench's time-out went from 20 to 35 minutes, and the model bench's, which adds the levels
 deck, from 40 to 60 minutes.
 
+In the whole CI run at commit a1a3207 the three configurations ran side by side, each with every
+core, so about 16 runs shared the 8 cores (load near 16 for an hour). The drawn cdac and the
+crossings signed off (SIGNOFF PASS, 2504 s for the crossings), but the levels deck had not
+finished within its 25 minutes at tt, ss_cold, ff_hot and five of the eight tt samples, so
+code_error_typical, code_error_corners and code_error_mismatch had no value (41 of 44 spec items
+passed). The three levels runs that finished took 1178 to 1194 s of analysis time against about
+400 s on a quiet machine, and the offset deck 715 to 777 s against about 310 s: a run's own CPU
+time rose about threefold, not only its wall time. That run was stopped during its planted
+faults. .ci/run now runs the configurations one after another, each on every core, as it did
+at commit 064cf30, where the levels deck took 436 to 465 s a run.
+
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
 - We tried each change alone on the first two conversions at ss_cold (24.5 us) and counted Newton

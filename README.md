@@ -31,49 +31,50 @@ bisects a major carry's threshold in about 30 clocks without a histogram.
 
 ## Results
 
-The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote in a whole `.ci/run`
-on a clean clone with an empty HOME, at commit 064cf30. The cdac is simulated from its extracted
-layout in every bench, and every other block is a schematic of transistors, so signoff calls the
-status "on the schematic". Worst is the worst corner or mismatch sample, and Where names it. The
-logic acts through d_cosim in the transistor-level benches. The rows named "on the model" come from
-the Python model in `model/`, whose parameters the model bench fits from block runs at the same
-corner; signoff calls their status "on the schematic" because those block runs are. The
-datasheet (doc/datasheet.rst) gives figures of the landing before, with the run of each.
+The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote on 23 December 2026
+at commit e8d1f88, run alone on a clean clone (after `make all`) on 8 cores: every one of its 44
+spec items passed, in 2487 s. The whole `.ci/run` at commit a1a3207, a clean clone with an empty
+HOME, ran the three configurations side by side: the drawn cdac and the crossings signed off, but
+the levels deck overran its 25-minute time-out at tt, ss_cold, ff_hot and five tt samples, and
+that run was stopped during its planted faults. `.ci/run` now runs the configurations one after
+another, and the whole of it has not been run again since that change. The cdac is simulated from
+its extracted layout in every bench, and every other block is a schematic of transistors, so
+signoff calls the status "on the schematic". Worst is the worst corner or mismatch sample, and
+Where names it. The logic acts through d_cosim in the transistor-level benches. The rows named
+"on the model" come from the Python model in `model/`, whose parameters the model bench fits from
+block runs at the same corner; signoff calls their status "on the schematic" because those block
+runs are. The datasheet (doc/datasheet.rst) gives figures of an earlier landing, with the run of
+each.
 
 The power-down row is the whole macro on transistors at tt and 85 C with en low: the analog
 blocks, the hold gates on the lines into them, the logic's supply switch and the routed logic as
 a SPICE netlist of the kit's cells. The logic draws nothing in d_cosim, so the power row adds the
 routed flow's estimate of the logic's power to the analog power on transistors.
 
-Two rows have no value in that run. Four of the eight tt mismatch samples of the levels deck
-stopped, three on the Icarus shim's "time reversal" and one on "timestep too small" at vref
-(samples 1, 2, 6 and 8 read 0 LSB), and the row is an open item in `signoff/pending`. The droop
-deck stopped at ss_cold on "timestep too small" at vref. It now runs with a current tolerance of
-10 pA and reads every code exactly at tt, ss_cold and ff_hot in single runs; the whole run was not
-repeated after that change.
-
-CI runs over its 40-minute aim. In that run the build took 68 s, the unit tests 8 s, the
-converter's configuration 3586 s (2446 s for its rows and 1139 s for the five planted faults) and
-the drawn cdac's 27 s, on 8 cores with little other work. The levels deck takes 436 to 465 s of CPU a run and runs eleven times, the model
-bench runs it three times more, and the comparator's offset runs (eight samples at tt, and eight
-at the lowest-gain crossing in the crossings configuration) take about 250 s each at a relative
-tolerance of 1e-5. Cutting the levels deck's cost was tried one change at a time (doc/design_notes.rst)
-and none was kept, because each moved a "timestep too small" stop to another run.
+CI runs over its 40-minute aim. The converter's rows alone took 2487 s in the run above, and the
+crossings 2504 s side by side with it in the whole run at a1a3207, on a machine that carried
+both (design notes, "Run time of the co-simulated decks"). The levels deck took 540 to 583 s of
+analysis time in the eight of its eleven runs read there, the model bench runs it
+three times more with its block runs (600 s of CPU at tt alone), the offset deck ramps its
+supplies in each of twelve trials (about 310 s a run on a quiet machine, 18 runs in CI with the
+model's block runs and the planted array fault's), and the comparator's offset runs sixteen mismatch samples. Cutting the
+levels deck's cost was tried one change at a time (doc/design_notes.rst) and none was kept,
+because each moved a "timestep too small" stop to another run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Worst code error at 16 DC levels, typical | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Worst code error at 16 DC levels, every corner | at most 3 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Worst code error at 16 DC levels, mismatch seeds | at most 3 |  | LSB |  |  |  | not measured (four of eight samples stopped, open) |
-| Code-128 threshold, test mode against conversions | at most 0.5 | 0.0078125 | LSB | tt sample 2 | 0 | 0.0078125 | met on the schematic |
-| MSB settling to a quarter LSB, extracted DAC | at most 200 | 51.46 | ns | ss_cold temp=-20 | 40.157 | 51.46 | met on the schematic |
+| Worst code error at 16 DC levels, mismatch seeds | at most 3 | 1 | LSB | tt sample 3 | 0 | 1 | met on the schematic |
+| Code-128 threshold, test mode against conversions | at most 0.5 | 0 | LSB | tt sample 1 | 0 | 0 | met on the schematic |
+| MSB settling to a quarter LSB, extracted DAC | at most 200 | 52.016 | ns | ss_cold temp=-20 | 40.349 | 52.016 | met on the schematic |
 | Bias current change over 1.08 to 1.32 V | at most 3 | 0.22804 | % | ss_cold | 0.11732 | 0.22804 | met on the schematic |
 | Bias current within 5% of final after enable | at most 1500 | 722.41 | ns | ss_cold | 374.62 | 722.41 | met on the schematic |
 | Phase margin of the bias generator loop | at least 45 | 48.953 | deg | ss_cold | 48.953 | 77.093 | met on the schematic |
-| Analog power on transistors plus logic power from the flow, 100 kS/s | at most 10 | 7.7066 | uW | tt | 7.7066 | 7.7066 | met on the schematic |
-| Power-down supply current at 85 C | at most 100 | 76.555 | nA | tt temp=85 | 76.555 | 76.555 | met on the schematic (stretch) |
-| SNDR near Nyquist on the model | at least 46 | 49.809 | dB | ff_hot | 49.809 | 49.888 | met on the schematic |
-| SNDR near Nyquist on the model | at least 48 | 49.809 | dB | ff_hot | 49.809 | 49.888 | met on the schematic (stretch) |
+| Analog power on transistors plus logic power from the flow, 100 kS/s | at most 10 | 7.701 | uW | tt | 7.701 | 7.701 | met on the schematic |
+| Power-down supply current at 85 C | at most 100 | 76.637 | nA | tt temp=85 | 76.637 | 76.637 | met on the schematic (stretch) |
+| SNDR near Nyquist on the model | at least 46 | 49.815 | dB | ff_hot | 49.815 | 49.88 | met on the schematic |
+| SNDR near Nyquist on the model | at least 48 | 49.815 | dB | ff_hot | 49.815 | 49.88 | met on the schematic (stretch) |
 | Model codes against transistor codes at 16 levels | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -92,24 +93,24 @@ and none was kept, because each moved a "timestep too small" stop to another run
 | Input-referred comparator noise, the latch divided by the preamplifier gain, an estimate from .noise | at most 400 | 133.69 | uV | ff_hot | 76.705 | 133.69 | met on the schematic |
 | Comparator input offset, sigma over mismatch seeds | at most 2 | 0.92018 | mV | tt, sigma of 8 samples | 0.92018 | 0.92018 | met on the schematic |
 | Threshold difference between rising and falling input ramps | at most 0.8 | 0.0040446 | mV | ss_cold | 0.0036927 | 0.0040446 | met on the schematic |
-| MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.021484 | LSB | tt | 0.013672 | 0.021484 | met on the schematic |
-| Tracking delay change of the bottom-plate lines over 0 to 1 V | at most 3 | 1.7332 | ns | ss_cold | 0.16613 | 1.7332 | met on the schematic |
-| Vcm error 1 us after a full-scale step on the array | at most 10 | 7.813 | mV | ss_cold | 4.1408 | 7.813 | met on the schematic |
-| Vcm error at the end of the first sampling phase after en rises | at most 10 | 2.1858 | mV | tt | 0.53136 | 2.1858 | met on the schematic |
-| Settled Vcm against 0.45 x vref after en rises | at most 10 | 3.9883 | mV | ff_hot | 0.80139 | 3.9883 | met on the schematic |
+| MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.017578 | LSB | tt | 0.0097656 | 0.017578 | met on the schematic |
+| Tracking delay change of the bottom-plate lines over 0 to 1 V | at most 3 | 1.7304 | ns | ss_cold | 0.16593 | 1.7304 | met on the schematic |
+| Vcm error 1 us after a full-scale step on the array | at most 10 | 8.0381 | mV | ss_cold | 4.818 | 8.0381 | met on the schematic |
+| Vcm error at the end of the first sampling phase after en rises | at most 10 | 2.0452 | mV | tt | 1.2483 | 2.0452 | met on the schematic |
+| Settled Vcm against 0.45 x vref after en rises | at most 10 | 3.8575 | mV | ff_hot | 0.76384 | 3.8575 | met on the schematic |
 | Wake-up hold of the Vcm buffer still set 20 us after en rises | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Quiescent current of the Vcm buffer | at most 0.5 | 0.35454 | uA | tt | 0.35454 | 0.35454 | met on the schematic |
-| Phase margin of the Vcm buffer with the array attached | at least 45 | 83.339 | deg | ss_cold | 83.339 | 84.706 | met on the schematic |
-| Phase margin of the Vcm buffer with the array released | at least 45 | 108.5 | deg | ss_cold | 108.5 | 111.44 | met on the schematic |
+| Quiescent current of the Vcm buffer | at most 0.5 | 0.35039 | uA | tt | 0.35039 | 0.35039 | met on the schematic |
+| Phase margin of the Vcm buffer with the array attached | at least 45 | 82.734 | deg | ss_cold | 82.734 | 83.815 | met on the schematic |
+| Phase margin of the Vcm buffer with the array released | at least 45 | 108.04 | deg | ss_cold | 108.04 | 110.74 | met on the schematic |
 | Code error of the first word after power-up with the input present, typical | at most 1.5 | 0 | LSB | tt vin_level=0.064453 | 0 | 0 | met on the schematic |
 | Code error of the first word after power-up with the input present, every corner | at most 3 | 0 | LSB | tt vin_level=0.064453 | 0 | 0 | met on the schematic |
-| Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 |  | LSB |  |  |  | not measured (stopped at ss_cold, see below) |
-| Shift of vtop against vcmh for a 1.32 to 1.08 V supply step after sampling | at most 1 | 0.25439 | LSB | ff_hot | 0.16974 | 0.25439 | met on the schematic |
-| SNDR near Nyquist on the model, block runs alone | at least 46 | 49.809 | dB | ff_hot | 49.809 | 49.888 | met on the schematic |
-| Worst INL on the model, block runs alone | at most 0.5 | 0.082005 | LSB | tt | 0.082005 | 0.082005 | met on the schematic |
-| Worst DNL on the model, block runs alone | at most 0.5 | 0.12495 | LSB | ff_hot | 0.10932 | 0.12495 | met on the schematic |
+| Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Shift of vtop against vcmh for a 1.32 to 1.08 V supply step after sampling | at most 1 | 0.25438 | LSB | ff_hot | 0.17005 | 0.25438 | met on the schematic |
+| SNDR near Nyquist on the model, block runs alone | at least 46 | 49.815 | dB | ff_hot | 49.815 | 49.88 | met on the schematic |
+| Worst INL on the model, block runs alone | at most 0.5 | 0.09375 | LSB | tt | 0.06638 | 0.09375 | met on the schematic |
+| Worst DNL on the model, block runs alone | at most 0.5 | 0.12495 | LSB | ff_hot | 0.093694 | 0.12495 | met on the schematic |
 
-The drawn cdac alone (`signoff run signoff/cdac.toml`, DRC 0, LVS match, extracted):
+The drawn cdac alone (`signoff run signoff/cdac.toml`, DRC 0, LVS match, extracted), from the whole CI run at commit a1a3207:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -148,8 +149,8 @@ make test
 `bash .ci/run` installs what the project uses, builds the logic and the cdac layout, runs the
 tests and then `signoff run` on every configuration in `signoff/`: the converter at its locked
 corners, the drawn cdac alone, and the crossings of the specification's ranges. The three
-configurations run side by side, each into its own log, and the logs are printed one after
-another when all have ended. It prints the list of open items, each stage's wall time (and each
+configurations run one after another, each on every core and into its own log, and the logs are
+printed once all have ended. It prints the list of open items, each stage's wall time (and each
 configuration's own), the three longest ngspice runs of each configuration against their
 time-outs, and its own wall time with the machine's load. The verdict lines come last.
 `make bench BENCH=name CORNER=ss_cold` runs one bench at one corner while designing, and
