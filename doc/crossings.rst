@@ -7,7 +7,7 @@ below. The configuration ``signoff/crossings.toml`` (kind models, schematic bloc
 extracted cdac) runs each block's short benches at each of them, the first word after power-up at
 mid-scale, at the centre of code 254 and at the reference, and the comparator's offset over eight
 mismatch seeds at the crossing where the preamplifier's gain is lowest, and the Vcm rows over
-eight mismatch seeds at ff_cold_high_supply and ss_hot_fast_passives. CI runs it whole beside the
+eight mismatch seeds at ff_cold_high_supply and ss_hot_fast_passives. CI runs it whole after the
 locked configuration, so a figure with no value is a miss there and the record cannot go stale.
 ``make crossings`` runs it alone and rewrites the table below.
 
