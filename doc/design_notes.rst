@@ -187,6 +187,13 @@ time rose about threefold, not only its wall time. That run was stopped during i
 faults. .ci/run now runs the configurations one after another, each on every core, as it did
 at commit 064cf30, where the levels deck took 436 to 465 s a run.
 
+The converter's configuration alone on a clean clone at commit e8d1f88 (after ``make all``) then
+passed all 44 spec items in 2487 s and caught four of its five planted faults (faults stage
+1413 s, 3901 s in all). header_gate_on_en, aimed at powerup_code_error_typical, was not caught:
+every first word after power-up was still exact with the header's gate on en. The fault is aimed
+at code_error_typical again, which caught it at commit 5c20dcf; that has not been run since the
+change.
+
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
 - We tried each change alone on the first two conversions at ss_cold (24.5 us) and counted Newton

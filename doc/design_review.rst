@@ -286,12 +286,13 @@ applied mutations to scratch copies of the model. Each case below was shown that
      - Every deck with the logic in d_cosim takes the logic's clock and reset through the
        switch, with 44 Mohm on vdd_logic for the logic's leakage at 27 C. A planted fault gates
        the header by en; code_error_typical caught it, because no word came and each of the
-       16 levels counted as 256 LSB (CI's faults stage, and a run on a copy). The fault is now
-       aimed at powerup_code_error_typical, whose missing first word counts as 256 LSB, a
-       shorter run than the levels deck's. The switch's drop under the
+       16 levels counted as 256 LSB (CI's faults stage, and a run on a copy). Aimed at
+       powerup_code_error_typical for a shorter run, it was not caught (every first word still
+       exact, a run of the configuration alone at e8d1f88), so it is aimed at
+       code_error_typical again; that has not been run since. The switch's drop under the
        logic's switching current is not in a committed bench, because the logic draws nothing
        in d_cosim.
-     - levels at every corner; fault header_gate_on_en, caught by powerup_code_error_typical
+     - levels at every corner; fault header_gate_on_en, aimed at code_error_typical
    * - X5
      - power_total left out the switch's gate capacitors and clock gate.
      - Minor

@@ -33,7 +33,9 @@ bisects a major carry's threshold in about 30 clocks without a histogram.
 
 The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote on 23 December 2026
 at commit e8d1f88, run alone on a clean clone (after `make all`) on 8 cores: every one of its 44
-spec items passed, in 2487 s. The whole `.ci/run` at commit a1a3207, a clean clone with an empty
+spec items passed, in 2487 s, and four of its five planted faults were caught; header_gate_on_en,
+then aimed at the power-up row, was not, and is aimed at the levels deck again without a run
+since. The whole `.ci/run` at commit a1a3207, a clean clone with an empty
 HOME, ran the three configurations side by side: the drawn cdac and the crossings signed off, but
 the levels deck overran its 25-minute time-out at tt, ss_cold, ff_hot and five tt samples, and
 that run was stopped during its planted faults. `.ci/run` now runs the configurations one after
