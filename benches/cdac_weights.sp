@@ -68,6 +68,6 @@ let vcmh_step_mv = (cmh_after - cmh_before)*1e3
 echo "vcmh_coupling_mv = $&vtop_step_mv"
 echo "vcmh_step_mv = $&vcmh_step_mv"
 echo "vref_v = $&vref_value"
-rusage totalcputime
+rusage all
 .endc
 .end

@@ -125,6 +125,6 @@ if failed eq 0
     end
   end
 end
-rusage totalcputime
+rusage all
 .endc
 .end

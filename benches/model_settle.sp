@@ -49,6 +49,6 @@ wrdata settle.dat v(xadc.vtop) v(xadc.sample)
 meas tran holdoff trig v(xadc.sample) val=0.5 fall=1 targ v(xadc.bp7) val=0.3 rise=1
 let holdoff_ns = holdoff * 1e9
 echo "holdoff_ns = $&holdoff_ns"
-rusage totalcputime
+rusage all
 .endc
 .end

@@ -191,8 +191,17 @@ The converter's configuration alone on a clean clone at commit e8d1f88 (after ``
 passed all 44 spec items in 2487 s and caught four of its five planted faults (faults stage
 1413 s, 3901 s in all). header_gate_on_en, aimed at powerup_code_error_typical, was not caught:
 every first word after power-up was still exact with the header's gate on en. The fault is aimed
-at code_error_typical again, which caught it at commit 5c20dcf; that has not been run since the
-change.
+at code_error_typical again. In the whole CI run at commit ba32d26 it was caught there: the
+converter passed 44 of 44 spec items (2718 s) and 5 of 5 faults (1395 s), the drawn cdac and
+the crossings (26 of 26, 849 s) signed off, and .ci/run took 5092 s.
+
+That run still ended with exit code 1. After the verdicts, .ci/run lists each configuration's
+three longest ngspice runs, and benches/deck_times.py found no "Total analysis time" in the cdac
+configuration's logs: cdac_weights.sp, like dac_settle.sp, droop_hold.sp and model_settle.sp,
+ended with ``rusage totalcputime``, which prints only the elapsed time. A report that can't read
+its input fails, so CI failed. Those four decks now end with ``rusage all`` as the others do, and
+a unit test asks that each configuration in signoff/ has at least one deck that prints its
+analysis time (it fails with cdac_weights.sp set back to ``rusage totalcputime``).
 
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.

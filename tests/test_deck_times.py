@@ -64,3 +64,18 @@ def test_missing_folder_or_no_timed_run_fails(tmp_path):
     write_log(tmp_path, "spec/levels/tt", None)
     with pytest.raises(measure.MeasureError, match="no ngspice run"):
         deck_times.deck_times(tmp_path)
+
+
+def test_every_configuration_has_a_deck_that_prints_its_analysis_time():
+    """CI lists each configuration's longest runs, and fails where no deck prints the time."""
+    import tomllib
+
+    root = Path(__file__).resolve().parent.parent
+    configs = [path for path in sorted((root / "signoff").glob("*.toml"))
+               if not path.name.endswith(".limits.toml")]
+    assert configs
+    for config in configs:
+        decks = [bench["deck"] for bench in tomllib.loads(config.read_text()).get("bench", [])
+                 if "deck" in bench]
+        timed = [deck for deck in decks if "\nrusage all\n" in (root / deck).read_text()]
+        assert timed, f"{config.name}: no deck prints '{deck_times.ANALYSIS}'"
