@@ -4,8 +4,8 @@ bandtag-sar datasheet
 bandtag-sar is an 8-bit successive-approximation ADC macro for IHP SG13G2 that converts one
 single-ended input at 100 kS/s from a 1 MHz clock. It is meant for the sensor word of a
 batteryless UHF transponder, which wakes from a storage capacitor, converts once, sends its word
-and sleeps. On the schematic the macro spends 7.5 uW at 1.2 V and 27 C when it converts back to
-back, and it keeps its accuracy while the harvested supply droops from 1.32 to 1.08 V during a
+and sleeps. On the schematic with the extracted cdac the macro spends 7.7 uW at 1.2 V and 27 C (the whole CI
+run at commit be8c7c5) when it converts back to back, and it keeps its accuracy while the harvested supply droops from 1.32 to 1.08 V during a
 conversion.
 
 The input is sampled on the bottom plates of a binary array of 256 cap_cmim units (1.62 pF)
@@ -178,8 +178,8 @@ power comes from the routed flow and is added to the analog power in the power r
 
 The figures in the table come from these runs:
 
-1. the whole CI run of 22 December 2026 at commit 5c20dcf
-2. the whole CI run of 22 December 2026 at commit 5c20dcf, configuration of the drawn cdac
+1. the whole CI run at commit be8c7c5
+2. the drawn cdac's sign-off run in the whole CI run at commit be8c7c5
 
 .. list-table::
    :header-rows: 1
@@ -213,7 +213,7 @@ The figures in the table come from these runs:
      - at most 3
      - 1
      - LSB
-     - tt sample 4
+     - tt sample 3
      - schematic, extracted cdac
      - 1
      - met
@@ -227,7 +227,7 @@ The figures in the table come from these runs:
      - met
    * - MSB settling to a quarter LSB, extracted DAC
      - at most 200
-     - 150.46
+     - 52.016
      - ns
      - ss_cold temp=-20
      - schematic, extracted cdac
@@ -259,7 +259,7 @@ The figures in the table come from these runs:
      - met
    * - Analog power on transistors plus logic power from the flow, 100 kS/s
      - at most 10
-     - 7.5865
+     - 7.701
      - uW
      - tt
      - schematic, extracted cdac
@@ -267,7 +267,7 @@ The figures in the table come from these runs:
      - met
    * - Power-down supply current at 85 C
      - at most 100
-     - 75.962
+     - 76.637
      - nA
      - tt temp=85
      - schematic, extracted cdac
@@ -275,7 +275,7 @@ The figures in the table come from these runs:
      - met (stretch)
    * - SNDR near Nyquist on the model
      - at least 46
-     - 49.806
+     - 49.815
      - dB
      - ff_hot
      - model
@@ -283,7 +283,7 @@ The figures in the table come from these runs:
      - met
    * - SNDR near Nyquist on the model
      - at least 48
-     - 49.806
+     - 49.815
      - dB
      - ff_hot
      - model
@@ -339,7 +339,7 @@ The figures in the table come from these runs:
      - met
    * - Preamplifier gain
      - at least 10
-     - 10.701
+     - 18.846
      -
      - ff_hot
      - schematic
@@ -347,7 +347,7 @@ The figures in the table come from these runs:
      - met
    * - Comparator static current with the latch in reset
      - at most 2
-     - 1.6495
+     - 1.6496
      - uA
      - tt
      - schematic
@@ -355,15 +355,23 @@ The figures in the table come from these runs:
      - met
    * - Drain-source voltage left on the preamplifier tail
      - at least 100
-     - 158.27
+     - 159.26
      - mV
      - ss_cold
      - schematic
      - 1
      - met
+   * - Tail voltage less the preamplifier output level, the pair's own drain-source voltage
+     - at least 150
+     - 378.93
+     - mV
+     - ff_hot
+     - schematic
+     - 1
+     - met
    * - Decision time for 1 mV of input, both signs
      - at most 50
-     - 1.224
+     - 4.1707
      - ns
      - ss_cold
      - schematic
@@ -387,23 +395,23 @@ The figures in the table come from these runs:
      - met
    * - Kickback on vcmh near the threshold
      - at most 1
-     - 0.24808
+     - 0.20345
      - mV
-     - ss_cold
+     - ff_hot
      - schematic
      - 1
      - met
    * - Preamplifier tail current change over 1.08 to 1.32 V
      - at most 3
-     - 1.7431
+     - 1.7337
      - %
      - ss_cold
      - schematic
      - 1
      - met
-   * - Input-referred preamplifier noise, an estimate from .noise
+   * - Input-referred comparator noise, the latch divided by the preamplifier gain, an estimate from .noise
      - at most 400
-     - 139.12
+     - 133.69
      - uV
      - ff_hot
      - schematic
@@ -411,7 +419,7 @@ The figures in the table come from these runs:
      - met
    * - Comparator input offset, sigma over mismatch seeds
      - at most 2
-     - 1.3533
+     - 0.92018
      - mV
      - tt, sigma of 8 samples
      - schematic
@@ -419,7 +427,7 @@ The figures in the table come from these runs:
      - met
    * - Threshold difference between rising and falling input ramps
      - at most 0.8
-     - 0.0036339
+     - 0.0040446
      - mV
      - ss_cold
      - schematic
@@ -427,7 +435,7 @@ The figures in the table come from these runs:
      - met
    * - MSB threshold error with the sampler and the array attached, no mismatch
      - at most 0.5
-     - 0.021484
+     - 0.017578
      - LSB
      - tt
      - schematic, extracted cdac
@@ -435,7 +443,7 @@ The figures in the table come from these runs:
      - met
    * - Tracking delay change of the bottom-plate lines over 0 to 1 V
      - at most 3
-     - 1.7271
+     - 1.7304
      - ns
      - ss_cold
      - schematic, extracted cdac
@@ -443,7 +451,7 @@ The figures in the table come from these runs:
      - met
    * - Vcm error 1 us after a full-scale step on the array
      - at most 10
-     - 8.3876
+     - 8.0381
      - mV
      - ss_cold
      - schematic, extracted cdac
@@ -451,7 +459,7 @@ The figures in the table come from these runs:
      - met
    * - Vcm error at the end of the first sampling phase after en rises
      - at most 10
-     - 9.4371
+     - 2.0452
      - mV
      - tt
      - schematic, extracted cdac
@@ -459,15 +467,23 @@ The figures in the table come from these runs:
      - met
    * - Settled Vcm against 0.45 x vref after en rises
      - at most 10
-     - 5.3547
+     - 3.8575
      - mV
      - ff_hot
      - schematic, extracted cdac
      - 1
      - met
+   * - Wake-up hold of the Vcm buffer still set 20 us after en rises
+     - at most 0
+     - 0
+     -
+     - tt
+     - schematic, extracted cdac
+     - 1
+     - met
    * - Quiescent current of the Vcm buffer
      - at most 0.5
-     - 0.25184
+     - 0.35039
      - uA
      - tt
      - schematic, extracted cdac
@@ -475,7 +491,7 @@ The figures in the table come from these runs:
      - met
    * - Phase margin of the Vcm buffer with the array attached
      - at least 45
-     - 83.341
+     - 82.734
      - deg
      - ss_cold
      - schematic, extracted cdac
@@ -483,7 +499,7 @@ The figures in the table come from these runs:
      - met
    * - Phase margin of the Vcm buffer with the array released
      - at least 45
-     - 108.59
+     - 108.04
      - deg
      - ss_cold
      - schematic, extracted cdac
@@ -515,7 +531,31 @@ The figures in the table come from these runs:
      - met
    * - Shift of vtop against vcmh for a 1.32 to 1.08 V supply step after sampling
      - at most 1
-     - 0.25796
+     - 0.25438
+     - LSB
+     - ff_hot
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - SNDR near Nyquist on the model, block runs alone
+     - at least 46
+     - 49.815
+     - dB
+     - ff_hot
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Worst INL on the model, block runs alone
+     - at most 0.5
+     - 0.09375
+     - LSB
+     - tt
+     - schematic, extracted cdac
+     - 1
+     - met
+   * - Worst DNL on the model, block runs alone
+     - at most 0.5
+     - 0.12495
      - LSB
      - ff_hot
      - schematic, extracted cdac

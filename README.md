@@ -31,37 +31,37 @@ bisects a major carry's threshold in about 30 clocks without a histogram.
 
 ## Results
 
-The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote on 23 December 2026
-at commit e8d1f88, run alone on a clean clone (after `make all`) on 8 cores: every one of its 44
-spec items passed, in 2487 s, and four of its five planted faults were caught; header_gate_on_en,
-then aimed at the power-up row, was not, and is aimed at the levels deck again without a run
-since. The whole `.ci/run` at commit a1a3207, a clean clone with an empty
-HOME, ran the three configurations side by side: the drawn cdac and the crossings signed off, but
-the levels deck overran its 25-minute time-out at tt, ss_cold, ff_hot and five tt samples, and
-that run was stopped during its planted faults. `.ci/run` now runs the configurations one after
-another, and the whole of it has not been run again since that change. The cdac is simulated from
+The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote at commit e8d1f88,
+run alone on a clean clone on 8 cores. The whole `.ci/run` at commit be8c7c5, a clean clone with
+an empty HOME, ran the same circuits and signed off all three configurations one after another:
+the converter with every one of its 44 spec items met and all five planted faults caught (the
+header fault by the typical code-error row of the levels deck), the drawn cdac, and the crossings
+with their 26 items. Its worst figure in every row equals the table's; the datasheet's table is
+written from that run. The cdac is simulated from
 its extracted layout in every bench, and every other block is a schematic of transistors, so
 signoff calls the status "on the schematic". Worst is the worst corner or mismatch sample, and
 Where names it. The logic acts through d_cosim in the transistor-level benches. The rows named
 "on the model" come from the Python model in `model/`, whose parameters the model bench fits from
 block runs at the same corner; signoff calls their status "on the schematic" because those block
-runs are. The datasheet (doc/datasheet.rst) gives figures of an earlier landing, with the run of
-each.
+runs are.
 
 The power-down row is the whole macro on transistors at tt and 85 C with en low: the analog
 blocks, the hold gates on the lines into them, the logic's supply switch and the routed logic as
 a SPICE netlist of the kit's cells. The logic draws nothing in d_cosim, so the power row adds the
 routed flow's estimate of the logic's power to the analog power on transistors.
 
-CI runs over its 40-minute aim. The converter's rows alone took 2487 s in the run above, and the
-crossings 2504 s side by side with it in the whole run at a1a3207, on a machine that carried
-both (design notes, "Run time of the co-simulated decks"). The levels deck took 540 to 583 s of
-analysis time in the eight of its eleven runs read there, the model bench runs it
-three times more with its block runs (600 s of CPU at tt alone), the offset deck ramps its
-supplies in each of twelve trials (about 310 s a run on a quiet machine, 18 runs in CI with the
-model's block runs and the planted array fault's), and the comparator's offset runs sixteen mismatch samples. Cutting the
-levels deck's cost was tried one change at a time (doc/design_notes.rst) and none was kept,
-because each moved a "timestep too small" stop to another run.
+CI runs over its 40-minute aim. In the run above `.ci/run` took 5527 s of wall time on a machine
+that also carried three other simulations: the converter's configuration 4507 s, the drawn cdac
+25 s and the crossings 923 s. Its longest ngspice runs were the model bench's levels decks (962,
+919 and 869 s of CPU against their 3600 s time-out). The run before it, at commit ba32d26 with a
+load of about 6, took 5092 s (the converter 4114 s, the crossings 849 s); its verdicts were
+SIGNOFF PASS on all three configurations, but it exited 1 because the cdac decks did not print
+their analysis time for the list of longest runs (design notes, "Run time of the co-simulated
+decks"). The levels deck takes about 750 s of CPU a run under that load, the model bench runs it
+again with its block runs at each corner, the offset deck ramps its supplies in each of twelve
+trials, and the comparator's offset runs sixteen mismatch samples. Cutting the levels deck's cost
+was tried one change at a time (doc/design_notes.rst) and none was kept, because each moved a
+"timestep too small" stop to another run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -112,7 +112,7 @@ because each moved a "timestep too small" stop to another run.
 | Worst INL on the model, block runs alone | at most 0.5 | 0.09375 | LSB | tt | 0.06638 | 0.09375 | met on the schematic |
 | Worst DNL on the model, block runs alone | at most 0.5 | 0.12495 | LSB | ff_hot | 0.093694 | 0.12495 | met on the schematic |
 
-The drawn cdac alone (`signoff run signoff/cdac.toml`, DRC 0, LVS match, extracted), from the whole CI run at commit a1a3207:
+The drawn cdac alone (`signoff run signoff/cdac.toml`, DRC 0, LVS match, extracted), from the whole CI run at commit be8c7c5:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
