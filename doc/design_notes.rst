@@ -797,7 +797,13 @@ Asynchronous decisions
   then stopped on "timestep too small" at 15.61 us, with decisions every 28 ns, which signoff
   does not count as a catch. After the delay's redesign the resistor no longer sets a tenth of
   the delay (the PMOS carries part of it), and the fault now cuts both ramp capacitors to a
-  tenth of their size, which gives 52 ns at tt against 284 ns.
+  tenth of their size, which gives 52 ns at tt against 284 ns. levels_async at tt then read
+  codes off by up to 5 LSB and finished.
+- levels_async at ss_cold and ff_hot with the final cells was voided by the Icarus shim's "time
+  reversal", a few ps behind the logic's answer to a self-timed edge of done or settled. The
+  breakpoints at the edges of clk and en, which ended the same fault in the ten-clock decks, do
+  not cover these edges. Breakpoints at done and settled were tried once, in the power deck of
+  an earlier cut, and that run stopped on "timestep too small" instead. Open, with 'tool:' rows.
 
 Model
 -----

@@ -62,7 +62,9 @@ cells and the redesigned settling delay in the comparator's and the delay's benc
 `signoff sim` runs on the schematic with the extracted cdac read: every one of the 16 codes exact
 at tt with a decision window of 2309 ns (levels_async), the stuck decision's word exact at tt,
 and 8.17 uW at tt in the asynchronous mode (power_async: 4.38 uW analog and 3.80 uW of logic),
-which misses its 3 uW row and is listed in `signoff/pending`. The ten-clock mode's logic power is
+which misses its 3 uW row and is listed in `signoff/pending`. At ss_cold and ff_hot the Icarus
+shim of d_cosim printed "time reversal" at self-timed edges of the loop, which voids those
+levels_async runs; they stand in `signoff/pending` with 'tool:' reasons. The ten-clock mode's logic power is
 now taken with done's activity (3.76 uW against 3.06 uW), so power_total moves from 7.70 to about
 8.4 uW.
 
