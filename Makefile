@@ -4,9 +4,9 @@ IVERILOG ?= iverilog
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all python flow logic layout picture tables test unit logic-bench logic-async logic-report levels levels-seeds model bench signoff crossings datasheet results-table plots-bias plots-power plots-model clean
+.PHONY: all python flow logic layout picture tables test unit logic-bench logic-report levels levels-seeds model bench signoff crossings datasheet results-table plots-bias plots-power plots-model clean
 
-all: python logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp build/sar_ctrl_async_tb.vvp flow layout
+all: python logic build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp flow layout
 
 # PYTHON PACKAGES
 python: build/python.stamp
@@ -21,32 +21,23 @@ flow:
 	bash flow/run.sh
 
 # LOGIC FOR THE DECKS
-# The logic instantiates the kit's clock-gate cell, so every build takes the kit's cell models.
-# Icarus ignores their specify blocks and says sorry to the edge-sensitive paths, which is harmless.
-CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-CELLS := $(CELL_MODELS)/sg13g2_stdcell.v $(CELL_MODELS)/sg13g2_udp.v
-
 logic: build/sar_ctrl.vvp build/testmode_cosim.vvp
 
 build/sar_ctrl.vvp: rtl/sar_ctrl.sv rtl/sar_ctrl_cosim.sv
 	mkdir -p build
-	$(IVERILOG) -g2012 -Wall -s sar_ctrl_cosim -o $@ $^ $(CELLS)
+	$(IVERILOG) -g2012 -Wall -s sar_ctrl_cosim -o $@ $^
 
 build/testmode_cosim.vvp: rtl/sar_ctrl.sv tb/threshold_tester.sv tb/testmode_cosim.sv
 	mkdir -p build
-	$(IVERILOG) -g2012 -s testmode_cosim -o $@ $^ $(CELLS)
+	$(IVERILOG) -g2012 -s testmode_cosim -o $@ $^
 
 build/sar_ctrl_tb.vvp: rtl/sar_ctrl.sv tb/sar_ctrl_tb.sv
 	mkdir -p build
-	$(IVERILOG) -g2012 -s sar_ctrl_tb -o $@ $^ $(CELLS)
+	$(IVERILOG) -g2012 -s sar_ctrl_tb -o $@ $^
 
 build/sar_ctrl_reset_tb.vvp: rtl/sar_ctrl.sv tb/sar_ctrl_reset_tb.sv
 	mkdir -p build
-	$(IVERILOG) -g2012 -s sar_ctrl_reset_tb -o $@ $^ $(CELLS)
-
-build/sar_ctrl_async_tb.vvp: rtl/sar_ctrl.sv tb/sar_ctrl_async_tb.sv
-	mkdir -p build
-	$(IVERILOG) -g2012 -s sar_ctrl_async_tb -o $@ $^ $(CELLS)
+	$(IVERILOG) -g2012 -s sar_ctrl_reset_tb -o $@ $^
 
 # CDAC LAYOUT
 KIT_KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
@@ -70,7 +61,7 @@ tables:
 	$(PYTHON) sizing/sweep_tables.py --jobs 4
 
 # TESTS
-test: unit logic-bench logic-async
+test: unit logic-bench
 
 unit: python
 	$(PYTHON) -m pytest -q tests
@@ -78,10 +69,6 @@ unit: python
 logic-bench: build/sar_ctrl_tb.vvp
 	vvp -n $< | tee build/sar_ctrl_tb.log
 	grep -q "^failures = 0$$" build/sar_ctrl_tb.log
-
-logic-async: build/sar_ctrl_async_tb.vvp
-	vvp -n $< | tee build/sar_ctrl_async_tb.log
-	grep -q "^failures = 0$$" build/sar_ctrl_async_tb.log
 
 # Figures of the logic bench and the reset test for signoff
 logic-report: build/sar_ctrl_tb.vvp build/sar_ctrl_reset_tb.vvp

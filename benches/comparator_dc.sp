@@ -27,13 +27,13 @@ rcmh cmhsrc vcmh 10k
 ccmh vcmh 0 0.4p
 
 * DEVICE AND LOAD
-xdut vddcomp 0 vtop vcmh ibias clk vdd dp dn done comparator
+xdut vddcomp 0 vtop vcmh ibias clk dp dn comparator
 xloadp qp dp vlogic 0 sg13g2_inv_1
 xloadn qn dn vlogic 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(xdut.outa) v(xdut.outb) v(xdut.tail) v(xdut.tailsrc) v(vdd) v(vtop) v(vcmh) i(vcompsense)
+save v(xdut.outa) v(xdut.outb) v(xdut.tail) v(vdd) v(vtop) v(vcmh) i(vcompsense)
 tran 5n 6u
 meas tran above find v(xdut.outa) at=2.9u
 meas tran above_ref find v(xdut.outb) at=2.9u
@@ -43,21 +43,17 @@ meas tran in_above find v(vtop) at=2.9u
 meas tran in_below find v(vtop) at=5.9u
 meas tran supply avg i(vcompsense) from=1u to=2.9u
 meas tran tail find v(xdut.tail) at=2.9u
-meas tran tail_source find v(xdut.tailsrc) at=2.9u
 meas tran supply_v find v(vdd) at=2.9u
 let preamp_gain = ((below - below_ref) - (above - above_ref)) / (in_above - in_below)
 let supply_ua = supply * 1e6
 let output_level = (above + above_ref) / 2
 echo "preamp_gain = $&preamp_gain"
 echo "supply_ua = $&supply_ua"
-* The tail units' own drain-source voltage, below the sleep switch.
-let tail_headroom_mv = (tail_source - tail) * 1e3
-let switch_drop_mv = (supply_v - tail_source) * 1e3
+let tail_headroom_mv = (supply_v - tail) * 1e3
 * The pair's own drain-source voltage, which collapses while the tail's still looks healthy.
 let pair_headroom_mv = (tail - output_level) * 1e3
 echo "output_level_v = $&output_level"
 echo "tail_headroom_mv = $&tail_headroom_mv"
 echo "pair_headroom_mv = $&pair_headroom_mv"
-echo "switch_drop_mv = $&switch_drop_mv"
 .endc
 .end

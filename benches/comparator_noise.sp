@@ -25,7 +25,7 @@ rcmh cmhsrc vcmh 10k noisy=0
 ccmh vcmh 0 0.4p
 
 * DEVICE AND LOAD
-xdut vdd 0 vtop vcmh ibias clk vdd dp dn done comparator
+xdut vdd 0 vtop vcmh ibias clk dp dn comparator
 xloadp qp dp vlogic 0 sg13g2_inv_1
 xloadn qn dn vlogic 0 sg13g2_inv_1
 .nodeset v(dp)={vdd} v(dn)=0
@@ -40,16 +40,10 @@ ven2 en2 0 {vdd}
 xbias2 vdd 0 en2 ibias2 ibias_vcm2 bias_vgsr
 xload_vcm2 ibias_vcm2 ibias_vcm2 0 0 sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 vclkhigh clkhigh 0 {vdd}
-xlatch vdd 0 vcmh vcmh ibias2 clkhigh vdd dp2 dn2 done2 comparator
+xlatch vdd 0 vcmh vcmh ibias2 clkhigh dp2 dn2 comparator
 xloadp2 qp2 dp2 vlogic 0 sg13g2_inv_1
 xloadn2 qn2 dn2 vlogic 0 sg13g2_inv_1
 .nodeset v(dp2)={vdd} v(dn2)=0
-
-* COMPLETION CHAINS
-* Both comparators hold their completion chains low. The operating point failed at ss_cold after
-* gmin and source stepping once the chain had four delay cells, and these node sets bring it home.
-.nodeset v(xdut.decided)=0 v(xdut.delayed1)=0 v(xdut.delayed2)=0 v(xdut.delayed3)=0 v(xdut.delayed4)=0 v(done)=0
-.nodeset v(xlatch.decided)=0 v(xlatch.delayed1)=0 v(xlatch.delayed2)=0 v(xlatch.delayed3)=0 v(xlatch.delayed4)=0 v(done2)=0
 elevel level 0 xdut.cm 0 1
 vlatchin xlatch.outa level dc 0 ac 1
 vlatchref xlatch.outb level 0

@@ -28,7 +28,7 @@ rcmh cmhsrc vcmh 10k
 ccmh vcmh 0 0.4p
 
 * DEVICE AND LOAD
-xdut vdd 0 vtop vcmh ibias clk vdd dp dn done comparator
+xdut vdd 0 vtop vcmh ibias clk dp dn comparator
 xloadp qp dp vlogic 0 sg13g2_inv_1
 xloadn qn dn vlogic 0 sg13g2_inv_1
 

@@ -24,7 +24,7 @@ vcmhsrc cmhsrc 0 0.45
 rcmh cmhsrc vcmh 10k
 
 * DEVICE AND LOAD
-xdut vddcomp 0 vtop vcmh ibias clk vdd dp dn done comparator
+xdut vddcomp 0 vtop vcmh ibias clk dp dn comparator
 xloadp qp dp vlogic 0 sg13g2_inv_1
 xloadn qn dn vlogic 0 sg13g2_inv_1
 

@@ -28,10 +28,9 @@ rcmh cmhsrc vcmh 10k
 ccmh vcmh 0 0.4p
 
 * DEVICE AND LOAD
-xdut vdd 0 vtop vcmh ibias clk vdd dp dn done comparator
+xdut vdd 0 vtop vcmh ibias clk dp dn comparator
 xloadp qp dp vlogic 0 sg13g2_inv_1
 xloadn qn dn vlogic 0 sg13g2_inv_1
-xloaddone qdone done vlogic 0 sg13g2_inv_1
 
 * A 1 Gohm shunt on every node, because runs stalled with a too-small timestep at clk edges
 * (naming ibias, vtop or vcmh). 1 Tohm was not enough. The shunt moves the gain and ibias by 0.1%.
@@ -39,9 +38,8 @@ xloaddone qdone done vlogic 0 sg13g2_inv_1
 
 .control
 set num_threads=1
-save v(clk) v(dp) v(dn) v(vtop) v(vcmh) v(done)
+save v(clk) v(dp) v(dn) v(vtop) v(vcmh)
 tran 0.1n 12.2u 0 0.5n
 wrdata comparator_timing.dat v(clk) v(dp) v(dn) v(vtop) v(vcmh)
-wrdata comparator_done.dat v(clk) v(dp) v(dn) v(done)
 .endc
 .end

@@ -14,7 +14,6 @@ LARGE_INPUT_V = 0.1
 LOOK_BEFORE_S = 2e-9
 DECIDED_AFTER_S = 400e-9
 KICK_WINDOW_S = 50e-9
-SETTLED_SHARE = 0.1             # of the clk swing, for dp and dn before done
 
 
 # EDGES
@@ -111,113 +110,6 @@ def kickback(time, clk, node, difference=None, within=None):
     return worst
 
 
-# COMPLETION
-def completion(time, clk, dp, dn, done):
-    """Per rising clk edge: done's rise after the edge, its lead over dp and dn settling, and its fall
-    after the next falling edge.
-
-    dp and dn count as settled once both stay within a tenth of the swing of their state at the end
-    of the evaluation. A margin below zero means done rose while the SR latch still moved.
-    """
-    time = np.asarray(time, dtype=float)
-    clk, dp, dn, done = (np.asarray(signal, dtype=float) for signal in (clk, dp, dn, done))
-    low, high = np.min(clk), np.max(clk)
-    if high - low < 0.5:
-        raise MeasureError("clk does not swing")
-    half = (high + low) / 2
-    band = SETTLED_SHARE * (high - low)
-    rises = crossings(time, clk, half, rising=True)
-    falls = crossings(time, clk, half, rising=False)
-    records = []
-    for edge in rises:
-        after = falls[falls > edge]
-        if after.size == 0 or edge + LOOK_BEFORE_S > time[-1]:
-            break
-        fall = after[0]
-        following = rises[rises > fall]
-        end = following[0] if following.size else time[-1]
-        if value_at(time, done, edge - LOOK_BEFORE_S) > half:
-            raise MeasureError(f"done high before the clk edge at {edge:.4g} s")
-        evaluation = (time >= edge) & (time <= fall)
-        done_rises = crossings(time[evaluation], done[evaluation], half, rising=True)
-        reset = (time >= fall) & (time <= end)
-        done_falls = crossings(time[reset], done[reset], half, rising=False)
-        record = {"edge": edge, "rise": None, "margin": None, "fall": None}
-        if done_rises.size:
-            record["rise"] = done_rises[0] - edge
-            final_dp = value_at(time, dp, fall - LOOK_BEFORE_S)
-            final_dn = value_at(time, dn, fall - LOOK_BEFORE_S)
-            moving = evaluation & ((np.abs(dp - final_dp) > band) | (np.abs(dn - final_dn) > band))
-            settled = time[np.nonzero(moving)[0][-1] + 1] if moving.any() else edge
-            record["margin"] = done_rises[0] - settled
-        if done_falls.size:
-            record["fall"] = done_falls[0] - fall
-        records.append(record)
-    if not records:
-        raise MeasureError("no complete clk period in the record")
-    return records
-
-
-def done_lags(time, clk, dp, dn, done):
-    """Lag of done's rise behind the later of dp's and dn's crossings, for each decision that turned
-    the SR latch, with the side that dp took.
-
-    Both outputs must cross half the clk swing while clk is high. A decision that leaves the latch
-    as it was moves neither and gives no lag. An output that turns after done gives a negative lag.
-    """
-    time = np.asarray(time, dtype=float)
-    clk, dp, dn, done = (np.asarray(signal, dtype=float) for signal in (clk, dp, dn, done))
-    low, high = np.min(clk), np.max(clk)
-    if high - low < 0.5:
-        raise MeasureError("clk does not swing")
-    half = (high + low) / 2
-    rises = crossings(time, clk, half, rising=True)
-    falls = crossings(time, clk, half, rising=False)
-    lags = []
-    for edge in rises:
-        after = falls[falls > edge]
-        if after.size == 0:
-            break
-        evaluation = (time >= edge) & (time <= after[0])
-        window = time[evaluation]
-        done_rises = crossings(window, done[evaluation], half, rising=True)
-        if done_rises.size == 0:
-            continue
-        turned = []
-        for signal in (dp, dn):
-            moved = np.concatenate([crossings(window, signal[evaluation], half, rising=True),
-                                    crossings(window, signal[evaluation], half, rising=False)])
-            turned.append(moved.max() if moved.size else None)
-        if turned[0] is None and turned[1] is None:
-            continue
-        if turned[0] is None or turned[1] is None:
-            raise MeasureError(f"only one of dp and dn turned after the clk edge at {edge:.4g} s")
-        dp_high = value_at(time, dp, done_rises[0]) > half
-        lags.append((done_rises[0] - max(turned), dp_high))
-    return lags
-
-
-def done_lead(lags):
-    """Least lag of done behind dp and dn, over decisions of both signs."""
-    if not any(dp_high for _, dp_high in lags):
-        raise MeasureError("no decision turned dp high before done")
-    if not any(not dp_high for _, dp_high in lags):
-        raise MeasureError("no decision turned dp low before done")
-    return min(lag for lag, _ in lags)
-
-
-def completion_figures(records):
-    """Worst rise and fall delays, the smallest lead over dp and dn, and the edges that lacked done."""
-    rises = [record["rise"] for record in records if record["rise"] is not None]
-    falls = [record["fall"] for record in records if record["fall"] is not None]
-    margins = [record["margin"] for record in records if record["margin"] is not None]
-    if not rises or not falls:
-        raise MeasureError("done never rose or never fell")
-    missing = sum(int(record["rise"] is None or record["fall"] is None) for record in records)
-    return {"done_rise_ns": max(rises) * 1e9, "done_margin_ns": min(margins) * 1e9,
-            "done_fall_ns": max(falls) * 1e9, "done_missing": missing}
-
-
 def main():
     data = read_wrdata(run_folder() / "comparator_timing.dat", columns=5)
     time, clk, dp, dn, vtop, vcmh = data.T
@@ -229,11 +121,6 @@ def main():
     print_figure("kickback_mv", max(kickback(time, clk, vtop), kickback(time, clk, vcmh)) * 1e3)
     print_figure("kickback_small_vtop_mv", kickback(time, clk, vtop, difference, SMALL_INPUT_V) * 1e3)
     print_figure("kickback_small_vcmh_mv", kickback(time, clk, vcmh, difference, SMALL_INPUT_V) * 1e3)
-
-    done_data = read_wrdata(run_folder() / "comparator_done.dat", columns=4)
-    for name, value in completion_figures(completion(*done_data.T)).items():
-        print_figure(name, value)
-    print_figure("done_lead_ns", done_lead(done_lags(*done_data.T)) * 1e9)
 
 if __name__ == "__main__":
     try:

@@ -10,7 +10,6 @@ rref vref_source vref 20
 ven en 0 pwl(0 0 1u 0 1.002u 1.32)
 vtest test 0 0
 vscan scan_in 0 0
-vasync async_en 0 0
 vclk clk 0 pulse(0 1.2 500n 2n 2n 498n 1u)
 
 vlevel vin_source 0 pwl(0 {0.138672*vref}
@@ -23,8 +22,7 @@ rin vin_source vin 1k
 * CONVERTER
 .include cells/sar_adc.spice
 xadc vdd 0 vref vin en sample_in top_rst_in latch_in
-+ code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn
-+ wake_in go_in done settled sar_adc
++ code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
 
 * LOGIC
 .include benches/logic.inc

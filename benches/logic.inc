@@ -15,8 +15,7 @@ rlogic_leakage vdd_logic 0 44meg
 * One sample of eight still stopped with gear, at vref late in the run. A 1 Tohm shunt on every
 * node, as in the offset deck, moves no node by more than microvolts over a conversion.
 .option rshunt=1e12
-abridge_in [clk_logic en_logic test scan_in dp dn async_en done settled]
-+ [clk_d en_d test_d scan_in_d dp_d dn_d async_en_d done_d settled_d] to_digital
+abridge_in [clk_logic en_logic test scan_in dp dn] [clk_d en_d test_d scan_in_d dp_d dn_d] to_digital
 .model to_digital adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * Each edge of the logic's clock and enable is made a breakpoint, so that an analog step ends
@@ -26,13 +25,13 @@ abridge_in [clk_logic en_logic test scan_in dp dn async_en done settled]
 abridge_edges [clk_d en_d] [clk_edge en_edge] to_edge
 .model to_edge dac_bridge out_low=0 out_high=1 t_rise=1p t_fall=1p
 
-acontrol [clk_d en_d test_d scan_in_d dp_d dn_d async_en_d done_d settled_d]
+acontrol [clk_d en_d test_d scan_in_d dp_d dn_d]
 + [sample_d top_rst_d latch_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d go_d wake_d] control
++ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d] control
 .model control d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar_ctrl.vvp"] delay=10p
 
 abridge_out [sample_d top_rst_d latch_d code7_d code6_d code5_d code4_d code3_d code2_d code1_d code0_d
-+ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d go_d wake_d]
++ data7_d data6_d data5_d data4_d data3_d data2_d data1_d data0_d valid_d decision_d]
 + [sample_in top_rst_in latch_in code7_in code6_in code5_in code4_in code3_in code2_in code1_in code0_in
-+ data7 data6 data5 data4 data3 data2 data1 data0 valid decision go_in wake_in] to_analog
++ data7 data6 data5 data4 data3 data2 data1 data0 valid decision] to_analog
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=2n t_fall=2n

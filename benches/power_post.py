@@ -1,6 +1,5 @@
 """Total power: the deck's analog power plus the logic's power from the routed flow."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -17,22 +16,17 @@ def figure(text, name, source):
     return value
 
 
-def total_power(log_text, logic_text, key="logic_power_uw"):
+def total_power(log_text, logic_text):
     analog = figure(log_text, "analog_uw", "run.log")
-    logic = figure(logic_text, key, LOGIC_POWER.name)
+    logic = figure(logic_text, "logic_power_uw", LOGIC_POWER.name)
     return analog, logic, analog + logic
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--key", default="logic_power_uw",
-                        help="the flow's logic power of the deck's mode")
-    arguments = parser.parse_args()
     folder = measure.run_folder()
     if not LOGIC_POWER.exists():
         raise measure.MeasureError(f"missing {LOGIC_POWER}; run bash flow/run.sh")
-    analog, logic, total = total_power((folder / "run.log").read_text(), LOGIC_POWER.read_text(),
-                                       arguments.key)
+    analog, logic, total = total_power((folder / "run.log").read_text(), LOGIC_POWER.read_text())
     measure.print_figure("logic_uw", logic)
     measure.print_figure("total_uw", total)
 

@@ -20,18 +20,17 @@ rin vin_source vin 1k
 * CONVERTER
 .include cells/sar_adc.spice
 xadc vdd 0 vref vin en sample_in top_rst_in latch_in
-+ code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn
-+ wake go done settled sar_adc
++ code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
 
 * LOGIC
 * The routed logic on the kit's cell netlists, fed through the logic supply switch. The clock
 * keeps running while en is low, as the interface allows, and data, valid and decision load
-* 10 fF each. async_en is held low, and go, wake, done and settled join the analog blocks.
+* 10 fF each.
 xswitch vdd 0 en clk vdd_logic en_logic clk_logic logic_switch
 .include cells/sar_ctrl_routed.spice
-xlogic 0 clk_logic code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
-+ data0 data1 data2 data3 data4 data5 data6 data7 decision dn done dp en_logic go latch_in sample_in
-+ scan_in settled test top_rst_in valid wake vdd_logic 0 sar_ctrl
+xlogic clk_logic code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in
++ data0 data1 data2 data3 data4 data5 data6 data7 decision dn dp en_logic latch_in sample_in scan_in
++ test top_rst_in valid vdd_logic 0 sar_ctrl
 xwire_data0 data0 0 cparasitic c=10f
 xwire_data1 data1 0 cparasitic c=10f
 xwire_data2 data2 0 cparasitic c=10f

@@ -44,8 +44,7 @@ rin vin_source vin 1k
 * CONVERTER
 .include cells/sar_adc.spice
 xadc vdd 0 vref vin en sample_in top_rst_in latch_in
-+ code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn
-+ en 0 done settled sar_adc
++ code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn sar_adc
 
 .control
 set num_threads=1

@@ -3,7 +3,7 @@
 * its latch held in reset. The zero-current state of the generator is also a DC solution, so
 * the operating point is seeded.
 xbias vdd 0 en ibias ibias_vcm bias_vgsr
-xcomparator vdd 0 vtop vcmh ibias latch vdd dp dn done comparator
+xcomparator vdd 0 vtop vcmh ibias latch dp dn comparator
 vlatch latch 0 0
 xloadp qp dp vdd 0 sg13g2_inv_1
 xloadn qn dn vdd 0 sg13g2_inv_1

@@ -1,4 +1,4 @@
-.subckt comparator vdd vss vtop vcmh ibias clk wake dp dn done
+.subckt comparator vdd vss vtop vcmh ibias clk dp dn
 
 * BIAS MIRROR
 * The copy into the PMOS diode is cascoded, so its drain sits at the level of its diode's drain
@@ -7,32 +7,17 @@ XMBCD ibias ibias bd vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMBD bd bd vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; receiving diode of the 240 nA feed
 XMBN bm bd vss vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u             ; 1:1 copy into the PMOS diode
 XMBC pbias ibias bm vss sg13_lv_nmos w=1u l=4u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMBP pbias pbias diodesrc vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u ; diode of the tail mirror, gm/ID near 20
-XMSR diodesrc vss vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u         ; a sixth of the sleep switch, for the same drop as the tail's
+XMBP pbias pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u     ; diode of the tail mirror, gm/ID near 20
 
 * PREAMPLIFIER TAIL
 * Six repeated units instead of m=6, so that each unit takes its own mismatch draw. The units
 * are 8 um long because their drain swings with vdd and their diode's does not.
-XMT1 tail pbias tailsrc vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMT2 tail pbias tailsrc vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMT3 tail pbias tailsrc vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMT4 tail pbias tailsrc vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMT5 tail pbias tailsrc vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMT6 tail pbias tailsrc vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-
-* SLEEP SWITCH
-* The switch opens the tail units' sources and leaves pbias on its diode. pbias is not pulled
-* to vdd instead, because its several pF of gate load would take microseconds to come back.
-XWAKEINV wakeb wake vdd vss sg13g2_inv_1
-XMSW tailsrc wakeb vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u     ; 0.5 mV drop at tt, 1.4 mV at 3.5 uA
-
-* CHARGE CANCELLERS
-* The tail units' channels form when wake rises and would pull pbias up by about 45 mV, which its
-* diode takes about a microsecond to restore. Three units with source and drain on wakeb lose an
-* equal channel charge at the same edge, since a saturated channel holds about half of one at zero VDS.
-XMQ1 wakeb pbias wakeb vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMQ2 wakeb pbias wakeb vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XMQ3 wakeb pbias wakeb vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT1 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT2 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT3 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT4 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT5 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMT6 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16.68u
 
 * PREAMPLIFIER
 * The pair's well goes to vdd: the body effect lifts the tail, which leaves the pair room to saturate.
@@ -79,18 +64,5 @@ XBFB setb xb vdd vss sg13g2_inv_1
 * SR LATCH
 XSRP dp setb dn vdd vss sg13g2_nor2_1
 XSRN dn seta dp vdd vss sg13g2_nor2_1
-
-* COMPLETION
-* done waits for the SR latch as well as the StrongARM, because seta alone rises two gate delays
-* before dp. The logic's trial register needs dp 0.69 ns ahead of done at the slow library corner
-* (setup and routed skew), so the delay chain holds done's rise at least 1 ns behind dp at the
-* fastest corner. The AND passes the fall at once, so the chain does not lengthen the reset.
-XDONEN donen dp seta setb dn vdd vss sg13g2_a22oi_1
-XDONEI decided donen vdd vss sg13g2_inv_1
-XDLY1 delayed1 decided vdd vss sg13g2_dlygate4sd3_1
-XDLY2 delayed2 delayed1 vdd vss sg13g2_dlygate4sd3_1
-XDLY3 delayed3 delayed2 vdd vss sg13g2_dlygate4sd3_1
-XDLY4 delayed4 delayed3 vdd vss sg13g2_dlygate4sd3_1         ; fourth cell, 1.12 ns of lag at ff_cold_high_supply
-XDONE done decided delayed4 vdd vss sg13g2_and2_1
 
 .ends comparator

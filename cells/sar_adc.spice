@@ -3,15 +3,12 @@
 * that hold them low while en is low, when the logic's supply is switched off.
 .subckt sar_adc vdd vss vref vin en sample_in top_rst_in latch_in
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn
-+ wake_in go_in done settled
 
 * INTERFACE DRIVERS AND OUTPUT HOLD
 xbuf_en en_buf en vdd vss sg13g2_buf_1
 xhold_sample sample sample_in en_buf vdd vss sg13g2_and2_2
 xhold_top_rst top_rst top_rst_in en_buf vdd vss sg13g2_and2_2
 xhold_latch latch latch_in en_buf vdd vss sg13g2_and2_2
-xhold_wake wake wake_in en_buf vdd vss sg13g2_and2_1
-xhold_go go go_in en_buf vdd vss sg13g2_and2_1
 xhold_code0 code0 code0_in en_buf vdd vss sg13g2_and2_1
 xhold_code1 code1 code1_in en_buf vdd vss sg13g2_and2_1
 xhold_code2 code2 code2_in en_buf vdd vss sg13g2_and2_1
@@ -22,8 +19,6 @@ xhold_code6 code6 code6_in en_buf vdd vss sg13g2_and2_1
 xhold_code7 code7 code7_in en_buf vdd vss sg13g2_and2_1
 xbuf_dp dp dp_core vdd vss sg13g2_buf_1
 xbuf_dn dn dn_core vdd vss sg13g2_buf_1
-xbuf_done done done_core vdd vss sg13g2_buf_1
-xbuf_settled settled settled_core vdd vss sg13g2_buf_1
 
 * BLOCKS
 xbias vdd vss en_buf ibias ibias_vcm bias_vgsr
@@ -31,8 +26,7 @@ xvcm vdd vss vref en_buf ibias_vcm top_rst vcm vcm_buffer
 xsampler vdd vss vin bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh vcm sample top_rst sampler
 xcdac vdd vss vref bp0 bp1 bp2 bp3 bp4 bp5 bp6 bp7 bp8 vtop vcmh
 + code0 code1 code2 code3 code4 code5 code6 code7 sample cdac
-xcomparator vdd vss vtop vcmh ibias latch wake dp_core dn_core done_core comparator
-xdelay vdd vss vref go settled_core settle_delay
+xcomparator vdd vss vtop vcmh ibias latch dp_core dn_core comparator
 
 * ESTIMATED WIRE LOADS
 * Routing between the blocks, about 0.2 fF/um on Metal2 over the lengths of the floorplan.
@@ -55,10 +49,6 @@ xwire_code6 code6 vss cparasitic c=10f
 xwire_code7 code7 vss cparasitic c=10f
 xwire_dp dp_core vss cparasitic c=5f
 xwire_dn dn_core vss cparasitic c=5f
-xwire_done done_core vss cparasitic c=5f
-xwire_settled settled_core vss cparasitic c=5f
-xwire_wake wake vss cparasitic c=15f
-xwire_go go vss cparasitic c=5f
 xwire_vref vref vss cparasitic c=50f  ; about 250 um of reference line to the nine drivers and the divider
 xwire_en_buf en_buf vss cparasitic c=10f
 .ends sar_adc

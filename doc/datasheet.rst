@@ -68,7 +68,6 @@ vref       input      1.0 V reference
 vin        input      0 to 1.0 V
 clk        input      1 MHz
 en         input      high: bias on and conversions back to back; low: power-down and reset
-async_en   input      taken while en is low: low for clocked decisions, high for self-timed ones
 test       input      production-test mode
 scan_in    input      forced code in test mode, MSB first
 data[7:0]  output     result, held until the next word; not driven while en is low
@@ -86,17 +85,6 @@ each, from the MSB down. The comparator evaluates at the falling edge in each de
 the logic takes its decision at the next rising edge. The word appears on data at the rising edge
 that starts the next conversion, and valid is high for that one cycle. vin may change as soon as
 valid is seen, because the following conversion samples for two whole cycles.
-
-With async_en high the frame is the same, but the eight decisions run self-timed from the edge
-that ends sampling. A settling delay of 188 to 376 ns starts each decision and the comparator's
-completion detector ends it, so the eight take about 2.3 us at tt (levels_async, schematic with
-the extracted cdac, a ``signoff sim`` run). The comparator's preamplifier and latch then sleep
-until the next sampling phase. The word is still given at the tenth edge. If a decision never
-completes, the word holds the bits decided so far, a 1 on the pending bit and 0 below it, and
-the next conversion is normal. The asynchronous mode draws 8.2 uW at tt (power_async, the same
-kind of run) against 8.4 uW estimated for the ten-clock mode with the logic power now taken with
-done's activity, because the logic's 3.8 uW is clocked at 1 MHz in both modes. Test mode uses the
-clocked comparator in both modes.
 
 en is synchronised by two flip-flops. It resets the logic at once when it falls and is released on
 the clock, so the first conversion starts sampling at the second rising edge after en rises. A

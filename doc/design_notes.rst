@@ -759,52 +759,6 @@ Logic flow
   fails unless pins were annotated.
 - With sg13g2_buf_4 in the clock tree the logic took 3.33 uW. sg13g2_buf_1 gives 2.98 uW.
 
-Asynchronous decisions
-----------------------
-
-- The power deck of the asynchronous mode stopped at tt on "timestep too small" at 27.47 us, 0.8 ns
-  after the eighth decision's done, with the step driven to its floor (1e-11 of the 5 ns limit).
-  A restart from the saved state without the logic's bridges ran through, and the same deck with
-  nine 0 V monitors added ran to the end, so the stop lies in how the steps fall around the
-  co-simulated logic's answers, not in a node of the circuit. Raising the Newton limit changed
-  nothing, and trtol=1 brought three "time reversal" stops from the Icarus shim. The deck holds
-  its steps to 2 ns (about 324 s of CPU at tt). With the current cells the 5 ns deck also ran.
-- The comparator's completion detector made done 0.29 to 0.46 ns after dp (0.38 ns at ff_hot),
-  inside the setup time of the trial register behind done's tree. done now rises through four
-  delay cells and an AND gate with the undelayed signal, so it falls at once, and lags dp by
-  1.12 to 2.40 ns over the corners and crossings, at a cost of about 1.1 ns a decision at tt.
-- With the same-edge bound on dp in the SDC, as an input delay of 99 ns or as a setup
-  multicycle of 0, OpenSTA crashed (signal 11 in its generated-clock source paths) during
-  timing-driven global placement. The bound is set in the final timing session only.
-- The first settling delay (rhigh charging a cap_cmim from vref) was 0.75 times the
-  preamplifier's recovery from a saturated trial at ff_hot_low_supply and 0.97 times at ff_hot,
-  because the recovery follows the transistors' capacitance and the bias current, which are
-  lowest there. The ramp now charges an NMOS gate beside the cap_cmim from vdd, through rhigh
-  and a 3 um PMOS, and the detector's threshold rises where VT falls. The ratio is at least 1.25
-  at every corner and crossing.
-- In that redesign, the ramp held at vdd let the NMOS gate leak 87 nA at ff_hot. settled now
-  stops the charge. The first detector drew 718 fC a decision at ff_hot, mostly crowbar current,
-  and a weaker one brought it to 589 fC. The second delay after 2 ns of go low came out 10%
-  short, from the MOS capacitor's channel charge, so the discharge device is 3 um wide.
-- The comparator's noise bench lost its operating point at ss_cold with the four delay cells
-  in the completion detector. Node sets on both comparators' chain nodes restored it.
-- Each added delay cell leaks about 7.5 nA in simulation at tt, far above the kit's Liberty
-  figure, and the chain raised the comparator's sleep current from 294 to 320 nA at tt.
-- The ten-clock logic testbench held done low, so the flow's ten-clock power left out done's
-  tree. With done raised 2 ns after each decision the ten-clock logic takes 3.76 uW (3.06 uW
-  before), and the asynchronous mode 3.80 uW.
-- The planted short-delay fault first cut the delay's resistor to a tenth. levels_async at tt
-  then stopped on "timestep too small" at 15.61 us, with decisions every 28 ns, which signoff
-  does not count as a catch. After the delay's redesign the resistor no longer sets a tenth of
-  the delay (the PMOS carries part of it), and the fault now cuts both ramp capacitors to a
-  tenth of their size, which gives 52 ns at tt against 284 ns. levels_async at tt then read
-  codes off by up to 5 LSB and finished.
-- levels_async at ss_cold and ff_hot with the final cells was voided by the Icarus shim's "time
-  reversal", a few ps behind the logic's answer to a self-timed edge of done or settled. The
-  breakpoints at the edges of clk and en, which ended the same fault in the ten-clock decks, do
-  not cover these edges. Breakpoints at done and settled were tried once, in the power deck of
-  an earlier cut, and that run stopped on "timestep too small" instead. Open, with 'tool:' rows.
-
 Model
 -----
 

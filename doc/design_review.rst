@@ -514,81 +514,3 @@ single signoff sim runs and plain ngspice decks in a clone, on the schematic.
        ss_hot_fast_passives (9.8 and 13.2 mV, 11.1 and 11.0 mV before).
      - vcm_recovery_mismatch, vcm_wake_mismatch and vcm_level_mismatch over eight seeds at both
        crossings, in the crossings configuration in CI
-
-Review of the asynchronous decision mode
-----------------------------------------
-
-The self-timed loop (the logic's handshake, the comparator's completion detector and sleep
-switch, and the settling delay) was read against the specification by a reviewer who had no part
-in it. The reviewer worked a decision that never completes, a delay that runs short at ss with
-bcs passives, en falling in the loop and the test mode through the RTL, the constraints and single
-``signoff sim`` runs of the block benches, and reported the cases below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 38 12 26 18
-
-   * - Case
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - A1
-     - done clocks the trial register at the same edge at which the decision arrives on dp. The
-       flow timed dp against the next edge of done, 100 ns later, so it reported 8.5 ns of setup
-       slack, while the register needs dp about 0.69 ns ahead of done at the slow library corner
-       and the comparator gave only 0.29 to 0.46 ns.
-     - A wrong bit in the asynchronous mode at a slow corner, invisible to d_cosim's 10 ps gates
-     - The completion detector delays done's rise through four delay cells and an AND gate, so
-       done lags dp and dn by 1.12 ns (ff_cold_high_supply) to 2.40 ns. The final timing session
-       sets dp and dn 1.0 ns ahead of that same edge and reads 0.31 ns of setup slack at the slow
-       corner.
-     - done_lead_ns of comparator_timing at every corner and crossing; logic_setup_slack of the
-       flow
-   * - A2
-     - After a saturated trial the preamplifier recovers through its rhigh loads and the
-       transistors' capacitance, which the first delay (rhigh and cap_cmim) did not follow. The
-       delay was 0.97 times the recovery at ff_hot and 0.99 times at ss_hot_fast_passives.
-     - A bit after a saturated trial decided early at fast, hot corners
-     - The ramp now charges an NMOS gate beside the cap_cmim, through rhigh and a 3 um PMOS, and
-       the detector's threshold rises where VT falls. The shortest delay is at least 1.25 times
-       the longest recovery at every corner and crossing (ff_hot_low_supply, at 0.75 before the
-       change, was missed by the review).
-     - recovery_ratio of the settle_delay bench at every corner and crossing; levels_async at
-       the locked corners
-   * - A3
-     - The 3 uW budget of the asynchronous mode cannot be met as designed. The logic takes about
-       3.8 uW with the asynchronous activity, and the analog blocks about 3.6 uW (4.4 uW in the
-       power_async run at tt), so the mode
-       saves almost nothing against the ten-clock mode.
-     - The mode's power row missed
-     - Open. The power row prints the figure, and signoff/pending lists the cuts with their
-       estimates.
-     - power_total_async at tt
-   * - A4
-     - The ten-clock testbench held done low, so the ten-clock logic power left out done's tree,
-       which toggles at every decision in both modes.
-     - power_total about 0.7 uW low
-     - The testbench raises done 2 ns after each decision. The ten-clock logic power went from
-       3.06 to 3.76 uW.
-     - power_total, and the committed logic power held to the flow by the rebuilt check
-   * - A5
-     - Some paths of the loop are not timed: settled to latch, done's fall to go, the decision
-       pin, which samples dp at clk while dp changes at self-timed instants, and the tenth
-       clock's capture of the trial register, which has a 100 ns bound only.
-     - A margin taken on trust
-     - Open, listed in signoff/pending. The tenth clock comes at least 4 us after the last
-       decision at every corner and crossing (decision window).
-     - decision_window at every corner and crossing
-   * - A6
-     - A comment in the final timing session described done's activity wrongly for the
-       ten-clock mode.
-     - Misleads the next change
-     - Rewritten with A4.
-     - none, a comment
-   * - A7
-     - Test mode runs the clocked comparator in both modes, so a tester's thresholds are those of
-       the ten-clock timing and do not show a settling error of the asynchronous mode.
-     - A production test blind to one mode
-     - Open, listed in signoff/pending, and stated in the interface notes.
-     - none yet

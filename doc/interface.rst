@@ -16,8 +16,6 @@ vref       input      1.0 V reference from the bench
 vin        input      0 to 1.0 V, single-ended
 clk        input      1 MHz
 en         input      high: bias on and conversions back to back; low: power-down and reset
-async_en   input      mode, taken while en is low: low for ten clocked decisions, high for
-                      self-timed decisions; must be stable from before en rises until en falls
 test       input      production-test mode
 scan_in    input      forced DAC code in test mode, MSB first
 data[7:0]  output     result, held until the next word
@@ -39,48 +37,6 @@ the clock, so the first conversion starts sampling at the second rising edge aft
 reset, sample, top_rst, valid and the comparator clock are low, and no word is given. en falling
 in mid-conversion abandons that word. en must be low for at least one rising clock edge after the
 supply comes up, because the logic has no reset of its own.
-
-Both modes share the frame of ten clock cycles, the sampling phase and the edge that gives the
-word. The diagram below shows one conversion (S: sampling, b7 to b0: the trials).
-
-.. code-block:: text
-
-   cycle        |  0  |  1  |  2  |  3  |  4  | ... |  9  |  0  |
-   clk          _/~~\__/~~\__/~~\__/~~\__/~~\__ ... _/~~\__/~~\__
-   sample       ~~~~~~~~~~~~\____________________ ... ______/~~~~~
-   ten-clock    latch high in the second half of cycles 2 to 9, one trial a cycle
-                            |b7 |b6 |b5 |b4 |     ...  |b0 |
-   asynchronous all eight trials inside cycles 2 to 5 at every corner
-                            |b7|b6|b5|b4|b3|b2|b1|b0|
-   wake         ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~\___ ... ______/~~~~~
-   data, valid                                              word out at the edge that starts
-                                                            the next sampling phase
-
-Asynchronous decisions
-----------------------
-
-With async_en high the eight trials run self-timed after the edge that ends sampling. The logic
-raises go, and the settling delay (cells/settle_delay.spice) answers with settled 188 to 376 ns
-later, at least 1.25 times the preamplifier's recovery from a saturated trial and several times
-the array's settling at every corner and crossing (settle_delay bench). settled clocks
-the comparator. Its completion detector raises done after both the StrongARM and its SR latch
-have decided, and done registers the decision, sets the next trial on the code lines and drops go,
-which resets the delay and the latch. The loop then starts the next trial. After the eighth
-decision the logic drops wake, which switches off the preamplifier's tail and the latch until
-the next sampling phase. wake rises again at the edge that starts sampling, and the preamplifier
-is awake within 510 ns at every corner (comparator_wake bench).
-
-The trials must end within half of the eight cycles that the frame leaves them (4 us, the
-decision_window row). The levels_async deck measured 1969 ns at tt (schematic with the extracted
-cdac, a `signoff sim` run of the first cut). The word is taken from the trial register at the
-tenth edge as in the ten-clock mode. If a decision never completes, the word holds the bits
-decided so far, a 1 on the pending trial and 0 below it (128 when the MSB never completes), and
-the next conversion starts normally.
-
-In d_cosim the logic's gates have 10 ps delays, so the loop's margin comes from the
-transistors: the delay cell, the comparator and the completion detector. The routed flow times
-done as a clock of the trial register and bounds the other paths of the loop (doc/notes/flow.rst).
-Test mode uses the clocked comparator in both modes.
 
 Power-down
 ----------

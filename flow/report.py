@@ -7,7 +7,6 @@ from pathlib import Path
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
 POWER_CORNER = "typ"
-POWER_RECORDS = {"power": "ten-clock", "async_power": "asynchronous"}
 
 
 class ReportError(Exception):
@@ -32,9 +31,9 @@ def read_text(path):
 
 
 def parse_sta(text):
-    """Worst slack of each check over the corners, its corner and endpoint, and each mode's power."""
+    """Worst slack of each check over the corners, its corner and endpoint, and the power."""
     slacks = {}
-    power = {}
+    power = None
     for number_of_line, line in enumerate(text.splitlines(), 1):
         fields = line.split()
         where = f"timing report line {number_of_line}"
@@ -45,13 +44,13 @@ def parse_sta(text):
             if corner not in CORNERS or check not in CHECKS:
                 raise ReportError(f"{where}: unknown corner or check in '{line}'")
             slacks.setdefault((corner, check), []).append((number(value, where), endpoint))
-        elif fields[0] in POWER_RECORDS and len(fields) == 6:
-            if fields[1] != POWER_CORNER or fields[0] in power:
+        elif fields[0] == "power" and len(fields) == 6:
+            if fields[1] != POWER_CORNER or power is not None:
                 raise ReportError(f"{where}: unexpected power line '{line}'")
             internal, switching, leakage, total = (number(value, where) for value in fields[2:])
             if total <= 0 or abs(internal + switching + leakage - total) > 1e-3 * total:
                 raise ReportError(f"{where}: power parts do not add up to {total}")
-            power[fields[0]] = total
+            power = total
         else:
             raise ReportError(f"{where}: cannot parse '{line}'")
 
@@ -59,9 +58,8 @@ def parse_sta(text):
                if (corner, check) not in slacks]
     if missing:
         raise ReportError("no slack for " + ", ".join(missing))
-    for record, mode in POWER_RECORDS.items():
-        if record not in power:
-            raise ReportError(f"no {mode} power at the {POWER_CORNER} corner")
+    if power is None:
+        raise ReportError(f"no power at the {POWER_CORNER} corner")
 
     worst = {}
     for check in CHECKS:
@@ -110,8 +108,7 @@ def main(argv=None):
     print(f"setup_slack_ns = {worst['setup'][0]:.4f}")
     print(f"hold_slack_ns = {worst['hold'][0]:.4f}")
     print(f"route_violations = {violations}")
-    print(f"logic_power_uw = {power['power'] * 1e6:.4f}")
-    print(f"async_logic_power_uw = {power['async_power'] * 1e6:.4f}")
+    print(f"logic_power_uw = {power * 1e6:.4f}")
     return 0
 
 

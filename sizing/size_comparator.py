@@ -21,9 +21,6 @@ PAIR_W_UM, PAIR_L_UM = 24.0, 1.0
 TAIL_UNIT_W_UM, TAIL_UNIT_L_UM = 8.0, 8.0
 TABLE_L_UM = 4.0                       # longest length in the tables
 LATCH_W_UM, LATCH_L_UM = 1.0, 0.26
-SWITCH_W_UM, SWITCH_L_UM = 6.0, 0.13   # sleep switch above the tail units; the diode has a sixth
-WORST_TAIL_A = 3.05e-6                 # ss_hot_fast_passives, from comparator_dc
-CANCELLER_UNITS = 3
 SINK_W_UM, SINK_L_UM = 1.0, 16.0       # output level is the sinks' VGS at half the tail
 LOAD_SEGMENT_UM = 53.8                 # longest that kept the 0.5 mV memory trial at ff_hot_low_supply
 OUTPUT_PF = 0.020                      # pair drain, sink, latch gate and wire on each output
@@ -117,28 +114,6 @@ def preamplifier():
     return side
 
 
-# SLEEP SWITCH
-def sleep_switch():
-    """Drop across the switch, the tail current it costs, and its leakage when open."""
-    print(f"sleep switch {SWITCH_W_UM}/{SWITCH_L_UM} um")
-    for corner, vdd in CORNERS.items():
-        # the table's sweep ends just below 1 V, which reads the resistance a little high
-        resistance = float(tables.switch_resistance(corner, "pmos", min(vdd, 0.991), SWITCH_W_UM))
-        tail = at_density(corner, "pmos", TABLE_L_UM,
-                          BIAS_A * MIRROR_GAIN / TAIL_UNIT_W_UM * TAIL_UNIT_L_UM / TABLE_L_UM)
-        drop = resistance * TAIL_A
-        curve = tables.device_curve(corner, "pmos", SWITCH_L_UM)
-        leak = float(curve["id_per_um"][0]) * SWITCH_W_UM
-        print(f"{corner:8s} {resistance:.0f} ohm, drop {drop * 1e3:.2f} mV at {TAIL_A * 1e6:.2f} uA "
-              f"({resistance * WORST_TAIL_A * 1e3:.2f} mV at {WORST_TAIL_A * 1e6:.2f} uA), "
-              f"tail {100 * drop * tail['gm_id']:.1f}% low without the diode's own switch, "
-              f"leakage {leak * 1e12:.3g} pA")
-    # A saturated channel holds half the charge of one at zero VDS in weak inversion and two thirds
-    # in strong inversion. The tail units sit between the two at a gm/ID near 20.
-    print(f"charge cancellers: {CANCELLER_UNITS} units against {TAIL_UNITS} tail units, ratio "
-          f"{CANCELLER_UNITS / TAIL_UNITS:.2f} (weak inversion 0.50, strong 0.67)")
-
-
 # INPUT BALANCE
 def balance():
     """cap_cmim that brings vcmh to the top plate's capacitance, from the droop of each node."""
@@ -174,6 +149,5 @@ def offset(side):
 if __name__ == "__main__":
     half_tail = preamplifier()
     offset(half_tail)
-    sleep_switch()
     balance()
     latch(half_tail)

@@ -6,11 +6,8 @@ module sar_ctrl_reset_tb;
   logic       en;
   logic       test;
   logic       scan_in;
-  logic       async_en = 1'b0;
   logic       dp, dn;
-  logic       done = 1'b0;
-  logic       settled = 1'b0;
-  logic       sample, top_rst, latch, go, wake, valid, decision;
+  logic       sample, top_rst, latch, valid, decision;
   logic [7:0] code, data;
   integer     unknown = 0;
   integer     cycle;
@@ -32,9 +29,9 @@ module sar_ctrl_reset_tb;
   end
 
   task automatic check(input string phase);
-    logic [22:0] outputs;
+    logic [20:0] outputs;
     begin
-      outputs = {sample, top_rst, latch, go, wake, code, data, valid, decision};
+      outputs = {sample, top_rst, latch, code, data, valid, decision};
       if ($isunknown(outputs)) begin
         unknown = unknown + 1;
         $display("unknown output in %s at %0t: %b", phase, $time, outputs);

@@ -6,11 +6,8 @@ module sar_ctrl_tb;
   logic       en = 1'b0;
   logic       test = 1'b0;
   logic       scan_in = 1'b0;
-  logic       async_en = 1'b0;
   logic       dp, dn;
-  logic       done = 1'b0;           // completion detector, 1 ns behind dp
-  logic       settled = 1'b0;
-  logic       sample, top_rst, latch, go, wake, valid, decision;
+  logic       sample, top_rst, latch, valid, decision;
   logic [7:0] code, data;
 
   integer     level;                 // input in LSB, 0 to 255
@@ -28,11 +25,6 @@ module sar_ctrl_tb;
   always @(posedge latch) held <= (level >= code);
   assign dp = held;
   assign dn = ~held;
-
-  // The completion detector answers every decision in this mode too, and its edges clock the
-  // logic's done tree, so the power dump carries them.
-  always @(posedge latch) #2 done = 1'b1;
-  always @(negedge latch) #2 done = 1'b0;
 
   // CHECKS
   task automatic expect_word(input integer expected);

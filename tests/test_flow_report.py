@@ -17,7 +17,6 @@ slack fast setup 249.353271 code[5]
 slack fast hold 0.182692 step[3]$_DFFE_PN0P_/RESET_B
 slack fast hold 0.131272 data[3]$_DFFE_PN0P_/D
 power typ 2.75e-6 5.3e-7 5.0e-8 3.33e-6
-async_power typ 3.5e-6 6.0e-7 5.0e-8 4.15e-6
 """
 
 
@@ -25,17 +24,7 @@ def test_known_report():
     worst, power = flow_report.parse_sta(TIMING)
     assert worst["setup"] == (pytest.approx(99.563599), "slow", "reset_sync[1]$_DFF_PN0_/RESET_B")
     assert worst["hold"] == (pytest.approx(0.131272), "fast", "data[3]$_DFFE_PN0P_/D")
-    assert power["power"] == pytest.approx(3.33e-6)
-    assert power["async_power"] == pytest.approx(4.15e-6)
-
-
-def test_modes_are_not_swapped():
-    swapped = TIMING.replace("3.33e-6", "SLOT").replace("4.15e-6", "3.33e-6").replace("SLOT", "4.15e-6")
-    swapped = swapped.replace("2.75e-6 5.3e-7", "SLOT").replace("3.5e-6 6.0e-7", "2.75e-6 5.3e-7")
-    swapped = swapped.replace("SLOT", "3.5e-6 6.0e-7")
-    _, power = flow_report.parse_sta(swapped)
-    assert power["power"] == pytest.approx(4.15e-6)
-    assert power["async_power"] == pytest.approx(3.33e-6)
+    assert power == pytest.approx(3.33e-6)
 
 
 def test_negative_slack_stays_negative():
@@ -52,7 +41,6 @@ def test_worst_corner_in_both_orders(first, second):
         f"slack {first} hold 0.3 c",
         f"slack {second} hold 0.7 d",
         "power typ 1e-6 1e-6 1e-7 2.1e-6",
-        "async_power typ 1e-6 1e-6 1e-7 2.1e-6",
     ]
     worst, _ = flow_report.parse_sta("\n".join(lines))
     assert worst["setup"][:2] == (2.0, second)
@@ -67,12 +55,8 @@ def test_worst_corner_in_both_orders(first, second):
     TIMING + "worst slack 3.0\n",
     "\n".join(line for line in TIMING.splitlines() if "fast setup" not in line),
     "\n".join(line for line in TIMING.splitlines() if not line.startswith("power")),
-    "\n".join(line for line in TIMING.splitlines() if not line.startswith("async_power")),
     TIMING.replace("3.33e-6", "3.33e-3"),
-    TIMING.replace("4.15e-6", "4.15e-3"),
-    TIMING.replace("async_power typ", "async_power fast"),
     TIMING + "power typ 1e-6 1e-6 1e-7 2.1e-6\n",
-    TIMING + "async_power typ 1e-6 1e-6 1e-7 2.1e-6\n",
 ])
 def test_garbled_or_missing_timing_fails(text):
     with pytest.raises(flow_report.ReportError):
@@ -115,7 +99,6 @@ def test_main_prints_figures(tmp_path, capsys):
         "hold_slack_ns = 0.1313",
         "route_violations = 0",
         "logic_power_uw = 3.3300",
-        "async_logic_power_uw = 4.1500",
     ]
 
 

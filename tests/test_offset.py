@@ -25,9 +25,6 @@ bvcmh vcmh 0 v=v(vcm)
 
 .subckt sar_adc vdd vss vref vin en sample_in top_rst_in latch_in
 + code0_in code1_in code2_in code3_in code4_in code5_in code6_in code7_in dp dn
-+ wake_in go_in done settled
-rdone done vss 1meg
-rsettled settled vss 1meg
 bvcm vcm 0 v=0.45*v(vref)
 xsampler vcm sample_in top_rst_in vtop vcmh stand_in_sampler
 bdp dp vss v={dp}

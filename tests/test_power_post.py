@@ -27,12 +27,3 @@ def test_repeated_or_negative_figure_fails():
         power_post.total_power("analog_uw = 4.25\nanalog_uw = 1\n", LOGIC)
     with pytest.raises(measure.MeasureError):
         power_post.total_power("analog_uw = -4.25\n", LOGIC)
-
-
-def test_each_mode_reads_its_own_logic_power():
-    logic = "logic_power_uw = 2.5\nasync_logic_power_uw = 0.75\n"
-    log = "analog_uw = 1.5\n"
-    assert power_post.total_power(log, logic) == (1.5, 2.5, pytest.approx(4.0))
-    assert power_post.total_power(log, logic, "async_logic_power_uw") == (1.5, 0.75, pytest.approx(2.25))
-    with pytest.raises(measure.MeasureError):
-        power_post.total_power(log, "logic_power_uw = 2.5\n", "async_logic_power_uw")

@@ -63,53 +63,28 @@ conversions and leaves out the power-down and test-mode parts. read_vcd
 annotates the block's 27 port pins, and OpenSTA propagates activity to the
 inner nets from there.
 
-Asynchronous decisions
-----------------------
-
-done is a clock of its own with a period of 100 ns, which bounds a decision cycle (a settling
-delay of 188 to 376 ns plus the comparator) from below. It clocks the trial register and the
-count of decisions. The constraints on the self-timed loop are these.
-
-==============================  ========================  ======================================
-Path                            Budget                    Reason
-==============================  ========================  ======================================
-dp, dn into the trial register  arrive 1.0 ns before the  the completion detector holds done at
-                                same edge of done         least 1.0 ns behind dp and dn
-arm into the trial register,    100 ns, no hold check     clk and done have no phase relation,
-trial register into the word                              and a settling delay separates them
-code, go, wake after done       out within 90 ns of done  far inside the next settling delay
-settled to latch                10 ns                     one gate, not checked (below)
-==============================  ========================  ======================================
-
-The first bound is the important one. The trial register takes dp at the same edge of done that
-the decision raises, so done's clock tree and the flop's setup time must fit inside the lag of
-done behind dp. The final timing session sets dp and dn 99 ns after an edge of done, 1.0 ns
-before the next, which stands for that same edge. That bound sits only in the final session:
-in the SDC, or as a setup multicycle of 0, it crashed OpenSTA in the placer's timing repair, so
-the flow places and repairs the block without it.
-
 Results
 -------
-
-From ``bash flow/run.sh`` on the committed RTL (this machine, build/flow):
 
 ==================  ======================  ==============================
 Figure              Value                   Where
 ==================  ======================  ==============================
-setup_slack_ns      0.310                   dp to trial[5], slow
-hold_slack_ns       0.0997                  forced[3], fast
+setup_slack_ns      99.58                   en to the synchronizer, slow
+hold_slack_ns       0.138                   data[2], fast
 route_violations    0                       after detailed routing
-logic_power_uw      3.76                    typical, 1 MHz, ten-clock mode
-async_logic_power   3.80                    typical, 1 MHz, asynchronous
+logic_power_uw      2.98                    typical, 1 MHz, VCD activity
 ==================  ======================  ==============================
 
-Power is read twice, with the activity of the ten-clock testbench and of the asynchronous one.
-In both modes the completion detector raises done at every decision, and done's tree and the
-flops that it clocks take 0.70 uW of the ten-clock figure (3.06 uW when the testbench held done
-low). The asynchronous mode saves the clocked latch enable and holds the code register still,
-but its trial register toggles, so its logic takes about as much as the ten-clock mode. Only the
-forced register of the test mode is clock-gated (``sg13g2_lgcp_1``). The data and code registers
-load once a conversion and still take the clock.
+Away from the en bound, the worst setup slack is 248.5 ns (code[5] at the
+slow corner). The latch gate's hold check has 0.26 ns of slack at the fast
+corner.
+
+The logic power is over the 2.0 uW that the power budget gives the logic. Of
+the 2.98 uW, 2.23 uW is internal power of the flip-flops, almost all of it
+from their clock pins, and 0.52 uW is the clock tree. The data and forced
+registers (16 flip-flops) load only once a conversion or in test mode, so
+gating their clocks in the RTL would save about 0.9 uW. The flow adds no clock
+gates, and the platform marks its clock-gate cells as don't-use.
 
 Problems met
 ------------
@@ -135,9 +110,4 @@ Problems met
   error, and power then falls back to the default activity. run.sh fails
   unless at least one pin was annotated.
 - With ``sg13g2_buf_4`` in the clock tree, the logic took 3.33 uW. With
-  ``sg13g2_buf_1`` it took 2.98 uW, and the hold slack stayed near 0.13 ns.
-- With done's same-edge bound in the SDC, OpenSTA crashed (signal 11 in its generated-clock
-  source paths) during timing-driven global placement, both as an input delay of 99 ns and as a
-  setup multicycle of 0. The bound is applied in the final timing session only.
-- The ten-clock testbench held done low, so the ten-clock logic power left out done's tree
-  (3.06 uW). The testbench now raises done 2 ns after each decision, and the figure is 3.76 uW.
+  ``sg13g2_buf_1`` it takes 2.98 uW, and the hold slack stays near 0.13 ns.

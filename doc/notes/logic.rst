@@ -42,7 +42,7 @@ The header is an sg13_lv PMOS of 40/0.5 um in eight fingers. Its gate is en inve
 while en is low. At the same width, the 0.5 um channel cut the off current of the logic through
 the header, with the switch's own gates, from 11.7 nA (0.13 um) to 3.4 nA at tt, 85 C, in a deck
 of the logic and the switch alone. The header passes 51 uA for a 10 mV drop at ss_cold, about
-200 Ohm, against the logic's average of about 3.1 uA at 1 MHz (3.76 uW from the flow).
+200 Ohm, against the logic's average of about 2.5 uA at 1 MHz (2.98 uW from the flow).
 
 Four NMOS gate capacitors of 5/5 um on vdd_logic carry the clock edges. They sit on the switched
 side, so they draw nothing in power-down. While en is high their gate current is 15.5 nA each at

@@ -14,12 +14,7 @@ loaded preamplifier with a StrongARM latch decides each bit. The comparator's re
 carries about the capacitance of the top plate, so that a supply droop moves both inputs alike.
 The cdac is drawn by a gdstk script, passes the kit's DRC and LVS, and every bench simulates its
 extracted netlist. The logic is synthesisable SystemVerilog with a production-test mode that
-bisects a major carry's threshold in about 30 clocks without a histogram. A second mode, chosen
-by the pin async_en while en is low, runs the eight decisions self-timed after sampling: a
-settling delay (an rhigh resistor and a PMOS charging a cap_cmim and an NMOS gate) holds each
-decision until the array and the preamplifier have settled, the comparator's completion detector
-ends it, and the comparator's preamplifier and latch sleep from the eighth decision until the next sample. The frame and the
-interface are those of the ten-clock mode.
+bisects a major carry's threshold in about 30 clocks without a histogram.
 
 ```
             vref ──┬──────────────────────────────────────┐
@@ -29,10 +24,8 @@ interface are those of the ten-clock mode.
  vcm_buffer ────── vcmh ──────────────────────────────► comparator ─► dp, dn
           ▲ ibias_vcm              │                    ▲ ibias
   en ──► bias_vgsr ────────────────┼────────────────────┘
- clk ──► sar_ctrl ◄── dp, dn, done │
-async_en ─►│ ├─► sample, top_rst, code[7:0], latch clock
-           ├─► go ─► settle_delay ─► settled ─► sar_ctrl (asynchronous mode)
-           ├─► wake ─► comparator's preamplifier and latch on
+ clk ──► sar_ctrl ◄── dp, dn       │
+           ├─► sample, top_rst, code[7:0], latch clock
            └─► data[7:0], valid, decision   ◄── test, scan_in
 ```
 
@@ -56,17 +49,6 @@ The power-down row is the whole macro on transistors at tt and 85 C with en low:
 blocks, the hold gates on the lines into them, the logic's supply switch and the routed logic as
 a SPICE netlist of the kit's cells. The logic draws nothing in d_cosim, so the power row adds the
 routed flow's estimate of the logic's power to the analog power on transistors.
-
-The asynchronous mode's rows are new since that run, and so are the completion detector's delay
-cells and the redesigned settling delay in the comparator's and the delay's benches. Single
-`signoff sim` runs on the schematic with the extracted cdac read: every one of the 16 codes exact
-at tt with a decision window of 2309 ns (levels_async), the stuck decision's word exact at tt,
-and 8.17 uW at tt in the asynchronous mode (power_async: 4.38 uW analog and 3.80 uW of logic),
-which misses its 3 uW row and is listed in `signoff/pending`. At ss_cold and ff_hot the Icarus
-shim of d_cosim printed "time reversal" at self-timed edges of the loop, which voids those
-levels_async runs; they stand in `signoff/pending` with 'tool:' reasons. The ten-clock mode's logic power is
-now taken with done's activity (3.76 uW against 3.06 uW), so power_total moves from 7.70 to about
-8.4 uW.
 
 CI runs over its 40-minute aim. In the run above `.ci/run` took 5527 s of wall time on a machine
 that also carried three other simulations: the converter's configuration 4507 s, the drawn cdac
