@@ -87,7 +87,7 @@ that starts the next conversion, and valid is high for that one cycle. vin may c
 valid is seen, because the following conversion samples for two whole cycles.
 
 en is synchronised by two flip-flops. It resets the logic at once when it falls and is released on
-the clock, so the first conversion starts sampling at the second rising edge after en rises. A
+the clock, so the first conversion starts sampling at the third rising edge after en rises. A
 conversion that is running when en falls is abandoned. en must be low for at least one rising
 clock edge after the supply comes up, because the logic has no reset of its own.
 
@@ -160,7 +160,8 @@ Results
 Every row of the specification and of the project is listed below with its limit and the worst
 figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -20 C with the wcs
 passives, ff_hot at 1.32 V and 85 C with the bcs passives) and over the mismatch samples where
-the row has them. Where names the corner, sample or condition of the worst figure, and From
+the row has them. The 16 DC levels of the code-error rows are the centres of 16 codes from 1.5
+to 254.5 LSB, converted on a staircase that alternates low and high. Where names the corner, sample or condition of the worst figure, and From
 says what was simulated:
 
 - schematic: every block is a schematic of transistors with junction areas and estimated wire

@@ -33,7 +33,7 @@ cycles 2 to 9, and the logic takes each decision at the next rising edge. The wo
 data at the rising edge that starts the next conversion, and valid is high for that one cycle.
 
 en is the logic's reset through a two-flop synchronizer. It is asserted at once and released on
-the clock, so the first conversion starts sampling at the second rising edge after en rises. In
+the clock, so the first conversion starts sampling at the third rising edge after en rises. In
 reset, sample, top_rst, valid and the comparator clock are low, and no word is given. en falling
 in mid-conversion abandons that word. en must be low for at least one rising clock edge after the
 supply comes up, because the logic has no reset of its own.
@@ -50,7 +50,7 @@ while en is low, so the word must be read before en falls.
 When en rises, the header charges the logic's supply, and the logic's reset is released only
 once that supply has passed the threshold of the gate that releases it. That release lags en by
 about 2.3 ns at ss_cold, well inside the 100 ns that the logic's timing constraints allow en, so
-the first conversion still starts sampling at the second rising edge after en rises.
+the first conversion still starts sampling at the third rising edge after en rises.
 
 Test mode
 ---------
