@@ -104,6 +104,16 @@ def run_deck(name, deck, post=None):
 
 
 # PARAMETERS
+def msb_settle(data, vref):
+    """Settling time of the one MSB trial of the model's run to a quarter of vref's LSB, and its step."""
+    time, top, sample = data[:, 0], data[:, 1], data[:, 2]
+    edges = dac_settle_post.falling_edges(time, sample)
+    if len(edges) != 1:
+        raise BenchError(f"the settling run has {len(edges)} falls of sample, expected one")
+    step = top[-1] - measure.value_at(time, top, edges[0])
+    return measure.settle_time(time, top, edges[0], vref / sar_model.CODES / 4), step
+
+
 def block_parameters():
     vref = float(os.environ["SIGNOFF_VREF"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -120,12 +130,11 @@ def block_parameters():
     track = measure.read_wrdata(folder / "track.dat", columns=1 + sar_model.LINES)
     levels, delays = fit.tracking_table(sampler_track_post.delays(track), vref)
 
-    folder, settle = run_deck("model_settle", "benches/model_settle.sp", "benches/dac_settle_post.py")
+    folder, settle = run_deck("model_settle", "benches/model_settle.sp")
     data = measure.read_wrdata(folder / "settle.dat", columns=2)
-    edge = dac_settle_post.falling_edge(data[:, 0], data[:, 2])
-    step = data[-1, 1] - measure.value_at(data[:, 0], data[:, 1], edge)
+    settle_s, step = msb_settle(data, vref)
     holdoff = fit.figure(settle, "holdoff_ns", "the settling run") * 1e-9
-    tau = fit.settle_tau(fit.figure(settle, "msb_settle_ns", "the settling run") * 1e-9, holdoff, step, vref)
+    tau = fit.settle_tau(settle_s, holdoff, step, vref)
 
     return sar_model.Parameters(
         corner=os.environ["SIGNOFF_CORNER"],

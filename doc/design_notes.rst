@@ -595,6 +595,48 @@ DAC
   preamplifier's output on that side falls to 0 V with a time constant of about 70 ns and pulls
   vtop down by 2.5 mV through the input device's gate-drain capacitance. The row holds with
   74 ns to spare, so the circuit is unchanged.
+- dac_settle sampled 0 V only, and its post script refused a downward step of vtop, so a
+  full-scale input was never measured. With 1.0 V sampled the MSB trial throws vtop from 0.45 V
+  to about 0 V and drove the preamplifier's 24/1 um vtop device into triode. The step dragged
+  the tail from 0.92 to 0.62 V through that device's gate, the 1.3 uA tail current took about
+  250 ns to recharge the tail and the channel, and the gate carried the recovery onto vtop,
+  32 mV below its final value 50 ns after sample fell (ss_cold, -20 C). Held to a quarter of
+  vtop's code step the MSB took 312 ns there, and 768 and 879 ns at ff_cold_high_supply and
+  ff_cold_low_supply (signoff sim, schematic with the extracted cdac). The deck now runs the MSB
+  trial at 0 V and at full scale, and two inputs near vref/2 give the code step. The attempts
+  below ran in plain ngspice on copies of the deck's netlist at each corner, with the first two
+  frames and a band of 0.8 mV (full-scale case, ns):
+
+  ===================================  =======  ==================  ===================
+  Change                               ss_cold  ff_cold_low_supply  ff_cold_high_supply
+  ===================================  =======  ==================  ===================
+  none                                 314      891                 791
+  seventh tail unit                    255
+  2 pF from the tail to vss            173      784                 730
+  3 pF from the tail to vss            41       788                 746
+  NMOS diodes (2/0.13 um) across the   862      448                 363
+  outputs
+  pair 12/0.5 um                       101      321                 194
+  pair 12/0.5 um, 0.75 pF              42       39                  23
+  pair 12/1 um, 2 pF                   42       552                 429
+  2 pF, NMOS diode (1/64 um) on cm     226      452
+  ===================================  =======  ==================  ===================
+
+  The tail capacitor stops the dip, and a smaller gate carries less of what the tail does
+  afterwards. The diodes kept cm still but pulled the tail to the output level, and the tail
+  rang. The 12/0.5 um pair with 0.75 pF met every corner and crossing but ff_hot_low_supply, yet
+  its offset read 1.99 mV sigma at tt against the 2 mV row (signoff sim, eight samples), and one
+  sample at ff_hot_low_supply fell outside the offset bench's ramp. The 12/1 um pair with 2 pF
+  read 2.26 mV sigma at ff_hot_low_supply against the same row. The comparator therefore keeps
+  its 24/1 um pair and carries 3.0 pF from the tail to vss (XCTAIL). At the ff cold crossings
+  the tail still drifts by about 28 mV over the first microsecond as cm settles, because the
+  vcmh device is left with a small and shrinking share of the tail current (comparator notes),
+  and those crossings stay open.
+- At ff_hot_low_supply vtop rises by about 4 mV/us after the full-scale step, whatever the
+  comparator does. The top plate's NMOS switch to vcm (3.2/0.13 um) has 0 V on its gate and
+  vtop near 0 V on its source, and leaks at 85 C on fast devices. In copies of that run's
+  netlist vtop drifted the same with the preamplifier's gate moved to vcmh, and settled in 35 ns
+  with that switch's vtop terminal moved off vtop. This case is open as well.
 
 Comparator
 ----------

@@ -96,3 +96,34 @@ def test_run_deck_fails_on_an_error_line_or_exit_status(tmp_path, monkeypatch, o
     fake_ngspice(tmp_path, monkeypatch, output, status)
     with pytest.raises(model_run.BenchError, match=f"exited with {status}"):
         model_run.run_deck("one", "benches/one.sp")
+
+
+def settle_record(tau=2e-9, step=0.46, falls=1):
+    import numpy as np
+    time = np.arange(0, 3e-6, 0.5e-9)
+    sample = np.zeros_like(time)
+    for fall in [1e-6 + 1e-6 * k for k in range(falls)]:
+        sample = np.where((time > fall - 0.5e-6) & (time < fall), 1.2, sample)
+    start = 1e-6 + 10e-9
+    elapsed = np.maximum(time - start, 0.0)
+    top = 0.45 + np.where(time > start, step * (1 - np.exp(-elapsed / tau)), 0.0)
+    return np.column_stack([time, top, sample])
+
+
+def test_model_settle_of_a_known_exponential():
+    import math
+    settle, step = model_run.msb_settle(settle_record(), 1.0)
+    assert step == pytest.approx(0.46, rel=1e-3)
+    assert settle == pytest.approx(10e-9 + 2e-9 * math.log(0.46 * 1024), abs=0.6e-9)
+    # the band follows vref, a quarter of its LSB
+    half, _ = model_run.msb_settle(settle_record(), 0.5)
+    assert half - settle == pytest.approx(2e-9 * math.log(2), abs=0.6e-9)
+
+
+def test_model_settle_needs_exactly_one_trial():
+    with pytest.raises(model_run.BenchError):
+        model_run.msb_settle(settle_record(falls=2), 1.0)
+    data = settle_record()
+    data[:, 2] = 0.0
+    with pytest.raises(Exception):
+        model_run.msb_settle(data, 1.0)

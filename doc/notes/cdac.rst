@@ -140,27 +140,66 @@ line's units and is part of each bit's weight, and 166 to 201 fF between the
 neighbouring tracks of bits 5, 6 and 7, which loads only their switches.
 
 `signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold` runs the
-whole converter with the extracted cdac. The MSB settles to a quarter LSB in
-126.1 ns at -20 C and 67.8 ns at 85 C (limit 200 ns). The hold-off takes
-24.6 ns and 19.5 ns of this. The same run on the schematic gave 135.0 ns and
-88.8 ns. With `levels --corner tt` the extracted cdac converts all 16
-levels with zero code error, in 213.8 s of CPU against 210.3 s for the
-schematic in a run just before it on the same loaded machine.
+whole converter with the extracted cdac at -20 C and 85 C. With
+`levels --corner tt` the extracted cdac converts all 16 levels with zero code
+error, in 213.8 s of CPU against 210.3 s for the schematic in a run just
+before it on the same loaded machine.
 
 MSB settling
 ------------
 
 The bench drives sample_in, top_rst_in and code7_in of the top level from
-sources with 2 ns edges, holds the latch clock low and samples 0 V behind
-1 kohm. The MSB trial therefore throws vtop from 0.45 V to 0.91 V, and vtop
-is within 2.5 mV of its final value 24 ns after the hold-off ends. The rest
-of the settle time is the preamplifier. With vtop at
-0.91 V the input device on vtop turns off, and its output node falls from
-0.67 V to 0 V through its 805 kohm load with a time constant of about 70 ns
-at ss_cold. That node pulls vtop down by 2.5 mV through the device's
-gate-drain capacitance. vcmh rises by 56 mV over the same time, through the
-preamplifier's common source node and the 36 fF between the vtop and vcmh
-straps of neighbouring rows.
+sources with 2 ns edges and holds the latch clock low, so the preamplifier
+loads vtop and vcmh as it does before the first decision. It runs four
+frames of two sampling cycles and one MSB trial, with the input behind
+1 kohm:
+
+- 0 V, where the trial throws vtop from 0.45 V up to about 0.91 V;
+- full scale (1.0 V), where it throws vtop down to about 0 V;
+- 2 LSB below and 2 LSB above vref/2, which leave vtop near vcmh.
+
+vtop's step for one code near the threshold is a quarter of the change of
+vtop - vcmh between the last two frames. It is read against vcmh because the
+Vcm that both nodes sample still carries the earlier frames' steps, and it is
+about 2.8 mV for the 3.9 mV of an input LSB at ss_cold, because the top
+plate's parasitics and the comparator's gate share the charge. Each trial settles
+when vtop last leaves a band of a quarter of that step around its value 1 us
+after sample falls. msb_settle_ns is the worse of the two trials and holds
+the specification's row, and msb_settle_full_ns holds the full-scale trial
+alone in a project row.
+
+The figures below are from `signoff sim` on the schematic with the extracted
+cdac, one run at each corner and crossing.
+
+=====================  ========  ==========  =========
+Corner                 0 V (ns)  1.0 V (ns)  Step (mV)
+=====================  ========  ==========  =========
+ss_cold, -20 C         59.9      40.5        2.82
+ss_cold, 85 C          43.7      36.3        2.99
+ss_cold_fast_passives  36.4      128.7       2.66
+ff_hot_low_supply      67.2      614.2       3.21
+ss_hot                 172.1     127.1       2.91
+ss_hot_fast_passives   140.5     117.4       2.84
+ff_cold_low_supply     81.7      798.1       3.02
+ff_cold_high_supply    72.8      763.3       2.93
+=====================  ========  ==========  =========
+
+The hold-off takes 24.6 ns of the 59.9 ns at ss_cold and -20 C. With 0 V
+sampled the vtop device turns off and its output node falls to about 0 V,
+while the vcmh device takes the whole tail current and the tail rises
+towards vdd. The tail capacitor makes that rise slow, and the vtop device's
+gate, though off, couples part of it onto vtop. This sets the 0 V figures at
+the hot crossings. With full scale the vtop device goes into triode, and the
+tail capacitor holds the tail through the step (comparator notes,
+Full-scale input).
+
+At the two ff cold crossings the tail drifts by about 28 mV over the first
+microsecond of the full-scale trial as the preamplifier's load settles, and
+vtop by about 3.4 mV, so those trials miss 200 ns and are open items. At
+ff_hot_low_supply the top plate's NMOS switch to vcm, with 0 V on its gate
+and vtop near 0 V on its source, leaks vtop up by about 4 mV/us at 85 C on
+fast devices, whatever the comparator does (design notes, DAC). That trial
+is open as well.
 
 Row limits
 ----------

@@ -68,8 +68,9 @@ Some notes on these fits:
 - kT/C uses the array's capacitance only, without the comparator's gates, which errs toward
   more noise.
 - The terminating unit is taken as one mean unit of the bits, as in the weights bench.
-- model_settle is the dac_settle deck with steps of up to 1 ns instead of 0.1 ns. At tt it gave
-  a time constant of 4.38 ns against 4.46 ns from dac_settle, in 32 s of CPU against 187 s.
+- model_settle is the first frame of the dac_settle deck alone, the MSB trial with 0 V sampled,
+  and the bench reads its settling time to a quarter of vref/256. The full-scale trial is not
+  in the fit. At ss_cold it settles within the 0 V trial's time (cdac notes).
 
 The tracking delay and the supply step enter only through the input record. The sine carries
 its slope, the ramp and the 16 levels have none, and every record here holds the supply
