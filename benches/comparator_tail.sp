@@ -35,14 +35,11 @@ save @n.xdut.xmt1.nsg13_lv_pmos[ids] @n.xdut.xmt2.nsg13_lv_pmos[ids] @n.xdut.xmt
 * SUPPLY STEPS
 * A DC sweep leaves the SR latch at its metastable point, where it draws crowbar current, so
 * each supply gets a transient with one decision and the current is read with the latch at rest.
-* Steps are held to 1 ns, because with a capacitor on the preamplifier's tail one supply point at
-* ss_hot_fast_passives stopped on "timestep too small" at vtop on the clock edge with the default
-* limit of 5 ns.
 let supply = 1.08
 while supply lt 1.3201
   alter vdd dc = $&supply
   alter vlogic dc = $&supply
-  tran 5n 3u 0 1n
+  tran 5n 3u
   let tail_i = @n.xdut.xmt1.nsg13_lv_pmos[ids] + @n.xdut.xmt2.nsg13_lv_pmos[ids] + @n.xdut.xmt3.nsg13_lv_pmos[ids] + @n.xdut.xmt4.nsg13_lv_pmos[ids] + @n.xdut.xmt5.nsg13_lv_pmos[ids] + @n.xdut.xmt6.nsg13_lv_pmos[ids]
   let tail_a = -1
   let diode_a = -1

@@ -46,10 +46,6 @@ xadc vdd 0 vref vin en sample_in top_rst_in latch_in
 
 * A 1 Tohm shunt on every node, as in the offset bench, for the operating point at ss_cold.
 .option rshunt=1e12
-* A current tolerance of 10 pA, as in the offset and power-up decks, because with the tail
-* capacitor on the preamplifier the run at ff_hot stopped on "timestep too small" at the latch
-* edge, in a kit buffer on en.
-.option abstol=1e-11
 
 .control
 set num_threads=1

@@ -21,13 +21,8 @@ XMT6 tail pbias vdd vdd sg13_lv_pmos w=8u l=8u as=2.72p ad=2.72p ps=16.68u pd=16
 
 * PREAMPLIFIER
 * The pair's well goes to vdd: the body effect lifts the tail, which leaves the pair room to saturate.
-* A full-scale MSB trial throws vtop to 0 V and drives the vtop device into triode, and the step
-* drags the tail down through its gate. The capacitor holds the tail through the step, so that
-* the tail current does not spend a few hundred ns bringing it back while the gate couples the
-* recovery onto vtop.
 XMIT outa vtop tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u    ; weak inversion, gm/ID 29 at tt
 XMIC outb vcmh tail vdd sg13_lv_pmos w=24u l=1u as=8.16p ad=8.16p ps=48.68u pd=48.68u
-XCTAIL tail vss cap_cmim w=44.7u l=44.7u                                                     ; 3.0 pF, eight times the vtop device's gate
 
 * LOADS
 * The loads meet at cm, which gates both sinks. Each sink then carries half the tail, so the

@@ -162,9 +162,9 @@ figure over the corners (tt at 1.2 V and 27 C, ss_cold at 1.08 V and -20 C with 
 ff_hot at 1.32 V and 85 C with the bcs passives) and over the mismatch samples where the row has
 them. The 16 DC levels of the code-error rows are the centres of 16 codes from 1.5 to 254.5 LSB,
 converted on a staircase that alternates low and high. The MSB settling row takes the worse of a
-0 V and a full-scale (1.0 V) input, and its worst is the 0 V input at ss_cold and -20 C. The
-full-scale input also has a row of its own. Where names the corner, sample or condition of the
-worst figure, and From says what was simulated:
+0 V and a full-scale (1.0 V) input, and its worst is the full-scale input at ss_cold and -20 C.
+The full-scale input also has a row of its own. Where names the corner, sample or condition of
+the worst figure, and From says what was simulated:
 
 - schematic: every block is a schematic of transistors with junction areas and estimated wire
   loads;

@@ -600,10 +600,11 @@ DAC
   to about 0 V and drove the preamplifier's 24/1 um vtop device into triode. The step dragged
   the tail from 0.92 to 0.62 V through that device's gate, the 1.3 uA tail current took about
   250 ns to recharge the tail and the channel, and the gate carried the recovery onto vtop,
-  32 mV below its final value 50 ns after sample fell (ss_cold, -20 C). Held to a quarter of
-  vtop's code step the MSB took 312 ns there, and 768 and 879 ns at ff_cold_high_supply and
-  ff_cold_low_supply (signoff sim, schematic with the extracted cdac). The deck now runs the MSB
-  trial at 0 V and at full scale, and two inputs near vref/2 give the code step. The attempts
+  32 mV below its final value 50 ns after sample fell (ss_cold, -20 C). The deck now runs the
+  MSB trial at 0 V and at full scale, and two inputs near vref/2 give the code step. Held to a
+  quarter of that step the full-scale trial takes 330.0 ns at ss_cold and -20 C and 253.4 ns at
+  85 C (signoff sim, schematic with the extracted cdac), and misses at four crossings (cdac
+  notes). The attempts
   below ran in plain ngspice on copies of the deck's netlist at each corner, with the first two
   frames and a band of 0.8 mV (full-scale case, ns):
 
@@ -623,20 +624,28 @@ DAC
   ===================================  =======  ==================  ===================
 
   The tail capacitor stops the dip, and a smaller gate carries less of what the tail does
-  afterwards. The diodes kept cm still but pulled the tail to the output level, and the tail
-  rang. The 12/0.5 um pair with 0.75 pF met every corner and crossing but ff_hot_low_supply, yet
-  its offset read 1.99 mV sigma at tt against the 2 mV row (signoff sim, eight samples), and one
-  sample at ff_hot_low_supply fell outside the offset bench's ramp. The 12/1 um pair with 2 pF
-  read 2.26 mV sigma at ff_hot_low_supply against the same row. The comparator therefore keeps
-  its 24/1 um pair and carries 3.0 pF from the tail to vss (XCTAIL). At the ff cold crossings
-  the tail still drifts by about 28 mV over the first microsecond as cm settles, because the
-  vcmh device is left with a small and shrinking share of the tail current (comparator notes),
-  and those crossings stay open.
+  afterwards, but each change that met the settling row missed another. The diodes kept cm
+  still but pulled the tail to the output level, and the tail rang. The 12/0.5 um pair with
+  0.75 pF met every corner and crossing but ff_hot_low_supply, yet its offset read 1.99 mV sigma
+  at tt against the 2 mV row (signoff sim, eight samples), and one sample at ff_hot_low_supply
+  fell outside the offset bench's ramp. The 12/1 um pair with 2 pF read 2.26 mV sigma at
+  ff_hot_low_supply against the same row. The 24/1 um pair with 3.0 pF met the locked corners
+  (59.9 ns), but in the whole CI run at commit 000684f the first word after power-up at
+  mid-scale read 192 for 128 at ff_cold_low_supply: the 0.72 uA tail took about 7.5 us after en
+  to charge 3 pF, and bit 6 was decided with the tail at 0.6 V. With that capacitor two tt mismatch samples of the levels
+  deck and the model's droop_hold run with the planted array fault also stopped on "timestep
+  too small" at vref. At the ff cold crossings the tail still drifts by about 28 mV over the
+  first microsecond as cm settles, because the vcmh device is left with a small and shrinking
+  share of the tail current after the step (0.13 falling to 0.04 uA of 0.72 uA).
+
+  The comparator is therefore unchanged, and the settling row is open with its best figure on
+  the unchanged circuit. A mend has to hold the tail through the step without slowing its
+  wake-up, and keep the vcmh device's share of the current in overdrive away from zero.
 - At ff_hot_low_supply vtop rises by about 4 mV/us after the full-scale step, whatever the
   comparator does. The top plate's NMOS switch to vcm (3.2/0.13 um) has 0 V on its gate and
   vtop near 0 V on its source, and leaks at 85 C on fast devices. In copies of that run's
   netlist vtop drifted the same with the preamplifier's gate moved to vcmh, and settled in 35 ns
-  with that switch's vtop terminal moved off vtop. This case is open as well.
+  with that switch's vtop terminal moved off vtop.
 
 Comparator
 ----------

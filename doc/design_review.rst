@@ -191,11 +191,11 @@ carries.
        and hold the step to 100 ns, for 1.5% more CPU at tt.
      - powerup at four input levels from 64 mV to 1.0 V, at every corner
    * - V9
-     - dac_settle sampled 0 V only. At full scale the tail's recovery held vtop 32 mV off, and the
-       MSB took 312 ns.
+     - dac_settle sampled 0 V only. At full scale the tail's recovery holds vtop 32 mV off, and the
+       MSB takes 330 ns.
      - Locked row missed
-     - 3.0 pF from the preamplifier tail to vss
-     - dac_settling and dac_settling_full_scale; ff_cold crossings open
+     - None yet. Nine attempts each missed another row (design notes)
+     - dac_settling and dac_settling_full_scale, open
 
 Review of the balanced comparator inputs and the drawn cdac
 -----------------------------------------------------------

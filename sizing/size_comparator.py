@@ -31,11 +31,6 @@ VTOP_DROOP_MV, VCMH_DROOP_MV = 8.0, 21.6
 VCMH_PF = 0.65                         # 64 array units, the pair's gate, the switch and the wire
 CMIM_FF_UM2 = 1.5
 
-# full-scale MSB trial; the capacitor's value comes from dac_settle at ss_cold and the crossings
-COX_FF_UM2 = 15.4                      # tox of 2.24 nm in the kit's lv model
-MSB_STEP_V = 0.45
-TAIL_CAP_PF = 3.0
-
 RHIGH_SHEET = 1360.0
 RHIGH_W_UM = 0.5
 RHIGH_BENDS = 9
@@ -127,16 +122,6 @@ def balance():
     print(f"balance capacitor on vcmh: {added:.2f} pF, cap_cmim {side:.1f} um x {side:.1f} um")
 
 
-# TAIL CAPACITOR
-def tail_capacitor():
-    """Tail dip when a full-scale MSB trial throws vtop down across the vtop device's gate."""
-    gate = COX_FF_UM2 * PAIR_W_UM * PAIR_L_UM * 1e-3
-    dip = MSB_STEP_V * gate / (gate + TAIL_CAP_PF)
-    side = math.sqrt(TAIL_CAP_PF * 1e3 / CMIM_FF_UM2)
-    print(f"tail capacitor {TAIL_CAP_PF:.1f} pF (cap_cmim {side:.1f} um x {side:.1f} um): a {MSB_STEP_V} V step "
-          f"on {gate * 1e3:.0f} fF of gate moves the tail by {dip * 1e3:.0f} mV")
-
-
 # LATCH
 def latch(side):
     print("latch pair overdrive at the preamp output level")
@@ -165,5 +150,4 @@ if __name__ == "__main__":
     half_tail = preamplifier()
     offset(half_tail)
     balance()
-    tail_capacitor()
     latch(half_tail)

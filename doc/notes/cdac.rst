@@ -174,32 +174,30 @@ cdac, one run at each corner and crossing.
 =====================  ========  ==========  =========
 Corner                 0 V (ns)  1.0 V (ns)  Step (mV)
 =====================  ========  ==========  =========
-ss_cold, -20 C         59.9      40.5        2.82
-ss_cold, 85 C          43.7      36.3        2.99
-ss_cold_fast_passives  36.4      128.7       2.66
-ff_hot_low_supply      67.2      614.2       3.21
-ss_hot                 172.1     127.1       2.91
-ss_hot_fast_passives   140.5     117.4       2.84
-ff_cold_low_supply     81.7      798.1       3.02
-ff_cold_high_supply    72.8      763.3       2.93
+ss_cold, -20 C         56.0      330.0       2.82
+ss_cold, 85 C          42.3      253.4       2.99
+ss_cold_fast_passives  35.6      182.5       2.66
+ff_hot_low_supply      61.9      734.8       3.21
+ss_hot                 36.0      204.8       2.91
+ss_hot_fast_passives   30.6      169.0       2.84
+ff_cold_low_supply     72.7      897.0       3.02
+ff_cold_high_supply    62.5      802.7       2.93
 =====================  ========  ==========  =========
 
-The hold-off takes 24.6 ns of the 59.9 ns at ss_cold and -20 C. With 0 V
-sampled the vtop device turns off and its output node falls to about 0 V,
-while the vcmh device takes the whole tail current and the tail rises
-towards vdd. The tail capacitor makes that rise slow, and the vtop device's
-gate, though off, couples part of it onto vtop. This sets the 0 V figures at
-the hot crossings. With full scale the vtop device goes into triode, and the
-tail capacitor holds the tail through the step (comparator notes,
-Full-scale input).
+With 0 V sampled the hold-off takes 24.6 ns of the 56.0 ns at ss_cold and
+-20 C, and the rest is the preamplifier's vtop device turning off, whose
+output node then falls to about 0 V and pulls vtop down through the
+device's gate-drain capacitance.
 
-At the two ff cold crossings the tail drifts by about 28 mV over the first
-microsecond of the full-scale trial as the preamplifier's load settles, and
-vtop by about 3.4 mV, so those trials miss 200 ns and are open items. At
+The full-scale trial misses the specification's 200 ns at both ends of the
+temperature range, and the row is open. The vtop device goes into triode,
+the step drags the preamplifier's tail down by about 0.3 V through its gate,
+and the tail current takes some 250 ns to restore it while the gate pulls
+vtop along (comparator notes). At the ff cold crossings the tail's level
+then drifts for about a microsecond as the loads settle. At
 ff_hot_low_supply the top plate's NMOS switch to vcm, with 0 V on its gate
-and vtop near 0 V on its source, leaks vtop up by about 4 mV/us at 85 C on
-fast devices, whatever the comparator does (design notes, DAC). That trial
-is open as well.
+and vtop near 0 V on its source, also leaks vtop up by about 4 mV/us at
+85 C on fast devices (design notes, DAC).
 
 Row limits
 ----------

@@ -23,7 +23,6 @@ XMBP        pbias    pbias    vdd     8/8       diode of the tail mirror
 XMT1..XMT6  tail     pbias    vdd     8/8       tail units, 1.41 uA in all at tt
 XMIT        outa     vtop     tail    24/1      pair, well on vdd
 XMIC        outb     vcmh     tail    24/1      pair, well on vdd
-XCTAIL      tail     (vss)            44.7/44.7 cap_cmim, 3.0 pF, holds the tail
 XRA, XRB    outa/b   (cm)             0.5, b=9  rhigh loads, 10 segments of 53.8 um
 XMSA        outa     cm       vss     1/16      sink, sets the output level
 XMSB        outb     cm       vss     1/16      sink, sets the output level
@@ -60,26 +59,13 @@ Full-scale input
 
 With a full-scale input (1.0 V) the MSB trial throws vtop from 0.45 V to about 0 V. The vtop
 device then turns hard on and goes into triode, its output rises to the tail and the other
-output falls to about 0 V. Side a's load then sinks most of the tail current, and the vcmh
-device holds the tail with the rest, at vcmh plus its VSG. In triode the vtop device couples its
-whole channel (about 370 fF) to vtop, so every move of the tail after the step reaches vtop,
-scaled by the gate's share of vtop's capacitance, about a tenth.
-
-Without XCTAIL the step would drag the tail down by about 0.3 V through the gate, and the tail
-current would take some 250 ns to restore it while the gate pulled vtop by up to 32 mV (ss_cold).
-The 3.0 pF hold the tail within about 50 mV through the step (sizing script). The capacitor carries
-no differential signal, because the tail is the pair's common source.
-
-What the capacitor cannot hold is the slow drift of the tail's final level. The sinks' gate node cm
-follows the new output levels through the loads for about a microsecond, side a's sink grows with
-it, and the vcmh device's share shrinks. At ff_cold_low_supply that share is 0.13 uA of the 0.72 uA
-tail after the step and 0.04 uA a microsecond later, and the tail drifts down by 28 mV. Through the
-gate that moves vtop by 3.4 mV, so the MSB misses its 200 ns at the ff cold crossings (cdac notes).
-A smaller gate carries less of the drift, but a 12/1 um pair read an offset of 2.26 mV sigma (eight
-samples) at
-ff_hot_low_supply against the 2 mV row, and a 12/0.5 um pair 1.99 mV at tt, so the pair is
-unchanged. The load's split of the current in overdrive, which rests on the small difference
-between the tail current and side a's sink, is an open item.
+output falls to about 0 V. The step drags the tail down by about 0.3 V through the device's
+gate, and the tail current takes some 250 ns to restore it while the gate, about a tenth of
+vtop's capacitance in triode, pulls vtop by up to 32 mV (ss_cold). The vcmh device then holds
+the tail with what side a's load cannot sink, and at the ff cold crossings that share falls
+towards zero as the sinks' gate node cm settles over a microsecond, so the tail's level drifts
+by about 28 mV more. The MSB settling row misses there and at ss_cold, and is open (design
+notes, DAC, with the attempts).
 
 Output level
 ------------
@@ -168,13 +154,13 @@ tail_headroom_mv           326    159      505     143        331        209    
 supply_ua (clk low)        1.65   1.50     1.87    2.77       0.80       2.39    3.50       1.12
 tail_change_pct            1.13   1.73     0.94    2.59       1.00       1.29    2.42       1.12
 tail_ua                    1.41   1.29     1.58    2.40       0.68       2.06    3.05       0.96
-decision_ns                1.39   2.97     0.91    1.75       1.62       1.05    0.85       2.84
+decision_ns                1.54   4.17     0.92    1.36       1.59       1.09    0.85       2.61
 wrong_decisions            0      0        0       0          0          0       0          0
 memory_errors              0      0        0       0          0          0       0          0
-kickback_small_vcmh_mv     0.19   0.16     0.20    0.16       0.13       0.20    0.21       0.15
-kickback_mv (any input)    0.84   0.69     0.91    0.81       0.35       0.70    0.75       0.67
+kickback_small_vcmh_mv     0.16   0.11     0.20    0.18       0.13       0.17    0.21       0.14
+kickback_mv (any input)    1.03   0.71     1.19    0.81       0.73       0.72    0.77       0.88
 preamp_noise_uv_rms        94     73       128     73         149        103     104        89
-latch_noise_uv_rms         785    908      758     667        1038       815     744        780
+latch_noise_uv_rms         785    908      758     667        1039       815     744        780
 noise_uv_rms               98     77       134     75         165        107     107        94
 =========================  =====  =======  ======  =========  =========  ======  =========  =========
 

@@ -69,8 +69,9 @@ Some notes on these fits:
   more noise.
 - The terminating unit is taken as one mean unit of the bits, as in the weights bench.
 - model_settle is the first frame of the dac_settle deck alone, the MSB trial with 0 V sampled,
-  and the bench reads its settling time to a quarter of vref/256. The full-scale trial is not
-  in the fit. At ss_cold it settles within the 0 V trial's time (cdac notes).
+  and the bench reads its settling time to a quarter of vref/256. The full-scale trial, which
+  settles several times slower (cdac notes), is not in the fit, so the model's settling residue
+  errs low for inputs near full scale.
 
 The tracking delay and the supply step enter only through the input record. The sine carries
 its slope, the ramp and the 16 levels have none, and every record here holds the supply

@@ -42,7 +42,7 @@ its extracted layout in every bench, and every other block is a schematic of tra
 signoff calls the status "on the schematic". Worst is the worst corner or mismatch sample, and
 Where names it. The 16 DC levels of the code-error rows are the centres of 16 codes from 1.5 to
 254.5 LSB, converted on a staircase that alternates low and high. The MSB settling row takes the
-worse of a 0 V and a full-scale (1.0 V) input, and its worst is the 0 V input at ss_cold and -20 C.
+worse of a 0 V and a full-scale (1.0 V) input, and its worst is the full-scale input at ss_cold and -20 C.
 The full-scale input also has a row of its own. The logic acts through d_cosim in the transistor-level benches. The rows named
 "on the model" come from the Python model in `model/`, whose parameters the model bench fits from
 block runs at the same corner; signoff calls their status "on the schematic" because those block
