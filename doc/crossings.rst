@@ -175,12 +175,12 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
      - 109.8
    * - MSB settling to a quarter LSB
      - at most 200 ns
-     - 33.61
-     - 54.88
-     - 34.05
-     - 29.63
-     - 65.71
-     - 55.5
+     - 182.5
+     - 734.8 (missed)
+     - 204.8 (missed)
+     - 169
+     - 897 (missed)
+     - 802.7 (missed)
    * - Preamplifier gain
      - at least 10
      - 39.32
@@ -286,6 +286,12 @@ ended SIGNOFF PASS for this configuration. A row that the configuration runs at 
 only (the rows over mismatch seeds) reads "not run here" elsewhere; over the seeds the worst
 sample is given, and for the comparator's offset the sigma of the eight samples.
 
+The row "MSB settling to a quarter LSB" was written into the table by hand. Its figures are not
+from that run, whose settling deck sampled 0 V only, but from ``signoff sim
+signoff/crossings.toml dac_settle`` at each crossing at commit 04d56ab, whose deck samples both a
+0 V and a full-scale input. The full-scale input is the worse at every crossing (0 V reads at most
+72.7 ns), and it misses the row at four crossings, which are open in ``signoff/pending``.
+
 Findings
 --------
 
@@ -320,7 +326,7 @@ faults below, each now mended and held by a row that CI runs here:
   ss_cold_fast_passives once the preamplifier had its sink loads. They now ramp the supplies from
   zero and keep the last 3.5 us of the run. The settling deck then ran at its 0.1 ns print step
   as its step limit, and in a whole CI run it did not finish within 30 minutes at any crossing.
-  It now holds its steps to 1 ns and reads 29.6 to 65.7 ns here.
+  It now holds its steps to 1 ns.
 - The offset bench's operating point failed at ss_cold_fast_passives once the Vcm buffer's pair
   and load fingers had grown. Each trial now ramps the supplies from zero, and its input takes the
   trial value only just before sampling, so that all twelve trials run the same start-up.

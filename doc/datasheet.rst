@@ -183,6 +183,9 @@ The figures in the table come from these runs:
 
 1. the whole CI run at commit be8c7c5
 2. the drawn cdac's sign-off run in the whole CI run at commit be8c7c5
+3. ``signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold --at temp=-20,85`` at
+   commit 04d56ab, whose settling deck samples both a 0 V and a full-scale input (the settling
+   deck of run 1 sampled 0 V only)
 
 .. list-table::
    :header-rows: 1
@@ -230,12 +233,20 @@ The figures in the table come from these runs:
      - met
    * - MSB settling to a quarter LSB, extracted DAC
      - at most 200
-     - 52.016
+     - 330.0
+     - ns
+     - ss_cold temp=-20, 1.0 V input
+     - schematic, extracted cdac
+     - 3
+     - not met (open)
+   * - MSB settling to a quarter LSB with a full-scale input, extracted DAC
+     - at most 200
+     - 330.0
      - ns
      - ss_cold temp=-20
      - schematic, extracted cdac
-     - 1
-     - met
+     - 3
+     - not met (open)
    * - Bias current change over 1.08 to 1.32 V
      - at most 3
      - 0.22804
@@ -604,6 +615,10 @@ Notes on the table:
   as a SPICE netlist of the kit's cells.
 - The logic draws no current in d_cosim, so the power row adds the routed flow's estimate of the
   logic's power at 1 MHz to the analog power on transistors.
+- The two MSB settling rows were written into the table by hand from run 3, because
+  ``make results-table`` takes a row from the whole run where that run has it. Both miss their
+  200 ns limit with a full-scale input; a 0 V input reads 56.0 ns at -20 C and 42.3 ns at 85 C in
+  the same run. The rows are open in ``signoff/pending``.
 
 Curves
 ------

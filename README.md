@@ -31,22 +31,24 @@ bisects a major carry's threshold in about 30 clocks without a histogram.
 
 ## Results
 
-The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote at commit e8d1f88,
-run alone on a clean clone on 8 cores. The whole `.ci/run` at commit be8c7c5, a clean clone with
-an empty HOME, ran the same circuits and signed off all three configurations one after another:
-the converter with every one of its 44 spec items met and all five planted faults caught (the
-header fault by the typical code-error row of the levels deck), the drawn cdac, and the crossings
-with their 26 items. Its worst figure in every row equals the table's; the datasheet's table is
-written from that run. The cdac is simulated from
-its extracted layout in every bench, and every other block is a schematic of transistors, so
-signoff calls the status "on the schematic". Worst is the worst corner or mismatch sample, and
-Where names it. The 16 DC levels of the code-error rows are the centres of 16 codes from 1.5 to
-254.5 LSB, converted on a staircase that alternates low and high. The MSB settling row takes the
-worse of a 0 V and a full-scale (1.0 V) input, and its worst is the full-scale input at ss_cold and -20 C.
-The full-scale input also has a row of its own. The logic acts through d_cosim in the transistor-level benches. The rows named
-"on the model" come from the Python model in `model/`, whose parameters the model bench fits from
-block runs at the same corner; signoff calls their status "on the schematic" because those block
-runs are.
+The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote at commit e8d1f88, run
+alone on a clean clone on 8 cores. The whole `.ci/run` at commit be8c7c5, a clean clone with an
+empty HOME, ran the same circuits and signed off all three configurations one after another: the
+converter with every one of its 44 spec items met, with a settling deck that sampled 0 V only, and
+all five planted faults caught (the header fault by the typical code-error row of the levels deck),
+the drawn cdac, and the crossings with their 26 items. Its worst figure in every row but the two
+MSB settling rows equals the table's; the datasheet's table is written from that run. The two MSB
+settling rows come from `signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold --at
+temp=-20,85` at commit 04d56ab, whose settling deck samples both a 0 V and a full-scale input. The
+cdac is simulated from its extracted layout in every bench, and every other block is a schematic of
+transistors, so signoff calls the status "on the schematic". Worst is the worst corner or mismatch
+sample, and Where names it. The 16 DC levels of the code-error rows are the centres of 16 codes
+from 1.5 to 254.5 LSB, converted on a staircase that alternates low and high. The MSB settling row
+takes the worse of a 0 V and a full-scale (1.0 V) input, and its worst is the full-scale input at
+ss_cold and -20 C. The full-scale input also has a row of its own. The logic acts through d_cosim
+in the transistor-level benches. The rows named "on the model" come from the Python model in
+`model/`, whose parameters the model bench fits from block runs at the same corner; signoff calls
+their status "on the schematic" because those block runs are.
 
 The power-down row is the whole macro on transistors at tt and 85 C with en low: the analog
 blocks, the hold gates on the lines into them, the logic's supply switch and the routed logic as
@@ -72,7 +74,8 @@ was tried one change at a time (doc/design_notes.rst) and none was kept, because
 | Worst code error at 16 DC levels, every corner | at most 3 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Worst code error at 16 DC levels, mismatch seeds | at most 3 | 1 | LSB | tt sample 3 | 0 | 1 | met on the schematic |
 | Code-128 threshold, test mode against conversions | at most 0.5 | 0 | LSB | tt sample 1 | 0 | 0 | met on the schematic |
-| MSB settling to a quarter LSB, extracted DAC | at most 200 | 52.016 | ns | ss_cold temp=-20 | 40.349 | 52.016 | met on the schematic |
+| MSB settling to a quarter LSB, extracted DAC | at most 200 | 330.0 | ns | ss_cold temp=-20, 1.0 V input | 253.4 | 330.0 | not met (open) |
+| MSB settling to a quarter LSB with a full-scale input, extracted DAC | at most 200 | 330.0 | ns | ss_cold temp=-20 | 253.4 | 330.0 | not met (open) |
 | Bias current change over 1.08 to 1.32 V | at most 3 | 0.22804 | % | ss_cold | 0.11732 | 0.22804 | met on the schematic |
 | Bias current within 5% of final after enable | at most 1500 | 722.41 | ns | ss_cold | 374.62 | 722.41 | met on the schematic |
 | Phase margin of the bias generator loop | at least 45 | 48.953 | deg | ss_cold | 48.953 | 77.093 | met on the schematic |
