@@ -288,9 +288,10 @@ sample is given, and for the comparator's offset the sigma of the eight samples.
 
 The row "MSB settling to a quarter LSB" was written into the table by hand. Its figures are not
 from that run, whose settling deck sampled 0 V only, but from ``signoff sim
-signoff/crossings.toml dac_settle`` at each crossing at commit 04d56ab, whose deck samples both a
-0 V and a full-scale input. The full-scale input is the worse at every crossing (0 V reads at most
-72.7 ns), and it misses the row at four crossings, which are open in ``signoff/pending``.
+signoff/crossings.toml dac_settle --samples 0`` at each crossing at commit 04d56ab, whose deck
+samples both a 0 V and a full-scale input. The full-scale input is the worse at every crossing (0 V
+reads at most 72.7 ns), and it misses the row at four crossings, which are open in
+``signoff/pending``.
 
 Findings
 --------

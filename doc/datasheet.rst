@@ -183,9 +183,9 @@ The figures in the table come from these runs:
 
 1. the whole CI run at commit be8c7c5
 2. the drawn cdac's sign-off run in the whole CI run at commit be8c7c5
-3. ``signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold --at temp=-20,85`` at
-   commit 04d56ab, whose settling deck samples both a 0 V and a full-scale input (the settling
-   deck of run 1 sampled 0 V only)
+3. ``signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold --samples 0 --at
+   temp=-20,85`` at commit 04d56ab, whose settling deck samples both a 0 V and a full-scale
+   input (the settling deck of run 1 sampled 0 V only)
 
 .. list-table::
    :header-rows: 1

@@ -38,17 +38,17 @@ converter with every one of its 44 spec items met, with a settling deck that sam
 all five planted faults caught (the header fault by the typical code-error row of the levels deck),
 the drawn cdac, and the crossings with their 26 items. Its worst figure in every row but the two
 MSB settling rows equals the table's; the datasheet's table is written from that run. The two MSB
-settling rows come from `signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold --at
-temp=-20,85` at commit 04d56ab, whose settling deck samples both a 0 V and a full-scale input. The
-cdac is simulated from its extracted layout in every bench, and every other block is a schematic of
-transistors, so signoff calls the status "on the schematic". Worst is the worst corner or mismatch
-sample, and Where names it. The 16 DC levels of the code-error rows are the centres of 16 codes
-from 1.5 to 254.5 LSB, converted on a staircase that alternates low and high. The MSB settling row
-takes the worse of a 0 V and a full-scale (1.0 V) input, and its worst is the full-scale input at
-ss_cold and -20 C. The full-scale input also has a row of its own. The logic acts through d_cosim
-in the transistor-level benches. The rows named "on the model" come from the Python model in
-`model/`, whose parameters the model bench fits from block runs at the same corner; signoff calls
-their status "on the schematic" because those block runs are.
+settling rows come from `signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold --samples
+0 --at temp=-20,85` at commit 04d56ab, whose settling deck samples both a 0 V and a full-scale
+input. The cdac is simulated from its extracted layout in every bench, and every other block is a
+schematic of transistors, so signoff calls the status "on the schematic". Worst is the worst corner
+or mismatch sample, and Where names it. The 16 DC levels of the code-error rows are the centres of
+16 codes from 1.5 to 254.5 LSB, converted on a staircase that alternates low and high. The MSB
+settling row takes the worse of a 0 V and a full-scale (1.0 V) input, and its worst is the
+full-scale input at ss_cold and -20 C. The full-scale input also has a row of its own. The logic
+acts through d_cosim in the transistor-level benches. The rows named "on the model" come from the
+Python model in `model/`, whose parameters the model bench fits from block runs at the same corner;
+signoff calls their status "on the schematic" because those block runs are.
 
 The power-down row is the whole macro on transistors at tt and 85 C with en low: the analog
 blocks, the hold gates on the lines into them, the logic's supply switch and the routed logic as
