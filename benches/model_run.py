@@ -114,7 +114,14 @@ def msb_settle(data, vref):
     return measure.settle_time(time, top, edges[0], vref / sar_model.CODES / 4), step
 
 
+def sampled_offset(offset):
+    """The offset run's own figures, printed again for the converter's sampled-offset row."""
+    return [(f"sampled_{name}", fit.figure(offset, name, "the offset run"))
+            for name in ("offset_lsb", "offset_mv", "offset_abs_lsb", "injection_mv")]
+
+
 def block_parameters():
+    """The model's parameters at this corner, and the offset run's own figures."""
     vref = float(os.environ["SIGNOFF_VREF"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     cap_corner = os.environ["SIGNOFF_CAP"]
@@ -136,7 +143,7 @@ def block_parameters():
     holdoff = fit.figure(settle, "holdoff_ns", "the settling run") * 1e-9
     tau = fit.settle_tau(settle_s, holdoff, step, vref)
 
-    return sar_model.Parameters(
+    parameters = sar_model.Parameters(
         corner=os.environ["SIGNOFF_CORNER"],
         vref=vref,
         temperature_c=float(os.environ["SIGNOFF_TEMP"]),
@@ -151,6 +158,7 @@ def block_parameters():
         trial_time_s=fit.trial_time(holdoff),
         supply_coupling=fit.supply_coupling(fit.figure(hold, "hold_shift_mv", "the hold run")),
     )
+    return parameters, sampled_offset(offset)
 
 
 def transistor_codes():
@@ -164,9 +172,8 @@ def transistor_codes():
 
 # FIGURES
 def main(arguments):
-    blocks_only = arguments == ["--blocks"]
-    if arguments and not blocks_only:
-        raise BenchError(f"unknown arguments {' '.join(arguments)}; the only one is --blocks")
+    if arguments:
+        raise BenchError(f"unknown arguments {' '.join(arguments)}; the bench takes none")
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VREF",
                  "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CAP", "PDK_ROOT"):
         if not os.environ.get(name):
@@ -174,11 +181,11 @@ def main(arguments):
     seed_text = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_text) if seed_text.strip() else DEFAULT_SEED
 
-    parameters = block_parameters()
+    parameters, offset_figures = block_parameters()
     path = Path(os.environ["SIGNOFF_DIR"]) / "model_parameters.json"
     path.write_text(parameters.to_json())
     parameters = sar_model.load_parameters(path)
-    transistor = None if blocks_only else transistor_codes()
+    transistor = transistor_codes()
 
     # Sine near Nyquist with noise, and the static linearity without
     vin, slope, frequency = sar_model.coherent_sine(parameters, SINE_SAMPLES, SINE_CYCLES)
@@ -189,9 +196,7 @@ def main(arguments):
     # The transistors are noiseless in a transient, so the model's codes here carry no noise.
     centres = (np.array(levels_post.LEVELS) + 0.5) * parameters.vref / sar_model.CODES
     model_codes = sar_model.convert(parameters, centres)
-    agreement = None
-    if transistor is not None:
-        agreement = max(abs(int(a) - int(b)) for a, b in zip(model_codes, transistor))
+    agreement = max(abs(int(a) - int(b)) for a, b in zip(model_codes, transistor))
 
     lsb = parameters.lsb
     spread = np.ptp(np.asarray(parameters.track_delays_s), axis=1).max()
@@ -212,9 +217,8 @@ def main(arguments):
             ("dnl_lsb", float(np.abs(dnl).max())),
             ("agreement_lsb", agreement),
             ("noise_seed", seed),
+            *offset_figures,
             ("cpu_s", children_cpu())]:
-        if name == "agreement_lsb" and blocks_only:
-            continue
         measure.print_figure(name, value)
     record = {"corner": os.environ["SIGNOFF_CORNER"], "vref": parameters.vref, "bits": sar_model.BITS,
               "sample_rate_hz": sar_model.SAMPLE_RATE, "input_hz": frequency, "noise_seed": seed,
@@ -222,10 +226,7 @@ def main(arguments):
               "transitions_v": [float(level) for level in sar_model.transitions(parameters)]}
     (Path(os.environ["SIGNOFF_DIR"]) / "model_record.json").write_text(json.dumps(record))
     print("model codes      " + " ".join(str(int(code)) for code in model_codes))
-    if transistor is None:
-        print("note: block runs alone; the 16 levels on transistors are not run, so no agreement is given")
-    else:
-        print("transistor codes " + " ".join(str(int(code)) for code in transistor))
+    print("transistor codes " + " ".join(str(int(code)) for code in transistor))
     print("note: " + sar_model.NOISE_NOTE)
 
 

@@ -203,6 +203,24 @@ its input fails, so CI failed. Those four decks now end with ``rusage all`` as t
 a unit test asks that each configuration in signoff/ has at least one deck that prints its
 analysis time (it fails with cdac_weights.sp set back to ``rusage totalcputime``).
 
+The whole CI run at commit 1edcfcc took 11398 s on this machine (190 minutes, past the
+120-minute cut), and on the CI machine it did not finish within 7200 s. The circuits and decks
+were those of the run at 04d56ab, which passed in 6038 s there. ngspice ran about 1.5 times
+slower a run than before: the levels deck took 1215 s of CPU at tt with one other run on the
+machine, where the README's run recorded 869 to 962 s under load. Three costs came from the
+configuration itself rather than the decks. The planted array fault reran the model's block runs
+at its three corners one after another (signoff runs each fault on one core), 59 minutes while
+six cores waited; the bench model_blocks ran the model bench's block runs a second time a corner
+(2688 s of CPU); and the offset bench ran the same offset deck that the model bench runs at the
+same corners (2243 s). The fault is now aimed at code_error_typical, one run of the levels deck at
+tt, which read 2 LSB on a patched copy (model notes). model_blocks is gone: the model's SNDR
+already has the locked rows, and its INL and DNL rows read the model bench. The model bench prints
+the offset run's figures for the sampled-offset row, so the converter's configuration no longer
+has an offset bench. .ci/run starts the drawn cdac and the crossings on six cores when the
+converter's run reaches its faults. The time-outs are wall time, so the model bench's went from
+60 to 120 minutes (about 50 minutes a corner in that run) and the levels, testmode, droop, power
+and comparator ramp benches' to at least twice their wall time there.
+
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
 - We tried each change alone on the first two conversions at ss_cold (24.5 us) and counted Newton

@@ -438,11 +438,12 @@ whole run is named.
      - CI took 3311 s on 8 cores. The planted array fault reran the whole model bench, 16 levels
        on transistors included, at every corner, and the levels deck took 429 s of CPU at tt.
      - Threatens every later landing
-     - The array fault is aimed at model_blocks, the model's block runs alone (about 250 s of CPU
-       a corner against about 770 s when it was made; 600 s at tt since the offset deck ramps its
-       supplies in each trial), with rows of its own for SNDR, INL and DNL. CI prints each
-       stage's time and the three longest ngspice runs of each configuration against their
-       time-outs. Cutting the levels deck's cost was tried one change at a time (design notes):
+     - The array fault is aimed at code_error_typical, one levels run at tt (codes off by 2 LSB on
+       a patched copy); the model's INL and DNL rows read the model bench, which also prints the
+       offset run's figures for the sampled-offset row, so no block deck runs twice a corner. The
+       drawn cdac and the crossings start on six cores when the converter reaches its faults.
+       CI prints each stage's time and the three longest ngspice runs of each configuration
+       against their time-outs. Cutting the levels deck's cost was tried one change at a time (design notes):
        a relative tolerance of 2e-4 with a breakpoint at each logic edge cut it by about 22% with
        every code unchanged at the three corners, but a tt mismatch sample then stopped, so the
        deck is unchanged.

@@ -127,3 +127,30 @@ def test_model_settle_needs_exactly_one_trial():
     data[:, 2] = 0.0
     with pytest.raises(Exception):
         model_run.msb_settle(data, 1.0)
+
+
+def test_sampled_offset_prints_the_offset_runs_figures_under_their_own_names():
+    run = {"offset_lsb": -0.25, "offset_mv": -0.977, "offset_abs_lsb": 0.25, "injection_mv": 0.107,
+           "comparator_offset_lsb": 9.0}
+    assert model_run.sampled_offset(run) == [
+        ("sampled_offset_lsb", -0.25), ("sampled_offset_mv", -0.977),
+        ("sampled_offset_abs_lsb", 0.25), ("sampled_injection_mv", 0.107)]
+
+
+@pytest.mark.parametrize("missing", ["offset_lsb", "offset_abs_lsb", "injection_mv"])
+def test_sampled_offset_fails_on_a_missing_figure(missing):
+    run = {"offset_lsb": 0.5, "offset_mv": 1.95, "offset_abs_lsb": 0.5, "injection_mv": 0.1}
+    del run[missing]
+    with pytest.raises(model_run.ModelError, match=f"printed no {missing}"):
+        model_run.sampled_offset(run)
+
+
+def test_sampled_offset_fails_on_a_value_that_is_not_finite():
+    run = {"offset_lsb": float("nan"), "offset_mv": 1.95, "offset_abs_lsb": 0.5, "injection_mv": 0.1}
+    with pytest.raises(model_run.ModelError, match="not finite"):
+        model_run.sampled_offset(run)
+
+
+def test_the_bench_takes_no_arguments():
+    with pytest.raises(model_run.BenchError, match="takes none"):
+        model_run.main(["--blocks"])

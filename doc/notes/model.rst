@@ -89,12 +89,11 @@ error, a stopped step or an aborted run, and when a figure that a fit needs is m
 
 ``make model CORNER=ss_cold`` runs the bench at one corner.
 
-The bench model_blocks runs the same script with ``--blocks``. It makes the block runs and the
-model's figures but not the 16 levels, so it gives no agreement_lsb, and it takes about a third
-of the model bench's CPU (250 s at tt against about 770 s). Its rows hold the model's SNDR to the
-46 dB of the specification and its INL and DNL to 0.5 LSB, a limit of the project's own. The
-planted array fault is aimed at model_blocks_sndr, because a fault reruns its row at every
-corner and the levels on transistors add nothing to what the fault moves.
+The bench prints the offset run's own figures again as sampled_offset_lsb, sampled_offset_mv,
+sampled_offset_abs_lsb and sampled_injection_mv, and the converter's sampled-offset row reads
+sampled_offset_abs_lsb, so the offset deck runs once a corner in that configuration rather than
+twice; the crossings run it as a bench of its own. The model's SNDR has the specification's rows
+(46 dB, and 48 dB as a stretch row), and its INL and DNL have rows of the project's own at 0.5 LSB.
 
 The 16 levels are run on transistors in the bench itself, with the logic in d_cosim, because
 benches share no results. The model converts the same code centres without noise, since the
@@ -177,10 +176,12 @@ show it. In one run of the model bench at tt on a patched copy of the project, t
 40.89 dB of SNDR, a DNL of 2.12 LSB and an INL of 2.64 LSB. The transistors' codes at the 16
 levels moved by up to 2 (220 became 222, 170 became 172), and the model's codes followed them
 exactly, so model_sndr fails because the model sees the changed array and not because the
-bench breaks. The fault is now aimed at model_blocks_sndr. In one run of the
-model_blocks bench at ff_hot on a patched copy (signoff sim, schematic blocks with the extracted
-cdac) the model read 40.88 dB of SNDR, an INL of 2.65 LSB and a DNL of 2.14 LSB, so all three rows
-of the bench miss.
+bench breaks. The fault is now aimed at code_error_typical, one run of the levels deck at tt,
+because a fault reruns its row at every corner of the row, and a model row would rerun the whole
+model bench, block runs and levels, at all three corners one after another. In one run of the
+levels bench at tt on a patched copy at commit b835743 (signoff sim, schematic blocks with the
+extracted cdac, 1183 s of CPU) the codes moved by up to 2 (136 became 138, 170 became 172, 220
+became 222), so code_error_lsb read 2 against the row's 1.5.
 
 What the model leaves out
 -------------------------

@@ -156,9 +156,10 @@ make test
 
 `bash .ci/run` installs what the project uses, builds the logic and the cdac layout, runs the
 tests and then `signoff run` on every configuration in `signoff/`: the converter at its locked
-corners, the drawn cdac alone, and the crossings of the specification's ranges. The three
-configurations run one after another, each on every core and into its own log, and each log is
-printed when its run ends. It prints the list of open items, each stage's wall time (and each
+corners, the drawn cdac alone, and the crossings of the specification's ranges. The converter's
+configuration runs first on every core; when it reaches its planted faults, signoff's last check,
+the drawn cdac and then the crossings run on six cores beside it. Each writes its own log, and
+the logs are printed whole when all three have ended. It prints the list of open items, each stage's wall time (and each
 configuration's own), the three longest ngspice runs of each configuration against their
 time-outs, and its own wall time with the machine's load. The verdict lines come last.
 `make bench BENCH=name CORNER=ss_cold` runs one bench at one corner while designing, and
