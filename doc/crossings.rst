@@ -280,18 +280,15 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
 
 .. crossings table ends
 
-The table above is from the crossings configuration in the whole CI run of 23 December 2026 at
-commit a1a3207, a clean clone with an empty HOME (schematic blocks with the extracted cdac), which
-ended SIGNOFF PASS for this configuration. A row that the configuration runs at named crossings
-only (the rows over mismatch seeds) reads "not run here" elsewhere; over the seeds the worst
-sample is given, and for the comparator's offset the sigma of the eight samples.
-
-The row "MSB settling to a quarter LSB" was written into the table by hand. Its figures are not
-from that run, whose settling deck sampled 0 V only, but from ``signoff sim
-signoff/crossings.toml dac_settle --samples 0`` at each crossing at commit 04d56ab, whose deck
-samples both a 0 V and a full-scale input. The full-scale input is the worse at every crossing (0 V
-reads at most 72.7 ns), and it misses the row at four crossings, which are open in
-``signoff/pending``.
+The table above is from the crossings configuration in the whole CI run of 24 December 2026 at
+commit fc617f1, a clean clone with an empty HOME (schematic blocks with the extracted cdac), which
+ended SIGNOFF OPEN for this configuration: 25 of 26 items met, and the MSB settling row missed at
+four crossings with a full-scale input, open in ``signoff/pending``. The settling deck samples
+both a 0 V and a full-scale input; the full-scale input is the worse at every crossing (0 V reads
+at most 72.7 ns in ``signoff sim signoff/crossings.toml dac_settle --samples 0`` at commit
+04d56ab, the same deck). A row that the configuration runs at named crossings only (the rows over
+mismatch seeds) reads "not run here" elsewhere; over the seeds the worst sample is given, and for
+the comparator's offset the sigma of the eight samples.
 
 Findings
 --------

@@ -5,7 +5,7 @@ bandtag-sar is an 8-bit successive-approximation ADC macro for IHP SG13G2 that c
 single-ended input at 100 kS/s from a 1 MHz clock. It is meant for the sensor word of a
 batteryless UHF transponder, which wakes from a storage capacitor, converts once, sends its word
 and sleeps. On the schematic with the extracted cdac the macro spends 7.7 uW at 1.2 V and 27 C (the whole CI
-run at commit be8c7c5) when it converts back to back, and it keeps its accuracy while the harvested supply droops from 1.32 to 1.08 V during a
+run at commit fc617f1) when it converts back to back, and it keeps its accuracy while the harvested supply droops from 1.32 to 1.08 V during a
 conversion.
 
 The input is sampled on the bottom plates of a binary array of 256 cap_cmim units (1.62 pF)
@@ -181,11 +181,8 @@ power comes from the routed flow and is added to the analog power in the power r
 
 The figures in the table come from these runs:
 
-1. the whole CI run at commit be8c7c5
-2. the drawn cdac's sign-off run in the whole CI run at commit be8c7c5
-3. ``signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold --samples 0 --at
-   temp=-20,85`` at commit 04d56ab, whose settling deck samples both a 0 V and a full-scale
-   input (the settling deck of run 1 sampled 0 V only)
+1. the whole CI run at commit fc617f1
+2. the drawn cdac's sign-off run in the whole CI run at commit fc617f1
 
 .. list-table::
    :header-rows: 1
@@ -233,20 +230,12 @@ The figures in the table come from these runs:
      - met
    * - MSB settling to a quarter LSB, extracted DAC
      - at most 200
-     - 330.0
-     - ns
-     - ss_cold temp=-20, 1.0 V input
-     - schematic, extracted cdac
-     - 3
-     - not met (open)
-   * - MSB settling to a quarter LSB with a full-scale input, extracted DAC
-     - at most 200
-     - 330.0
+     - 329.96
      - ns
      - ss_cold temp=-20
      - schematic, extracted cdac
-     - 3
-     - not met (open)
+     - 1
+     - missed
    * - Bias current change over 1.08 to 1.32 V
      - at most 3
      - 0.22804
@@ -447,6 +436,14 @@ The figures in the table come from these runs:
      - schematic
      - 1
      - met
+   * - MSB settling to a quarter LSB with a full-scale input, extracted DAC
+     - at most 200
+     - 329.96
+     - ns
+     - ss_cold temp=-20
+     - schematic, extracted cdac
+     - 1
+     - missed
    * - MSB threshold error with the sampler and the array attached, no mismatch
      - at most 0.5
      - 0.017578
@@ -551,28 +548,20 @@ The figures in the table come from these runs:
      - schematic, extracted cdac
      - 1
      - met
-   * - SNDR near Nyquist on the model, block runs alone
-     - at least 46
-     - 49.815
-     - dB
-     - ff_hot
-     - schematic, extracted cdac
-     - 1
-     - met
-   * - Worst INL on the model, block runs alone
+   * - Worst INL on the model
      - at most 0.5
      - 0.09375
      - LSB
      - tt
-     - schematic, extracted cdac
+     - model
      - 1
      - met
-   * - Worst DNL on the model, block runs alone
+   * - Worst DNL on the model
      - at most 0.5
      - 0.12495
      - LSB
      - ff_hot
-     - schematic, extracted cdac
+     - model
      - 1
      - met
    * - Worst bit weight error against its binary share, extracted
@@ -615,10 +604,12 @@ Notes on the table:
   as a SPICE netlist of the kit's cells.
 - The logic draws no current in d_cosim, so the power row adds the routed flow's estimate of the
   logic's power at 1 MHz to the analog power on transistors.
-- The two MSB settling rows were written into the table by hand from run 3, because
-  ``make results-table`` takes a row from the whole run where that run has it. Both miss their
-  200 ns limit with a full-scale input; a 0 V input reads 56.0 ns at -20 C and 42.3 ns at 85 C in
-  the same run. The rows are open in ``signoff/pending``.
+- The two MSB settling rows miss their 200 ns limit with a full-scale input, at ss_cold and
+  -20 C (253.37 ns at 85 C); a 0 V input reads 56.0 ns at -20 C and 42.3 ns at 85 C in
+  ``signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold --samples 0 --at
+  temp=-20,85`` at commit 04d56ab, the same deck. The rows are open in ``signoff/pending``.
+- The sampled-offset row is the offset deck on transistors, which the model bench runs at each
+  corner for its fit and whose figures it prints again.
 
 Curves
 ------

@@ -221,6 +221,17 @@ converter's run reaches its faults. The time-outs are wall time, so the model be
 60 to 120 minutes (about 50 minutes a corner in that run) and the levels, testmode, droop, power
 and comparator ramp benches' to at least twice their wall time there.
 
+The whole CI run at commit fc617f1 on a clean clone, with nothing else on the machine, exited 0 in
+7995 s: the converter 6053 s (spec items 4687 s, faults 1365 s, all five caught), the drawn cdac
+57 s and the crossings 3091 s, with the same three verdicts as the run at 1edcfcc. Every worst
+figure of the converter's table equals the one that the README gave before (the settling rows to
+rounding), and the crossings table rewritten from it equals the one in the crossings notes. The crossings started 4701 s into the sign-off stage and ran on six cores for
+about 30 minutes after the converter had ended, so they are now the tail. Not tried, for a later
+run: the crossings on every core once the converter's faults are the only runs left, and the
+crossings' offset and comparator-offset benches (about 700 s of CPU a run) started first rather
+than last; the model bench's levels run beside its block runs rather than after them, which
+would shorten its chain of about 50 minutes a corner.
+
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
 - We tried each change alone on the first two conversions at ss_cold (24.5 us) and counted Newton

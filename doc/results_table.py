@@ -13,6 +13,8 @@ BEGIN = ".. results table begins"
 END = ".. results table ends"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 MODEL_BENCHES = {"model"}
+# Figures that the model bench prints again from one of its block runs on transistors.
+BLOCK_RUN_PREFIX = "sampled_"
 EXTRACTED_MARK = ", extracted by Magic"
 
 
@@ -105,8 +107,8 @@ def extracted_cells(folder, bench):
     return sorted(cells)
 
 
-def source(folder, bench, netlist):
-    if bench in MODEL_BENCHES:
+def source(folder, bench, netlist, figure=""):
+    if bench in MODEL_BENCHES and not figure.startswith(BLOCK_RUN_PREFIX):
         return "model"
     if netlist == "layout":
         return "extracted"
@@ -147,7 +149,7 @@ def table_rows(configs, runs):
     for index, rows in enumerate(configs):
         for name, spec in rows.items():
             stretch = " (stretch)" if spec.get("stretch") else ""
-            bench = spec["figure"].split(".")[0]
+            bench, figure = spec["figure"].split(".", 1)
             found = [(number, folder, values[name]) for number, (owner, _, folder, values)
                      in enumerate(matched, 1) if owner == index and name in values]
             if not found:
@@ -160,7 +162,7 @@ def table_rows(configs, runs):
                 raise TableError(f"row {name}: unit {unit!r} is not {spec.get('unit', '')!r}")
             status = ("met" if meets(spec, value) else "missed") + stretch
             lines.append([spec.get("about", name), limit_text(spec), f"{value:.5g}", unit,
-                          where, source(folder, bench, netlist), str(number), status])
+                          where, source(folder, bench, netlist, figure), str(number), status])
     return lines
 
 

@@ -141,3 +141,13 @@ def test_document_markers():
     assert "old" not in result and "new" in result and result.endswith("Tail\n")
     with pytest.raises(results_table.TableError):
         results_table.replace_table("no markers\n", "new\n")
+
+
+def test_a_block_run_figure_of_the_model_bench_is_on_transistors(tmp_path):
+    model = tmp_path / "model"
+    corner = model / "spec" / "model" / "tt"
+    corner.mkdir(parents=True)
+    corner.joinpath("cells.spice").write_text("* The cells of bench model\n* cdac, extracted by Magic\n")
+    assert results_table.source(model, "model", "schematic", "sampled_offset_abs_lsb") == "schematic, extracted cdac"
+    assert results_table.source(model, "model", "schematic", "inl_lsb") == "model"
+    assert results_table.source(model, "offset", "schematic", "sampled_offset_abs_lsb") == "schematic"

@@ -31,42 +31,40 @@ bisects a major carry's threshold in about 30 clocks without a histogram.
 
 ## Results
 
-The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote at commit e8d1f88, run
-alone on a clean clone on 8 cores. The whole `.ci/run` at commit be8c7c5, a clean clone with an
-empty HOME, ran the same circuits and signed off all three configurations one after another: the
-converter with every one of its 44 spec items met, with a settling deck that sampled 0 V only, and
-all five planted faults caught (the header fault by the typical code-error row of the levels deck),
-the drawn cdac, and the crossings with their 26 items. Its worst figure in every row but the two
-MSB settling rows equals the table's; the datasheet's table is written from that run. The two MSB
-settling rows come from `signoff sim signoff/bandtag_sar.toml dac_settle --corner ss_cold --samples
-0 --at temp=-20,85` at commit 04d56ab, whose settling deck samples both a 0 V and a full-scale
-input. The cdac is simulated from its extracted layout in every bench, and every other block is a
-schematic of transistors, so signoff calls the status "on the schematic". Worst is the worst corner
-or mismatch sample, and Where names it. The 16 DC levels of the code-error rows are the centres of
+The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote in the whole `.ci/run`
+at commit fc617f1, a clean clone with an empty HOME on 8 cores. That run ended SIGNOFF OPEN for the
+converter: 42 of its 44 spec items met, the two MSB settling rows missed with a full-scale input
+and listed open in `signoff/pending`, and all five planted faults caught (the header and array
+faults by the typical code-error row of the levels deck). The drawn cdac signed off (SIGNOFF PASS)
+and the crossings ended as given in doc/crossings.rst. The cdac is simulated from its extracted
+layout in every bench, and every other block is a schematic of transistors, so signoff calls the
+status "on the schematic". Worst is the worst corner or mismatch sample, and Where names it. The 16 DC levels of the code-error rows are the centres of
 16 codes from 1.5 to 254.5 LSB, converted on a staircase that alternates low and high. The MSB
 settling row takes the worse of a 0 V and a full-scale (1.0 V) input, and its worst is the
 full-scale input at ss_cold and -20 C. The full-scale input also has a row of its own. The logic
 acts through d_cosim in the transistor-level benches. The rows named "on the model" come from the
 Python model in `model/`, whose parameters the model bench fits from block runs at the same corner;
-signoff calls their status "on the schematic" because those block runs are.
+signoff calls their status "on the schematic" because those block runs are. The sampled-offset
+row is one of those block runs, the offset deck on transistors, whose figures the model bench
+prints again.
 
 The power-down row is the whole macro on transistors at tt and 85 C with en low: the analog
 blocks, the hold gates on the lines into them, the logic's supply switch and the routed logic as
 a SPICE netlist of the kit's cells. The logic draws nothing in d_cosim, so the power row adds the
 routed flow's estimate of the logic's power to the analog power on transistors.
 
-CI runs over its 40-minute aim. In the run above `.ci/run` took 5527 s of wall time on a machine
-that also carried three other simulations: the converter's configuration 4507 s, the drawn cdac
-25 s and the crossings 923 s. Its longest ngspice runs were the model bench's levels decks (962,
-919 and 869 s of CPU against their 3600 s time-out). The run before it, at commit ba32d26 with a
-load of about 6, took 5092 s (the converter 4114 s, the crossings 849 s); its verdicts were
-SIGNOFF PASS on all three configurations, but it exited 1 because the cdac decks did not print
-their analysis time for the list of longest runs (design notes, "Run time of the co-simulated
-decks"). The levels deck takes about 750 s of CPU a run under that load, the model bench runs it
-again with its block runs at each corner, the offset deck ramps its supplies in each of twelve
-trials, and the comparator's offset runs sixteen mismatch samples. Cutting the levels deck's cost
-was tried one change at a time (doc/design_notes.rst) and none was kept, because each moved a
-"timestep too small" stop to another run.
+CI runs over its 40-minute aim. In the run above `.ci/run` took 7995 s of wall time on 8 cores,
+with nothing else on the machine: tools 5 s, build 124 s, tests 16 s, the converter's
+configuration 6053 s (spec items 4687 s, planted faults 1365 s), the drawn cdac 57 s and the
+crossings 3091 s on six cores, started 4701 s into the sign-off stage when the converter reached
+its faults. Its longest ngspice runs were the model bench's levels decks (1426 and 1396 s of CPU
+against their 7200 s time-out) and the array fault's levels run (1359 s against 3600 s). On this
+machine a levels run takes about 1200 s of CPU even with one other run beside it, against 869 to
+962 s in the README's earlier record, and the run before this one's changes (commit 1edcfcc) took
+11398 s. The changes: the planted array fault reruns one levels run at tt rather than the model's
+block runs at three corners one after another; no block deck runs twice a corner; and the cdac
+and the crossings run beside the converter's faults (design notes, "Run time of the co-simulated
+decks"). The crossings on six cores are now the last 30 minutes of the run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -74,8 +72,7 @@ was tried one change at a time (doc/design_notes.rst) and none was kept, because
 | Worst code error at 16 DC levels, every corner | at most 3 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Worst code error at 16 DC levels, mismatch seeds | at most 3 | 1 | LSB | tt sample 3 | 0 | 1 | met on the schematic |
 | Code-128 threshold, test mode against conversions | at most 0.5 | 0 | LSB | tt sample 1 | 0 | 0 | met on the schematic |
-| MSB settling to a quarter LSB, extracted DAC | at most 200 | 330.0 | ns | ss_cold temp=-20, 1.0 V input | 253.4 | 330.0 | not met (open) |
-| MSB settling to a quarter LSB with a full-scale input, extracted DAC | at most 200 | 330.0 | ns | ss_cold temp=-20 | 253.4 | 330.0 | not met (open) |
+| MSB settling to a quarter LSB, extracted DAC | at most 200 | 329.96 | ns | ss_cold temp=-20 | 253.37 | 329.96 | missed on the schematic |
 | Bias current change over 1.08 to 1.32 V | at most 3 | 0.22804 | % | ss_cold | 0.11732 | 0.22804 | met on the schematic |
 | Bias current within 5% of final after enable | at most 1500 | 722.41 | ns | ss_cold | 374.62 | 722.41 | met on the schematic |
 | Phase margin of the bias generator loop | at least 45 | 48.953 | deg | ss_cold | 48.953 | 77.093 | met on the schematic |
@@ -101,6 +98,7 @@ was tried one change at a time (doc/design_notes.rst) and none was kept, because
 | Input-referred comparator noise, the latch divided by the preamplifier gain, an estimate from .noise | at most 400 | 133.69 | uV | ff_hot | 76.705 | 133.69 | met on the schematic |
 | Comparator input offset, sigma over mismatch seeds | at most 2 | 0.92018 | mV | tt, sigma of 8 samples | 0.92018 | 0.92018 | met on the schematic |
 | Threshold difference between rising and falling input ramps | at most 0.8 | 0.0040446 | mV | ss_cold | 0.0036927 | 0.0040446 | met on the schematic |
+| MSB settling to a quarter LSB with a full-scale input, extracted DAC | at most 200 | 329.96 | ns | ss_cold temp=-20 | 253.37 | 329.96 | missed on the schematic |
 | MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.017578 | LSB | tt | 0.0097656 | 0.017578 | met on the schematic |
 | Tracking delay change of the bottom-plate lines over 0 to 1 V | at most 3 | 1.7304 | ns | ss_cold | 0.16593 | 1.7304 | met on the schematic |
 | Vcm error 1 us after a full-scale step on the array | at most 10 | 8.0381 | mV | ss_cold | 4.818 | 8.0381 | met on the schematic |
@@ -114,11 +112,10 @@ was tried one change at a time (doc/design_notes.rst) and none was kept, because
 | Code error of the first word after power-up with the input present, every corner | at most 3 | 0 | LSB | tt vin_level=0.064453 | 0 | 0 | met on the schematic |
 | Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Shift of vtop against vcmh for a 1.32 to 1.08 V supply step after sampling | at most 1 | 0.25438 | LSB | ff_hot | 0.17005 | 0.25438 | met on the schematic |
-| SNDR near Nyquist on the model, block runs alone | at least 46 | 49.815 | dB | ff_hot | 49.815 | 49.88 | met on the schematic |
-| Worst INL on the model, block runs alone | at most 0.5 | 0.09375 | LSB | tt | 0.06638 | 0.09375 | met on the schematic |
-| Worst DNL on the model, block runs alone | at most 0.5 | 0.12495 | LSB | ff_hot | 0.093694 | 0.12495 | met on the schematic |
+| Worst INL on the model | at most 0.5 | 0.09375 | LSB | tt | 0.06638 | 0.09375 | met on the schematic |
+| Worst DNL on the model | at most 0.5 | 0.12495 | LSB | ff_hot | 0.093694 | 0.12495 | met on the schematic |
 
-The drawn cdac alone (`signoff run signoff/cdac.toml`, DRC 0, LVS match, extracted), from the whole CI run at commit be8c7c5:
+The drawn cdac alone (`signoff run signoff/cdac.toml`, DRC 0, LVS match, extracted), from the whole CI run at commit fc617f1:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
