@@ -1,5 +1,7 @@
 comparator input offset from a slow ramp
 
+.csparam vdd_value={vdd}
+
 * BIAS FEED
 * ibias comes from the VGS/R generator, as in the converter. Its second output carries the
 * Vcm buffer's receiving diode.
@@ -18,8 +20,11 @@ xbufclk clk clk_in vlogic 0 sg13g2_buf_2
 xclkwire clk 0 cparasitic c=15f
 
 * INPUTS
-* vtop ramps from 4 mV below vcmh to 4 mV above and back, 0.1 mV per decision.
-vtopsrc topsrc 0 pwl(0 0.446 1u 0.446 81u 0.454 161u 0.446)
+* vtop - vcmh first rises from -4 mV to +4 mV at 0.5 mV per decision, which places the threshold
+* within 0.25 mV. The measured ramp, which benches/comparator_offset_post.py reads, then rises
+* from 1 mV below that place to 1 mV above and falls back at 0.1 mV per decision. The control
+* block below sets it. The source has four points, as many as that ramp gives it.
+vtopsrc topsrc 0 pwl(0 0.446 1u 0.446 17u 0.454 41u 0.454)
 rtop topsrc vtop 10k
 ctop vtop 0 1.6p
 vcmhsrc cmhsrc 0 0.45
@@ -45,8 +50,60 @@ xloadn qn dn vlogic 0 sg13g2_inv_1
 .control
 set num_threads=1
 save v(clk) v(dp) v(dn) v(vtop) v(vcmh)
-tran 0.1n 161.5u 0 0.5n
-wrdata comparator_offset.dat v(clk) v(dp) v(dn) v(vtop) v(vcmh)
+let half = 0.5*vdd_value
+
+* COARSE RAMP
+* Decisions are read 400 ns after each rising clk edge and the input 2 ns before it, as
+* benches/comparator_offset_post.py reads them. Any edge without a clean pair of logic levels,
+* or a ramp without exactly one change of decision, leaves the measured ramp unrun, so the
+* post script finds no data and the run fails.
+tran 0.1n 17.5u 0 0.5n
+let failed = 0
+let changes = 0
+let coarse = 0
+let previous_top = -1
+let previous_input = 0
+let edge_number = 0
+repeat 17
+  let edge = 0.5u + 1u*edge_number
+  let read_at = edge + 0.4u
+  let input_at = edge - 2n
+  let dp_read = -1
+  let dn_read = -1
+  let top_in = -1
+  let cmh_in = -1
+  meas tran dp_read find v(dp) at=$&read_at
+  meas tran dn_read find v(dn) at=$&read_at
+  meas tran top_in find v(vtop) at=$&input_at
+  meas tran cmh_in find v(vcmh) at=$&input_at
+  let top_high = dn_read gt half
+  if top_high eq (dp_read gt half)
+    echo "Error: dp and dn agree after the coarse ramp's edge at $&edge s"
+    let failed = 1
+    break
+  end
+  let input = top_in - cmh_in
+  if (previous_top ge 0) & (top_high ne previous_top)
+    let changes = changes + 1
+    let coarse = (input + previous_input)/2
+  end
+  let previous_top = top_high
+  let previous_input = input
+  let edge_number = edge_number + 1
+end
+if (failed eq 0) & (changes ne 1)
+  echo "Error: $&changes changes of decision in the coarse ramp, expected one"
+  let failed = 1
+end
+
+* MEASURED RAMP
+if failed eq 0
+  let start_level = 0.45 + coarse - 1m
+  let turn_level = 0.45 + coarse + 1m
+  alter @vtopsrc[pwl] = [ 0 $&start_level 1u $&start_level 21u $&turn_level 41u $&start_level ]
+  tran 0.1n 41.5u 0 0.5n
+  wrdata comparator_offset.dat v(clk) v(dp) v(dn) v(vtop) v(vcmh)
+end
 rusage all
 .endc
 .end

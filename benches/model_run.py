@@ -3,6 +3,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -75,20 +77,41 @@ def compose(deck, header, netlist_path, root):
     return "\n".join([lines[0], header, f".include {netlist_path}", kit_cells(body, netlist), body]) + "\n"
 
 
+RUNNING = set()
+RUNNING_LOCK = threading.Lock()
+STOPPED = threading.Event()
+
+
+def stop_running():
+    """Kill the runs still going, and any started later, when one of the others has failed."""
+    with RUNNING_LOCK:
+        STOPPED.set()
+        for process in RUNNING:
+            process.kill()
+
+
 def run_deck(name, deck, post=None):
     """Run one block deck at this corner in its own folder; return its folder and figures."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     (folder / "run.sp").write_text(compose(deck, header, os.environ["SIGNOFF_NETLIST"], ROOT))
-    started = children_cpu()
     with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    cpu = children_cpu() - started
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        with RUNNING_LOCK:
+            RUNNING.add(process)
+            if STOPPED.is_set():
+                process.kill()
+        # wait4 gives this run's own CPU time while another run goes on beside it.
+        _, status, usage = os.wait4(process.pid, 0)
+        with RUNNING_LOCK:
+            RUNNING.discard(process)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = (folder / "run.log").read_text()
     failure = next((line.strip() for line in text.splitlines() if FAILED_RUN.search(line)), None)
-    if result.returncode != 0 or failure:
-        raise BenchError(f"{name}: ngspice exited with {result.returncode}"
+    if process.returncode != 0 or failure:
+        raise BenchError(f"{name}: ngspice exited with {process.returncode}"
                          f"{': ' + failure if failure else ''}; see {folder / 'run.log'}")
     figures = fit.figures_in(text)
     if post:
@@ -161,9 +184,63 @@ def block_parameters():
     return parameters, sampled_offset(offset)
 
 
+# The converter's configuration runs the levels deck at the model's three corners for its own rows.
+# signoff empties its output folder at the start of each run and gives each run a folder
+# spec/BENCH/CORNER, so a finished levels run beside this one in that folder is this sign-off's own.
+LEVELS_POLL_S = 20
+
+
+def sibling_levels_folder():
+    """The folder of the levels bench's run at this corner in the same sign-off run."""
+    own = Path(os.environ["SIGNOFF_DIR"])
+    return own.parent.parent / "levels" / own.name
+
+
+def ngspice_running_in(folder):
+    """Whether an ngspice process works in this folder (Linux /proc)."""
+    target = folder.resolve()
+    for entry in Path("/proc").iterdir():
+        if not entry.name.isdigit():
+            continue
+        try:
+            if (entry / "comm").read_text().strip() == "ngspice" and (entry / "cwd").resolve() == target:
+                return True
+        except OSError:
+            continue
+    return False
+
+
+def finished_levels_data(folder, running=ngspice_running_in, poll_s=LEVELS_POLL_S):
+    """The levels data of that run once it has ended cleanly; None if it is absent or failed."""
+    while True:
+        log = folder / "run.log"
+        if not log.exists():
+            return None
+        text = log.read_text(errors="replace")
+        if FAILED_RUN.search(text):
+            return None
+        if "Total analysis time" in text and (folder / "levels.dat").exists():
+            return folder / "levels.dat"
+        if not running(folder):
+            # Read once more: the run may have ended between the two looks.
+            text = log.read_text(errors="replace")
+            if "Total analysis time" in text and not FAILED_RUN.search(text) and (folder / "levels.dat").exists():
+                return folder / "levels.dat"
+            return None
+        if STOPPED.wait(poll_s):
+            return None
+
+
 def transistor_codes():
-    folder, levels = run_deck("levels", "benches/levels.sp")
-    data = measure.read_wrdata(folder / "levels.dat", columns=levels_post.BITS + 1)
+    """Codes of the levels deck at this corner: the levels bench's run where this sign-off has one
+    running or ended cleanly, else a run of its own."""
+    data_path = finished_levels_data(sibling_levels_folder())
+    if data_path is None:
+        folder, _ = run_deck("levels", "benches/levels.sp")
+        data_path = folder / "levels.dat"
+    else:
+        print(f"levels: the codes of {data_path}", file=sys.stderr)
+    data = measure.read_wrdata(data_path, columns=levels_post.BITS + 1)
     codes = levels_post.read_codes(data, float(os.environ["SIGNOFF_VDD"]))
     if None in codes:
         raise BenchError(f"the levels run gave no word for level {levels_post.LEVELS[codes.index(None)]}")
@@ -181,11 +258,30 @@ def main(arguments):
     seed_text = os.environ.get("SIGNOFF_SEED", "")
     seed = int(seed_text) if seed_text.strip() else DEFAULT_SEED
 
-    parameters, offset_figures = block_parameters()
+    # The wait for the levels bench's run, or the bench's own levels run, goes on beside the block runs.
+    levels_run = {}
+
+    def levels_thread():
+        try:
+            levels_run["codes"] = transistor_codes()
+        except (BenchError, measure.MeasureError, OSError, ValueError) as error:
+            levels_run["error"] = error
+
+    thread = threading.Thread(target=levels_thread)
+    thread.start()
+    try:
+        parameters, offset_figures = block_parameters()
+    except BaseException:
+        stop_running()
+        raise
+    finally:
+        thread.join()
+    if "error" in levels_run:
+        raise levels_run["error"]
     path = Path(os.environ["SIGNOFF_DIR"]) / "model_parameters.json"
     path.write_text(parameters.to_json())
     parameters = sar_model.load_parameters(path)
-    transistor = transistor_codes()
+    transistor = levels_run["codes"]
 
     # Sine near Nyquist with noise, and the static linearity without
     vin, slope, frequency = sar_model.coherent_sine(parameters, SINE_SAMPLES, SINE_CYCLES)

@@ -4,7 +4,7 @@ bandtag-sar offset: MSB threshold with the sampler and the array attached
 .csparam vref_value={vref}
 
 * SUPPLIES AND BENCH SOURCES
-* Each trial ramps the supplies from zero, raises en at 1 us and skips the operating point, as the
+* The run ramps the supplies from zero, raises en at 1 us and skips the operating point, as the
 * co-simulated decks do. With the Vcm buffer's larger pair and load fingers the operating point
 * failed at ss_cold_fast_passives (gmin and source stepping and the transient op), with node sets
 * on the wake-up latch in either state. Each ramp is cut into 20 ns pieces as in the levels deck.
@@ -15,13 +15,14 @@ vref_source vref_source 0 pwl(0 0 20n {0.05*vref} 40n {0.1*vref} 60n {0.15*vref}
 rref vref_source vref 20
 ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 
-* One frame as the logic drives it, 11 us after en rises, when the bias and the Vcm buffer's
-* wake-up have settled at every corner and crossing: clock edges at 12.5, 13.5 and 14.5 us, two
-* cycles of sampling, then the MSB trial and the latch clock in the second half of that cycle.
-vsample sample_in 0 pwl(0 0 12.5u 0 12.502u {vdd} 14.5u {vdd} 14.502u 0)
-vtop_rst top_rst_in 0 pwl(0 0 12.5u 0 12.502u {vdd} 14.5u {vdd} 14.502u 0)
-vlatch latch_in 0 pwl(0 0 15u 0 15.002u {vdd} 15.5u {vdd} 15.502u 0)
-vcode7 code7_in 0 pwl(0 0 14.5u 0 14.502u {vdd})
+* Frames as the logic drives them, the first 11 us after en rises, when the bias and the Vcm
+* buffer's wake-up have settled at every corner and crossing, and then one every 4 us: two cycles
+* of sampling from 0.5 us into the frame, then the MSB trial and the latch clock in the second half
+* of the next cycle. The MSB line falls back 0.3 us after the latch, before the next sampling.
+vsample sample_in 0 pulse(0 {vdd} 12.5u 2n 2n 1.998u 4u)
+vtop_rst top_rst_in 0 pulse(0 {vdd} 12.5u 2n 2n 1.998u 4u)
+vlatch latch_in 0 pulse(0 {vdd} 15u 2n 2n 0.498u 4u)
+vcode7 code7_in 0 pulse(0 {vdd} 14.5u 2n 2n 1.298u 4u)
 vcode6 code6_in 0 0
 vcode5 code5_in 0 0
 vcode4 code4_in 0 0
@@ -32,13 +33,12 @@ vcode0 code0_in 0 0
 
 * INPUT
 * The search moves only the small source on top of vref/2, so that the printed value of each
-* trial input keeps its resolution. The source steps to its trial value at 12 us, after the
-* wake-up and before sampling, so that every trial runs the same start-up to the same steps: with
-* the trial value there from zero, the start-up's steps moved with it, and one trial in twelve
-* stopped at the Vcm buffer's wake-up release (ff_hot, 2.6 us) or in the supply ramp (ss_cold,
-* 0.33 us), where the other eleven ran through.
+* trial input keeps its resolution. All trials run in one transient after one start-up: the run
+* stops 3.9 us into each frame, after its decision and after the MSB line has fallen, the source
+* takes the next trial value, and the run resumes 0.6 us before that frame's sampling starts.
+* The first trial is 0 LSB, so the start-up always runs with the source at zero.
 vmid vin_mid 0 {vref/2}
-vdelta vin_source vin_mid pwl(0 0 12u 0 12.1u 0)
+vdelta vin_source vin_mid dc 0
 rin vin_source vin 1k
 
 * CONVERTER
@@ -77,24 +77,35 @@ let injection = 0
 * BISECTION
 * A failed measure keeps its old value, so every measured vector is set to -1 first, and any
 * trial that does not end in a clean pair of logic levels stops the search.
+let frame = 0
 repeat 12
   let trial = (low + high)/2
   let delta = trial*lsb
-  alter @vdelta[pwl] = [ 0 0 12u 0 12.1u $&delta ]
+  let frame_start = 12u + 4u*frame
+  let stop_at = frame_start + 3.9u
+  let vcm_at = frame_start + 0.49u
+  let read_at = frame_start + 3.3u
+  alter vdelta dc = $&delta
   * Steps are held to 5 ns, as in the co-simulated decks, for the Vcm buffer's wake-up release,
-  * and only the frame is kept.
-  tran 50n 15.31u 12u 5n uic
+  * and only the frames are kept.
+  delete all
+  stop when time = $&stop_at
+  if frame eq 0
+    tran 50n 60u 12u 5n uic
+  else
+    resume
+  end
 
   let vcm_start = -1
   let dp_read = -1
   let dn_read = -1
-  meas tran vcm_start find v(xadc.vcm) at=12.49u
-  meas tran dp_read find v(dp) at=15.3u
-  meas tran dn_read find v(dn) at=15.3u
+  meas tran vcm_start find v(xadc.vcm) at=$&vcm_at
+  meas tran dp_read find v(dp) at=$&read_at
+  meas tran dn_read find v(dn) at=$&read_at
 
   * A failed operating point leaves the bias or the Vcm buffer off, which shows in Vcm.
   if abs(vcm_start - vcm_level) gt 20m
-    echo "Error: Vcm at $&vcm_start V before sampling"
+    echo "Error: Vcm at $&vcm_start V before sampling in frame $&frame"
     let failed = 1
     break
   end
@@ -142,7 +153,7 @@ repeat 12
   else
     let low = trial
   end
-  destroy $curplot
+  let frame = frame + 1
 end
 
 * FIGURES

@@ -326,8 +326,9 @@ faults below, each now mended and held by a row that CI runs here:
   as its step limit, and in a whole CI run it did not finish within 30 minutes at any crossing.
   It now holds its steps to 1 ns.
 - The offset bench's operating point failed at ss_cold_fast_passives once the Vcm buffer's pair
-  and load fingers had grown. Each trial now ramps the supplies from zero, and its input takes the
-  trial value only just before sampling, so that all twelve trials run the same start-up.
+  and load fingers had grown. The run now ramps the supplies from zero, once, and its twelve
+  trials follow as frames of one transient with the first trial at 0 LSB, so that the start-up
+  is the same whatever the threshold.
 
 Levels over mismatch at ss_cold
 -------------------------------

@@ -232,6 +232,35 @@ crossings' offset and comparator-offset benches (about 700 s of CPU a run) start
 than last; the model bench's levels run beside its block runs rather than after them, which
 would shorten its chain of about 50 minutes a corner.
 
+On the CI machine that commit did not finish within 7200 s: its crossings started 5063 s into the
+sign-off stage against 4701 s here, so that machine runs about 8% slower than this one. The run
+here used 942 minutes of CPU in 133 minutes of wall time, about seven cores all the way, so no
+order of the runs could bring it under the cut; the CPU itself had to fall. Every ngspice run
+that printed its analysis time added up to 48450 s: the levels deck 13552 s (eleven runs), the
+model bench 7278 s (of which its own levels runs 4167 s and its offset runs 2119 s), the
+comparator ramp 10672 s (nineteen runs over both configurations) and the crossings' offset bench
+4120 s (six runs). A profile of the levels deck (perf, 30 s into a run at tt) put 57% of its time
+in the PSP model's own code and 17% in the maths library, which the model calls, and under 0.2%
+in d_cosim and Icarus. Three
+changes cut the CPU without touching a step limit or a tolerance:
+
+- The comparator ramp first places the threshold with a ramp of 0.5 mV a decision and then
+  measures it on a ramp of 1 mV either side at 0.1 mV a decision (comparator notes): 181 s of CPU
+  at tt against 583 s, the same hysteresis, and an offset within the 0.1 mV of a trial's step.
+- The offset deck runs its twelve trials as frames of one transient after one start-up, with
+  ``alter`` and ``resume`` between frames (offset notes): 313 s of CPU at the ss_hot crossing
+  against 666 s, with the same offset and injection.
+- The model bench takes its transistor codes from the levels bench's run at the same corner in
+  the same sign-off run, and runs the levels deck itself only where there is none, beside its
+  block runs rather than after them (model notes).
+
+.ci/run starts the drawn cdac and the crossings on every core rather than six once the
+converter's faults begin, since the faults then hold at most five cores. Two other changes were
+timed on the first 34.5 us of the levels deck at tt, run directly in ngspice three at a time, and
+not kept: a step limit of 10 ns saved 14% (the 5 ns limit stands for the Vcm buffer's wake-up
+release, above), and a relative tolerance of 1e-3 saved 29% (a looser tolerance was withdrawn
+before, below).
+
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
 - We tried each change alone on the first two conversions at ss_cold (24.5 us) and counted Newton

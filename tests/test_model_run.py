@@ -1,4 +1,9 @@
+import os
+import signal
+import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 import pytest
@@ -154,3 +159,198 @@ def test_sampled_offset_fails_on_a_value_that_is_not_finite():
 def test_the_bench_takes_no_arguments():
     with pytest.raises(model_run.BenchError, match="takes none"):
         model_run.main(["--blocks"])
+
+
+@pytest.fixture
+def cleared_stop():
+    model_run.STOPPED.clear()
+    yield
+    model_run.STOPPED.clear()
+
+
+def test_stop_running_kills_a_run_in_progress(tmp_path, monkeypatch, cleared_stop):
+    fake_ngspice(tmp_path, monkeypatch, "", 0)
+    (tmp_path / "tool" / "ngspice").write_text("#!/bin/sh\nexec sleep 60\n")
+    errors = []
+
+    def run():
+        try:
+            model_run.run_deck("one", "benches/one.sp")
+        except model_run.BenchError as error:
+            errors.append(str(error))
+
+    thread = threading.Thread(target=run)
+    thread.start()
+    for _ in range(200):
+        if model_run.RUNNING:
+            break
+        time.sleep(0.01)
+    model_run.stop_running()
+    thread.join(timeout=10)
+    assert not thread.is_alive()
+    assert errors and "exited with -9" in errors[0]
+
+
+def test_a_run_started_after_a_stop_is_killed(tmp_path, monkeypatch, cleared_stop):
+    fake_ngspice(tmp_path, monkeypatch, "", 0)
+    (tmp_path / "tool" / "ngspice").write_text("#!/bin/sh\nexec sleep 60\n")
+    model_run.stop_running()
+    started = time.monotonic()
+    with pytest.raises(model_run.BenchError, match="exited with -9"):
+        model_run.run_deck("one", "benches/one.sp")
+    assert time.monotonic() - started < 10
+
+
+def test_a_failed_block_run_stops_the_levels_run_beside_it(tmp_path, monkeypatch, cleared_stop):
+    fake_ngspice(tmp_path, monkeypatch, "", 0)
+    (tmp_path / "tool" / "ngspice").write_text("#!/bin/sh\nexec sleep 60\n")
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VREF", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CAP"):
+        monkeypatch.setenv(name, "1")
+
+    def failing_blocks():
+        for _ in range(200):
+            if model_run.RUNNING:
+                break
+            time.sleep(0.01)
+        raise model_run.BenchError("offset: ngspice exited with 1")
+
+    monkeypatch.setattr(model_run, "transistor_codes", lambda: model_run.run_deck("levels", "benches/one.sp"))
+    monkeypatch.setattr(model_run, "block_parameters", failing_blocks)
+    started = time.monotonic()
+    with pytest.raises(model_run.BenchError, match="offset"):
+        model_run.main([])
+    assert time.monotonic() - started < 10
+    assert not model_run.RUNNING
+
+
+def test_a_failed_levels_run_fails_the_bench(tmp_path, monkeypatch, cleared_stop):
+    fake_ngspice(tmp_path, monkeypatch, "", 0)
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VREF", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CAP"):
+        monkeypatch.setenv(name, "1")
+
+    def failing_levels():
+        raise model_run.BenchError("levels: ngspice exited with 1")
+
+    monkeypatch.setattr(model_run, "transistor_codes", failing_levels)
+    monkeypatch.setattr(model_run, "block_parameters", lambda: (None, []))
+    with pytest.raises(model_run.BenchError, match="levels"):
+        model_run.main([])
+
+
+# THE LEVELS BENCH'S OWN RUN
+def levels_record(path, codes):
+    """A wrdata file of the levels deck's vectors: each word on the bus for a whole conversion."""
+    sys.path.insert(0, str(Path(__file__).resolve().parent))
+    from test_levels_post import VDD, strobes
+    assert VDD == 1.2
+    data = strobes(codes)
+    rows = [" ".join(f"{data[row, 0]:.9e} {data[row, column]:.6e}" for column in range(1, data.shape[1]))
+            for row in range(data.shape[0])]
+    path.write_text("\n".join(rows) + "\n")
+
+
+SIXTEEN = [1, 254, 18, 237, 35, 220, 52, 203, 68, 187, 85, 170, 102, 153, 119, 136]
+
+
+def sibling(tmp_path, log_text, data=True):
+    folder = tmp_path / "spec" / "levels" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log_text)
+    if data:
+        levels_record(folder / "levels.dat", [code + 1 for code in SIXTEEN])
+    return folder
+
+
+def model_folder(tmp_path, monkeypatch):
+    own = tmp_path / "spec" / "model" / "tt"
+    own.mkdir(parents=True)
+    monkeypatch.setenv("SIGNOFF_DIR", str(own))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    return own
+
+
+def never_running(folder):
+    return False
+
+
+def test_sibling_folder_is_the_levels_run_at_the_same_corner(tmp_path, monkeypatch):
+    model_folder(tmp_path, monkeypatch)
+    assert model_run.sibling_levels_folder() == tmp_path / "spec" / "levels" / "tt"
+
+
+def test_a_cleanly_ended_sibling_run_gives_its_data(tmp_path):
+    folder = sibling(tmp_path, "Total analysis time (seconds) = 1195.95\n")
+    assert model_run.finished_levels_data(folder, never_running, 0) == folder / "levels.dat"
+
+
+@pytest.mark.parametrize("log_text, data", [
+    ("Total analysis time (seconds) = 1195.95\nError: timestep too small\n", True),
+    ("Doing analysis at TEMP = 27\n", True),
+    ("Total analysis time (seconds) = 1195.95\n", False),
+])
+def test_a_failed_or_unfinished_sibling_run_gives_none(tmp_path, log_text, data):
+    folder = sibling(tmp_path, log_text, data)
+    assert model_run.finished_levels_data(folder, never_running, 0) is None
+
+
+def test_no_sibling_run_gives_none(tmp_path):
+    assert model_run.finished_levels_data(tmp_path / "spec" / "levels" / "tt", never_running, 0) is None
+
+
+def test_a_running_sibling_is_waited_for(tmp_path, cleared_stop):
+    folder = sibling(tmp_path, "Doing analysis at TEMP = 27\n", data=False)
+    looks = []
+
+    def running(where):
+        looks.append(where)
+        if len(looks) == 3:
+            levels_record(folder / "levels.dat", SIXTEEN)
+            (folder / "run.log").write_text("Total analysis time (seconds) = 1195.95\n")
+        return True
+
+    assert model_run.finished_levels_data(folder, running, 0) == folder / "levels.dat"
+    assert len(looks) == 3
+
+
+def test_a_stop_ends_the_wait(tmp_path, cleared_stop):
+    folder = sibling(tmp_path, "Doing analysis at TEMP = 27\n", data=False)
+    model_run.stop_running()
+    assert model_run.finished_levels_data(folder, lambda where: True, 0) is None
+
+
+def test_an_ngspice_process_in_the_folder_is_seen(tmp_path):
+    folder = tmp_path / "run"
+    other = tmp_path / "other"
+    tool = tmp_path / "tool"
+    for path in (folder, other, tool):
+        path.mkdir()
+    (tool / "ngspice").write_text("#!/bin/sh\nsleep 30\n")
+    (tool / "ngspice").chmod(0o755)
+    process = subprocess.Popen([str(tool / "ngspice")], cwd=folder, start_new_session=True)
+    try:
+        time.sleep(0.3)
+        assert model_run.ngspice_running_in(folder)
+        assert not model_run.ngspice_running_in(other)
+    finally:
+        os.killpg(process.pid, signal.SIGKILL)
+        process.wait()
+    assert not model_run.ngspice_running_in(folder)
+
+
+def test_codes_come_from_the_sibling_run_without_a_run_of_its_own(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "", 1)
+    model_folder(tmp_path, monkeypatch)
+    sibling(tmp_path, "Total analysis time (seconds) = 1195.95\n")
+    monkeypatch.setattr(model_run, "ngspice_running_in", never_running)
+    assert model_run.transistor_codes() == [code + 1 for code in SIXTEEN]
+    assert not (tmp_path / "spec" / "model" / "tt" / "levels").exists()
+
+
+def test_without_a_sibling_run_the_bench_runs_its_own(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "Total analysis time (seconds) = 1\\n", 0)
+    own = model_folder(tmp_path, monkeypatch)
+    (tmp_path / "benches" / "levels.sp").write_text("title of levels\n.end\n")
+    (own / "levels").mkdir()
+    levels_record(own / "levels" / "levels.dat", SIXTEEN)
+    assert model_run.transistor_codes() == SIXTEEN
+    assert (own / "levels" / "run.sp").exists()

@@ -172,7 +172,13 @@ from 1.08 to 1.32 V in 20 mV steps, with one decision and the latch in reset at 
 because a DC sweep leaves the SR latch at its metastable point.
 
 The offset is the mean of the thresholds found on a rising and a falling ramp of vtop
-(0.1 mV a decision, 4 mV either side of vcmh), and the hysteresis is their difference. The ramp
+(0.1 mV a decision, 1 mV either side of the threshold), and the hysteresis is their difference.
+A first rising ramp, 0.5 mV a decision from 4 mV below vcmh to 4 mV above, places the threshold
+for that measured ramp. The bench once ramped 4 mV either side of vcmh at 0.1 mV a decision, 161
+decisions where it now makes 58: at tt the run took 583 s of CPU in the whole CI run at fc617f1
+and 181 s with the two ramps (``signoff sim`` at tt), for an offset of -0.0000172 and -0.0110 mV
+(each threshold lies midway between two trials 0.1 mV apart, and the two ramps' trials fall on
+different grids) and a hysteresis of 0.00388 mV both times. The ramp
 bench drives clk through sg13g2_buf_2 and 15 fF, as the converter drives the latch line, and a
 sample whose offset lies outside the ramp makes the run fail. The mismatch runs are
 `signoff sim ... comparator_offset --samples 8` on the schematic.

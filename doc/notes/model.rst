@@ -32,6 +32,19 @@ to the attenuation a of the top plate, and what is left is parasitic.
 The code thresholds therefore depend only on the ratios of the shares, while the offset and
 the noise are divided by a when they are referred to the input.
 
+Transistor codes
+----------------
+
+The model_agreement row compares the model's codes with the transistors' at the 16 levels of the
+levels deck, at each of the model's corners. The converter's configuration runs the levels deck
+at those same three corners for its own code rows, and signoff empties its output folder at the
+start of each run and gives each run a folder spec/BENCH/CORNER. So the model bench takes the
+codes of the levels bench's run beside it (spec/levels/CORNER) once that run has ended with its
+analysis time printed and no error line, and waits for it while an ngspice process works in that
+folder. Where there is no such run, or it failed, the bench runs the levels deck itself, beside
+its block runs, and its log says which codes it used. ``signoff sim ... model`` alone always runs
+its own.
+
 Parameters
 ----------
 

@@ -11,25 +11,29 @@ sampler, cdac and comparator as transistors. Bench sources drive its digital inp
 2 ns edges at vdd levels, with no logic in the loop. vref comes through 20 ohm and vin
 through 1 kohm.
 
-Each run of the bench repeats one test-mode frame 12 times:
+Each run of the bench starts up once and then runs 12 frames, 4 us apart, in one transient:
 
-=========  ================================================
-Time (us)  Event
-=========  ================================================
-0 to 0.4   vdd and vref ramp up from zero (no operating point)
-1.0        en rises
-12.5       sample and top_rst rise
-14.5       sample and top_rst fall, code7 rises (MSB trial)
-15.0       latch clock rises
-15.3       dp and dn are read, run ends
-=========  ================================================
+===============  ================================================
+Time (us)        Event
+===============  ================================================
+0 to 0.4         vdd and vref ramp up from zero (no operating point)
+1.0              en rises
+12.5 + 4k        sample and top_rst rise (frame k, k = 0 to 11)
+14.5 + 4k        sample and top_rst fall, code7 rises (MSB trial)
+15.0 + 4k        latch clock rises
+15.3 + 4k        dp and dn are read
+15.8 + 4k        code7 falls
+15.9 + 4k        the run stops, the input takes the next trial, the run resumes
+===============  ================================================
 
-Steps are held to 5 ns, as in the co-simulated decks, and only the frame from 12 us on is
+Steps are held to 5 ns, as in the co-simulated decks, and only the frames from 12 us on are
 kept.
 
-The input is vref/2 plus a small source that the control loop alters before each frame. The
-search bisects that source over +-8 LSB in 12 frames, so the threshold is known to 1/256 LSB.
-dp high means that the input was above the trial, and the upper bound moves down.
+The input is vref/2 plus a small source that the control loop alters (``alter`` while the
+transient is stopped, then ``resume``) before each frame. The search bisects that source over
++-8 LSB in 12 frames, so the threshold is known to 1/256 LSB. dp high means that the input was
+above the trial, and the upper bound moves down. The first trial is 0 LSB, so the start-up always
+runs with the source at zero.
 
 Figures
 -------
@@ -50,8 +54,8 @@ sampled charge stays the same, so the dip is subtracted. Once the sampler's gate
 open they kick vin by up to 90 mV, which is why the read must come before that.
 
 Every frame must end with one of dp and dn above 80% of vdd and the other below 20%. The run
-prints no figure and an error line when a decision is not clean, when Vcm before sampling is
-more than 20 mV from 0.45 vref, when the top plate opens after the sampler's gates, or when
+prints no figure and an error line when a decision is not clean, when Vcm before any frame's
+sampling is more than 20 mV from 0.45 vref, when the top plate opens after the sampler's gates, or when
 the threshold is not bracketed inside the window.
 
 Results
@@ -91,9 +95,13 @@ With the quarter-size capacitor and switch on vcmh the two sides inject almost e
 the difference is under 0.1 mV at every corner. The systematic threshold error at tt is about
 0.03 LSB.
 
-Each trial's start-up of 12 us costs about 2400 time points at the 5 ns step limit, and the
-frame itself about 570, mostly at the sampling edge and at the MSB trial. Device evaluation
-takes about 90% of the time, and a run takes about 300 s of analysis time.
+Until the frames shared one start-up, each trial ran its own 12 us start-up, which cost about 2400
+time points at the 5 ns step limit against about 570 for the frame itself. The run at the ss_hot
+crossing then took 666 s of CPU (whole CI run at fc617f1); with one start-up it took 313 s
+(``signoff sim`` of the crossings' offset bench at ss_hot, the cdac extracted) and read the same
+offset, -0.0214844 LSB, and the same injection, 0.0691 mV. At tt the model bench's offset run
+read -0.0214844 LSB against -0.0175781 LSB before (one step of the search, 1/256 LSB), with the same
+injection, 0.1073 mV.
 
 Problems met
 ------------
@@ -105,8 +113,8 @@ Problems met
   high, and checks Vcm before sampling. That Vcm buffer has since gained its wake-up stage.
 - With the Vcm buffer's larger pair and load fingers, the operating point failed at
   ss_cold_fast_passives (after gmin and source stepping and the transient operating point),
-  with node sets on the wake-up latch in either state. Each trial now ramps the supplies from
-  zero, raises en at 1 us and samples 11.5 us later, as the co-simulated decks start, and the
+  with node sets on the wake-up latch in either state. The run now ramps the supplies from
+  zero, raises en at 1 us and first samples 11.5 us later, as the co-simulated decks start, and the
   node sets on the comparator are gone.
 - The operating point at ss_cold failed (every node NaN after gmin and source stepping), with
   en high and with en low alike. It converged once the sampler was removed from the netlist,

@@ -155,7 +155,7 @@ make test
 tests and then `signoff run` on every configuration in `signoff/`: the converter at its locked
 corners, the drawn cdac alone, and the crossings of the specification's ranges. The converter's
 configuration runs first on every core; when it reaches its planted faults, signoff's last check,
-the drawn cdac and then the crossings run on six cores beside it. Each writes its own log, and
+the drawn cdac and then the crossings run on every core beside it. Each writes its own log, and
 the logs are printed whole when all three have ended. It prints the list of open items, each stage's wall time (and each
 configuration's own), the three longest ngspice runs of each configuration against their
 time-outs, and its own wall time with the machine's load. The verdict lines come last.
