@@ -256,7 +256,7 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
    * - Comparator input offset, sigma over mismatch seeds
      - at most 2 mV
      - not run here
-     - 1.281
+     - 1.282
      - not run here
      - not run here
      - not run here
@@ -268,7 +268,7 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
      - 0.02148
      - 0.02148
      - 0.001953
-     - 0.01758
+     - 0.02539
    * - Code error of the first word after power-up with the input present
      - at most 3 LSB
      - 0
@@ -280,8 +280,8 @@ worst figure at that crossing, and a figure past its limit is marked as missed.
 
 .. crossings table ends
 
-The table above is from the crossings configuration in the whole CI run of 24 December 2026 at
-commit fc617f1, a clean clone with an empty HOME (schematic blocks with the extracted cdac), which
+The table above is from the crossings configuration in the whole CI run of 25 December 2026 at
+commit bd95a6a, a clean clone with an empty HOME (schematic blocks with the extracted cdac), which
 ended SIGNOFF OPEN for this configuration: 25 of 26 items met, and the MSB settling row missed at
 four crossings with a full-scale input, open in ``signoff/pending``. The settling deck samples
 both a 0 V and a full-scale input; the full-scale input is the worse at every crossing (0 V reads

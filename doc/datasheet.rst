@@ -5,7 +5,7 @@ bandtag-sar is an 8-bit successive-approximation ADC macro for IHP SG13G2 that c
 single-ended input at 100 kS/s from a 1 MHz clock. It is meant for the sensor word of a
 batteryless UHF transponder, which wakes from a storage capacitor, converts once, sends its word
 and sleeps. On the schematic with the extracted cdac the macro spends 7.7 uW at 1.2 V and 27 C (the whole CI
-run at commit fc617f1) when it converts back to back, and it keeps its accuracy while the harvested supply droops from 1.32 to 1.08 V during a
+run at commit bd95a6a) when it converts back to back, and it keeps its accuracy while the harvested supply droops from 1.32 to 1.08 V during a
 conversion.
 
 The input is sampled on the bottom plates of a binary array of 256 cap_cmim units (1.62 pF)
@@ -181,8 +181,8 @@ power comes from the routed flow and is added to the analog power in the power r
 
 The figures in the table come from these runs:
 
-1. the whole CI run at commit fc617f1
-2. the drawn cdac's sign-off run in the whole CI run at commit fc617f1
+1. the whole CI run at commit bd95a6a
+2. the drawn cdac's sign-off run in the whole CI run at commit bd95a6a
 
 .. list-table::
    :header-rows: 1
@@ -446,7 +446,7 @@ The figures in the table come from these runs:
      - missed
    * - MSB threshold error with the sampler and the array attached, no mismatch
      - at most 0.5
-     - 0.017578
+     - 0.021484
      - LSB
      - tt
      - schematic, extracted cdac
@@ -550,7 +550,7 @@ The figures in the table come from these runs:
      - met
    * - Worst INL on the model
      - at most 0.5
-     - 0.09375
+     - 0.082005
      - LSB
      - tt
      - model

@@ -261,6 +261,15 @@ not kept: a step limit of 10 ns saved 14% (the 5 ns limit stands for the Vcm buf
 release, above), and a relative tolerance of 1e-3 saved 29% (a looser tolerance was withdrawn
 before, below).
 
+The whole CI run at commit bd95a6a on a clean clone, with nothing else on the machine, exited 0 in
+5356 s with 661 minutes of CPU: the converter 4738 s (spec items 3320 s, faults 1417 s, all five
+caught), the drawn cdac 51 s and the crossings 1824 s, started 3322 s into the sign-off stage, with
+the same three verdicts as the run at fc617f1. The ngspice runs that printed their analysis time
+added up to 33183 s against 48450 s: the comparator ramp 3812 s (against 10672 s), the crossings'
+offset bench 2027 s (4120 s) and the model bench 1912 s (7278 s). The model bench took the codes
+of the levels bench's run at each of its three corners and ran no levels deck of its own. That is
+still over the 40-minute aim; the levels deck's eleven runs (13353 s) are now the largest share.
+
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
 - We tried each change alone on the first two conversions at ss_cold (24.5 us) and counted Newton

@@ -32,7 +32,7 @@ bisects a major carry's threshold in about 30 clocks without a histogram.
 ## Results
 
 The table below is the one that `signoff run signoff/bandtag_sar.toml` wrote in the whole `.ci/run`
-at commit fc617f1, a clean clone with an empty HOME on 8 cores. That run ended SIGNOFF OPEN for the
+at commit bd95a6a, a clean clone with an empty HOME on 8 cores. That run ended SIGNOFF OPEN for the
 converter: 42 of its 44 spec items met, the two MSB settling rows missed with a full-scale input
 and listed open in `signoff/pending`, and all five planted faults caught (the header and array
 faults by the typical code-error row of the levels deck). The drawn cdac signed off (SIGNOFF PASS)
@@ -53,18 +53,16 @@ blocks, the hold gates on the lines into them, the logic's supply switch and the
 a SPICE netlist of the kit's cells. The logic draws nothing in d_cosim, so the power row adds the
 routed flow's estimate of the logic's power to the analog power on transistors.
 
-CI runs over its 40-minute aim. In the run above `.ci/run` took 7995 s of wall time on 8 cores,
-with nothing else on the machine: tools 5 s, build 124 s, tests 16 s, the converter's
-configuration 6053 s (spec items 4687 s, planted faults 1365 s), the drawn cdac 57 s and the
-crossings 3091 s on six cores, started 4701 s into the sign-off stage when the converter reached
-its faults. Its longest ngspice runs were the model bench's levels decks (1426 and 1396 s of CPU
-against their 7200 s time-out) and the array fault's levels run (1359 s against 3600 s). On this
-machine a levels run takes about 1200 s of CPU even with one other run beside it, against 869 to
-962 s in the README's earlier record, and the run before this one's changes (commit 1edcfcc) took
-11398 s. The changes: the planted array fault reruns one levels run at tt rather than the model's
-block runs at three corners one after another; no block deck runs twice a corner; and the cdac
-and the crossings run beside the converter's faults (design notes, "Run time of the co-simulated
-decks"). The crossings on six cores are now the last 30 minutes of the run.
+CI runs over its 40-minute aim. In the run above `.ci/run` took 5356 s of wall time on 8 cores,
+with nothing else on the machine: tools 8 s, build 125 s, tests 25 s, the converter's
+configuration 4738 s (spec items 3320 s, planted faults 1417 s), the drawn cdac 51 s and the
+crossings 1824 s on every core, started 3322 s into the sign-off stage when the converter reached
+its faults. It used 661 minutes of CPU, against 942 in the run at commit fc617f1 (7995 s), because
+the comparator ramp makes 58 decisions rather than 161, the offset deck runs its twelve trials
+after one start-up, and the model bench takes the levels bench's codes rather than running the
+levels deck again at each corner (design notes, "Run time of the co-simulated decks"). Its longest ngspice runs were the array
+fault's levels run (1412 s of CPU against its 3600 s time-out) and the levels deck's mismatch
+samples (up to 1325 s against 3600 s).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -78,8 +76,8 @@ decks"). The crossings on six cores are now the last 30 minutes of the run.
 | Phase margin of the bias generator loop | at least 45 | 48.953 | deg | ss_cold | 48.953 | 77.093 | met on the schematic |
 | Analog power on transistors plus logic power from the flow, 100 kS/s | at most 10 | 7.701 | uW | tt | 7.701 | 7.701 | met on the schematic |
 | Power-down supply current at 85 C | at most 100 | 76.637 | nA | tt temp=85 | 76.637 | 76.637 | met on the schematic (stretch) |
-| SNDR near Nyquist on the model | at least 46 | 49.815 | dB | ff_hot | 49.815 | 49.88 | met on the schematic |
-| SNDR near Nyquist on the model | at least 48 | 49.815 | dB | ff_hot | 49.815 | 49.88 | met on the schematic (stretch) |
+| SNDR near Nyquist on the model | at least 46 | 49.815 | dB | ff_hot | 49.815 | 49.888 | met on the schematic |
+| SNDR near Nyquist on the model | at least 48 | 49.815 | dB | ff_hot | 49.815 | 49.888 | met on the schematic (stretch) |
 | Model codes against transistor codes at 16 levels | at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Self-checking logic bench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -99,7 +97,7 @@ decks"). The crossings on six cores are now the last 30 minutes of the run.
 | Comparator input offset, sigma over mismatch seeds | at most 2 | 0.92018 | mV | tt, sigma of 8 samples | 0.92018 | 0.92018 | met on the schematic |
 | Threshold difference between rising and falling input ramps | at most 0.8 | 0.0040446 | mV | ss_cold | 0.0036927 | 0.0040446 | met on the schematic |
 | MSB settling to a quarter LSB with a full-scale input, extracted DAC | at most 200 | 329.96 | ns | ss_cold temp=-20 | 253.37 | 329.96 | missed on the schematic |
-| MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.017578 | LSB | tt | 0.0097656 | 0.017578 | met on the schematic |
+| MSB threshold error with the sampler and the array attached, no mismatch | at most 0.5 | 0.021484 | LSB | tt | 0.0097656 | 0.021484 | met on the schematic |
 | Tracking delay change of the bottom-plate lines over 0 to 1 V | at most 3 | 1.7304 | ns | ss_cold | 0.16593 | 1.7304 | met on the schematic |
 | Vcm error 1 us after a full-scale step on the array | at most 10 | 8.0381 | mV | ss_cold | 4.818 | 8.0381 | met on the schematic |
 | Vcm error at the end of the first sampling phase after en rises | at most 10 | 2.0452 | mV | tt | 1.2483 | 2.0452 | met on the schematic |
@@ -112,10 +110,10 @@ decks"). The crossings on six cores are now the last 30 minutes of the run.
 | Code error of the first word after power-up with the input present, every corner | at most 3 | 0 | LSB | tt vin_level=0.064453 | 0 | 0 | met on the schematic |
 | Worst code error while the supply droops from 1.32 to 1.08 V in 2 us and returns | at most 1.5 | 0 | LSB | tt | 0 | 0 | met on the schematic |
 | Shift of vtop against vcmh for a 1.32 to 1.08 V supply step after sampling | at most 1 | 0.25438 | LSB | ff_hot | 0.17005 | 0.25438 | met on the schematic |
-| Worst INL on the model | at most 0.5 | 0.09375 | LSB | tt | 0.06638 | 0.09375 | met on the schematic |
-| Worst DNL on the model | at most 0.5 | 0.12495 | LSB | ff_hot | 0.093694 | 0.12495 | met on the schematic |
+| Worst INL on the model | at most 0.5 | 0.082005 | LSB | tt | 0.082005 | 0.082005 | met on the schematic |
+| Worst DNL on the model | at most 0.5 | 0.12495 | LSB | ff_hot | 0.10932 | 0.12495 | met on the schematic |
 
-The drawn cdac alone (`signoff run signoff/cdac.toml`, DRC 0, LVS match, extracted), from the whole CI run at commit fc617f1:
+The drawn cdac alone (`signoff run signoff/cdac.toml`, DRC 0, LVS match, extracted), from the whole CI run at commit bd95a6a:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
