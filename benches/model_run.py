@@ -210,23 +210,30 @@ def ngspice_running_in(folder):
     return False
 
 
+def levels_run_state(folder):
+    """'absent', 'failed', 'ended' (cleanly, with its data) or 'going', from the run's log."""
+    log = folder / "run.log"
+    if not log.exists():
+        return "absent"
+    text = log.read_text(errors="replace")
+    if FAILED_RUN.search(text):
+        return "failed"
+    if "Total analysis time" in text and (folder / "levels.dat").exists():
+        return "ended"
+    return "going"
+
+
 def finished_levels_data(folder, running=ngspice_running_in, poll_s=LEVELS_POLL_S):
     """The levels data of that run once it has ended cleanly; None if it is absent or failed."""
     while True:
-        log = folder / "run.log"
-        if not log.exists():
-            return None
-        text = log.read_text(errors="replace")
-        if FAILED_RUN.search(text):
-            return None
-        if "Total analysis time" in text and (folder / "levels.dat").exists():
-            return folder / "levels.dat"
-        if not running(folder):
-            # Read once more: the run may have ended between the two looks.
-            text = log.read_text(errors="replace")
-            if "Total analysis time" in text and not FAILED_RUN.search(text) and (folder / "levels.dat").exists():
-                return folder / "levels.dat"
-            return None
+        state = levels_run_state(folder)
+        if state == "going" and not running(folder):
+            # Look once more: the run may have ended between the two looks.
+            state = levels_run_state(folder)
+            if state == "going":
+                return None
+        if state != "going":
+            return folder / "levels.dat" if state == "ended" else None
         if STOPPED.wait(poll_s):
             return None
 

@@ -354,3 +354,14 @@ def test_without_a_sibling_run_the_bench_runs_its_own(tmp_path, monkeypatch):
     levels_record(own / "levels" / "levels.dat", SIXTEEN)
     assert model_run.transistor_codes() == SIXTEEN
     assert (own / "levels" / "run.sp").exists()
+
+
+def test_a_sibling_that_ends_between_the_two_looks_gives_its_data(tmp_path, cleared_stop):
+    folder = sibling(tmp_path, "Doing analysis at TEMP = 27\n", data=False)
+
+    def ended_just_now(where):
+        levels_record(folder / "levels.dat", SIXTEEN)
+        (folder / "run.log").write_text("Total analysis time (seconds) = 1195.95\n")
+        return False
+
+    assert model_run.finished_levels_data(folder, ended_just_now, 0) == folder / "levels.dat"
