@@ -269,6 +269,11 @@ added up to 33183 s against 48450 s: the comparator ramp 3812 s (against 10672 s
 offset bench 2027 s (4120 s) and the model bench 1912 s (7278 s). The model bench took the codes
 of the levels bench's run at each of its three corners and ran no levels deck of its own. That is
 still over the 40-minute aim; the levels deck's eleven runs (13353 s) are now the largest share.
+A second whole run, at commit b2da58b (a change of the model bench's code with the same
+behaviour), exited 0 in 5964 s with 730 minutes of CPU and the same verdicts. The same decks took
+5 to 24% more CPU a run there (the array fault's levels run 1747 s against 1412 s), so the
+machine's speed varies by that much from one run to the next, and the 7200 s cut on the CI machine
+is held with a margin of about a tenth at the slower figure.
 
 - Device evaluation takes 88% of the levels run, at 2.3 ms a Newton iteration and about 3.8
   iterations a time point, and a quarter of the time points are rejected for truncation error.
